@@ -1,0 +1,33 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables rtl pytest typical test clean
+
+all: typical
+
+tables: build/tables/gmid.csv
+
+build/tables/gmid.csv: tools/tables.py
+	$(PYTHON) tools/tables.py --out build/tables
+
+rtl: build/rtl/gw_trimctl.vvp
+
+build/rtl/gw_trimctl.vvp: rtl/gw_trimctl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+typical: tables rtl
+	$(SIGNOFF) sim signoff/grey-well.toml hit pattern access snm powerup trim --corner tt --samples 0
+	cat build/signoff/grey-well.sim.*/spec/table.md
+
+test: tables rtl pytest
+	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

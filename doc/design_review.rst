@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reading the requirements and the plan
+and working concrete cases through them by hand. Findings R1 to R10 come from that round and
+findings S1 and S2 from a second reading of the plan. Each row names the case that fails, its
+severity, the fix that was taken, and the test or run that now covers it. A run named here is
+one of the benches of ``signoff/grey-well.toml``; where none covers the case yet, the row says
+so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At trip the whole p-well sits at the trigger voltage, and the array's n+ junctions at VSS
+       then carry more than the detection current at 85 C, so the hit current bypasses MN1.
+     - high
+     - Trigger budget 0.33 V (p-well) and 0.45 V drop (n-well) at 85 C with low-Vt MN2/MP2
+       against a weak long-L latch. The pulse benches load the array with kit junction diodes
+       of the cells' areas (gw_cell_load).
+     - hit bench prints ``tap_share_pwell`` and ``tap_share_nwell`` at every corner; ratio rows
+       at ff_hot and fs_hot.
+   * - R2
+     - The flag delay has a floor C_pw V_trig / I_up,p, about 20 ns at ss_cold with the first
+       trigger voltage.
+     - high
+     - Floor budget 12 ns at ss_cold and sf_cold through the lower trigger voltage and a
+       compact cell with minimum diffusion.
+     - ``flag_delay_pwell`` and ``flag_delay_nwell`` rows at every corner.
+   * - R3
+     - A search at every corner trims away the drift that a part trimmed once on the tester
+       keeps, so a drifting ratio of 0.48 to 0.68 would print as a pass.
+     - high
+     - The hit bench searches at the corner's process with 27 C and 1.8 V, then holds that
+       code at the corner's temperature and supply.
+     - hit bench at all five corners.
+   * - R4
+     - A 50 ns pulse is not steady state. The threshold is (V_trig/R)/(1 - exp(-50 ns/RC)) and
+       never below C_pw V_trig / 50 ns, so a trim window sized for steady state misses the
+       reference at ss_cold.
+     - high
+     - Size the bank with the 50 ns form. A search with no flagging code prints ``code = nan``
+       and leaves every ratio without a value, which fails its row.
+     - hit bench prints the held code and the code 8 thresholds (``detect_pwell_code8_ua``,
+       ``detect_nwell_code8_ua``).
+   * - R5
+     - Full bit-line swing couples 90 to 150 mV into the p-well at ff_hot.
+     - high
+     - A replica column (four replica cells on RWL) closes the word line and fires SAE at 0.2
+       to 0.3 V of swing. Bounce budget 50 mV.
+     - pattern bench ``pwell_bounce_mv`` at every corner, code 15.
+   * - R6
+     - Equal injector legs cannot serve both wells, since I_up,n / I_up,p is 3 to 10.
+     - medium
+     - Each well has its own R_inj in the ratio of the upset thresholds, both from one unit
+       res_high_po.
+     - hit bench ``ref_over_upset_pwell`` and ``ref_over_upset_nwell`` rows at every corner.
+   * - R7
+     - The latch can power up in alarm while the legs are off and the wells lag VDD.
+     - high
+     - gw_porhold holds the latch reset until VDD passes about 1.2 V and the wells settle.
+     - powerup bench, 30 samples at every corner, ramps of 1 us and 1 ms.
+   * - R8
+     - Test mode reading ALARM would latch code 0 when ALARM_IN is high or a latch stood set
+       before TEST.
+     - medium
+     - gw_bbics gives FLAG apart from ALARM, and gw_trimctl resets and checks FLAG low before
+       each pulse, setting FAIL otherwise.
+     - Not covered yet: the logic bench with ALARM_IN high and a latch set before TEST comes
+       with the self-checking logic bench (pending ``grey-well:spec:logic_bench``).
+   * - R9
+     - A failed measure keeps its old value inside a .control loop, so a quiet trial after a
+       flagging one reads as flagged and a bisection walks to its lower bound.
+     - medium
+     - The hit bench reads FLAG from saved vectors as its maximum over a fixed window in
+       Python, with a fresh run each trial, and checks each bisection's bounds.
+     - ``tests/test_hitlib.py`` (bisection bounds, a quiet trial after a flagging one); the
+       bound checks in the hit bench.
+   * - R10
+     - The pattern run was estimated at 35 to 60 minutes a corner against a 30 minute CI.
+     - medium
+     - Ten typical cycles are timed first and the bench split if a corner needs over 20
+       minutes.
+     - The measured cost is in ``doc/memory.rst``; CI's wall time at every landing.
+   * - S1
+     - The locked corners pair ss with high resistors and ff with low ones, so the trimmed
+       ratio (set by I_ref, which goes as 1/R_inj) is never run with low resistors on slow
+       transistors; a design just within budget at ss with high R misses 0.5 with low R.
+     - high
+     - To be run: the hit bench at ss_cold and at fs_hot with low resistors, each kept as a
+       project row with the 0.5 limit.
+     - Not built yet: listed in ``signoff/pending`` (``ratio_low_resistors``).
+   * - S2
+     - The upset threshold of an idle cell is higher than that of a cell being read, because
+       the pass gate pulls the '0' node up; the ratio and flag delay were taken at too high a
+       current.
+     - high
+     - The hit bench also finds each upset threshold while word line 8 toggles at 50 MHz with
+       the bit lines held high, and uses the lower of the idle and read values for the ratio
+       and the flag delay.
+     - hit bench prints ``upset_pwell_idle_ua``, ``upset_pwell_read_ua`` and the n-well pair
+       at every corner.

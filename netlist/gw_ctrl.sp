@@ -1,0 +1,61 @@
+* memory control: input registers, clock phases, replica timing and output latches
+.subckt gw_ctrl CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RBL SENSE0 SENSE1 SENSE2 SENSE3 SENSEB0 SENSEB1 SENSEB2 SENSEB3 PCHB WLEN SAE WEN SEL0 SEL1 SEL2 SEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
+
+* clock
+XCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4
+XPC CLK VSS VSS VDD VDD PCHB sky130_fd_sc_hd__clkbuf_8
+
+* input registers
+XFA0 CK A0 VSS VSS VDD VDD COL0 COL0B sky130_fd_sc_hd__dfxbp_1
+XFA1 CK A1 VSS VSS VDD VDD COL1 COL1B sky130_fd_sc_hd__dfxbp_1
+XFA2 CK A2 VSS VSS VDD VDD ROW0 sky130_fd_sc_hd__dfxtp_1
+XFA3 CK A3 VSS VSS VDD VDD ROW1 sky130_fd_sc_hd__dfxtp_1
+XFA4 CK A4 VSS VSS VDD VDD ROW2 sky130_fd_sc_hd__dfxtp_1
+XFA5 CK A5 VSS VSS VDD VDD ROW3 sky130_fd_sc_hd__dfxtp_1
+XFWE CK WE VSS VSS VDD VDD WEQ sky130_fd_sc_hd__dfxtp_1
+XFD0 CK D0 VSS VSS VDD VDD DATA0 sky130_fd_sc_hd__dfxtp_1
+XFD1 CK D1 VSS VSS VDD VDD DATA1 sky130_fd_sc_hd__dfxtp_1
+XFD2 CK D2 VSS VSS VDD VDD DATA2 sky130_fd_sc_hd__dfxtp_1
+XFD3 CK D3 VSS VSS VDD VDD DATA3 sky130_fd_sc_hd__dfxtp_1
+
+* column select
+XS0 COL0 COL1 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor2_2
+XS1 COL0B COL1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__nor2_2
+XS2 COL0 COL1B VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__nor2_2
+XS3 COL0B COL1B VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__nor2_2
+
+* phase delays: the write driver starts once the registers and selects have settled,
+* the word line one step later so that the bit line is already low in a write
+XDL1 CLK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__clkdlybuf4s25_1
+XDL2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__clkdlybuf4s25_1
+
+* write enable, cut at once by the falling clock
+XWEN WEQ CKD1 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2
+
+* word-line enable, closed by the replica bit line
+XWLE CKD2 RBL CLK VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and3_4
+
+* replica word line through a copy of the word-line driver
+XRN VDD VDD WLEN VSS VSS VDD VDD RWLB sky130_fd_sc_hd__nand3_2
+XRD RWLB VSS VSS VDD VDD RWL sky130_fd_sc_hd__inv_4
+
+* sense enable, reads only
+XSD1 RBL VSS VSS VDD VDD RBLD1 sky130_fd_sc_hd__buf_1
+XSD2 RBLD1 VSS VSS VDD VDD RBLD2 sky130_fd_sc_hd__buf_1
+XSN RBLD2 WEQ VSS VSS VDD VDD SAEI sky130_fd_sc_hd__nor2_1
+XSB SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+
+* output latches, set or cleared by the sense amplifier that resolves, held between reads
+XLS0 SENSE0 QL0 VSS VSS VDD VDD QN0 sky130_fd_sc_hd__nor2_1
+XLR0 SENSEB0 QN0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
+XQ0 QL0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__buf_2
+XLS1 SENSE1 QL1 VSS VSS VDD VDD QN1 sky130_fd_sc_hd__nor2_1
+XLR1 SENSEB1 QN1 VSS VSS VDD VDD QL1 sky130_fd_sc_hd__nor2_1
+XQ1 QL1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__buf_2
+XLS2 SENSE2 QL2 VSS VSS VDD VDD QN2 sky130_fd_sc_hd__nor2_1
+XLR2 SENSEB2 QN2 VSS VSS VDD VDD QL2 sky130_fd_sc_hd__nor2_1
+XQ2 QL2 VSS VSS VDD VDD Q2 sky130_fd_sc_hd__buf_2
+XLS3 SENSE3 QL3 VSS VSS VDD VDD QN3 sky130_fd_sc_hd__nor2_1
+XLR3 SENSEB3 QN3 VSS VSS VDD VDD QL3 sky130_fd_sc_hd__nor2_1
+XQ3 QL3 VSS VSS VDD VDD Q3 sky130_fd_sc_hd__buf_2
+.ends gw_ctrl

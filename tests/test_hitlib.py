@@ -1,0 +1,96 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+from hitlib import BoundError, bisect, charge, crossing, first_code, trim_bits, value_at, window_max  # noqa: E402
+
+
+def ramp():
+    time = np.linspace(0, 100e-9, 1001)
+    return time, np.clip((time - 20e-9) / 10e-9, 0, 1) * 1.8
+
+
+def test_crossing_of_a_ramp():
+    time, wave = ramp()
+    assert crossing(time, wave, 0.9) == pytest.approx(25e-9, rel=1e-3)
+    assert crossing(time, wave, 0.9, start=30e-9) == pytest.approx(30e-9, rel=1e-3)
+
+
+def test_crossing_of_a_falling_edge_is_not_a_rise():
+    time, wave = ramp()
+    assert math.isnan(crossing(time, 1.8 - wave, 0.9, start=40e-9))
+
+
+def test_crossing_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        crossing([0.0, 1.0], [0.0], 0.5)
+
+
+def test_window_max_and_value_at():
+    time, wave = ramp()
+    assert window_max(time, wave, 0, 22e-9) == pytest.approx(0.36, rel=1e-3)
+    assert value_at(time, wave, 25e-9) == pytest.approx(0.9, rel=1e-6)
+    with pytest.raises(ValueError):
+        window_max(time, wave, 200e-9, 300e-9)
+    with pytest.raises(ValueError):
+        value_at(time, wave, 200e-9)
+
+
+def test_charge_of_a_known_pulse():
+    time = np.linspace(0, 200e-9, 2001)
+    current = np.where((time >= 50e-9) & (time <= 100e-9), 20e-6, 0.0)
+    assert charge(time, current, 0, 200e-9) == pytest.approx(1e-12, rel=1e-2)
+    assert charge(time, -current, 0, 200e-9) == pytest.approx(-1e-12, rel=1e-2)
+    with pytest.raises(ValueError):
+        charge(time, current, 0, 300e-9)
+
+
+def test_bisect_finds_a_known_threshold():
+    calls = []
+
+    def trial(amplitude):
+        calls.append(amplitude)
+        return amplitude >= 37e-6
+
+    quiet, active = bisect(trial, 1e-6, 400e-6, 12)
+    assert quiet < 37e-6 <= active
+    assert active == pytest.approx(37e-6, rel=0.02)
+    assert calls[:2] == [1e-6, 400e-6]
+
+
+def test_bisect_checks_both_bounds():
+    with pytest.raises(BoundError):
+        bisect(lambda amplitude: True, 1e-6, 1e-3, 5)
+    with pytest.raises(BoundError):
+        bisect(lambda amplitude: False, 1e-6, 1e-3, 5)
+    with pytest.raises(ValueError):
+        bisect(lambda amplitude: True, 1e-3, 1e-6, 5)
+
+
+def test_bisect_after_a_flagging_trial_does_not_keep_the_flag():
+    # a quiet trial that follows a flagging one must read quiet, so the threshold is not driven to the lower bound
+    seen = iter([False, True, True, False, False, True, False, True])
+    quiet, active = bisect(lambda amplitude: next(seen), 1e-6, 64e-6, 6)
+    assert 1e-6 < quiet < active < 64e-6
+
+
+def test_first_code_in_the_order_tried():
+    results = [(0, False, False, True), (1, True, False, True), (2, True, True, True), (3, True, True, True)]
+    assert first_code(results) == 2
+    assert first_code(list(reversed(results))) == 3
+    assert first_code([(0, True, True, False)]) is None
+    assert first_code([]) is None
+
+
+def test_trim_bits_are_binary_and_checked():
+    assert trim_bits(8) == [0, 0, 0, 1]
+    assert trim_bits(1) == [1, 0, 0, 0]
+    with pytest.raises(ValueError):
+        trim_bits(16)
+    with pytest.raises(ValueError):
+        trim_bits(2.5)

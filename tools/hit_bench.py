@@ -1,0 +1,190 @@
+"""Hit bench: trim search at test conditions, then upset and detection thresholds at the corner."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from hitlib import BoundError, bisect, charge, crossing, first_code, trim_bits, value_at, window_max  # noqa: E402
+from ngshared import SimulationError, Spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TEST_TEMP, TEST_VDD = 27.0, 1.8
+HIT_START, HIT_WIDTH = 30e-9, 50e-9
+STEPS = 7
+
+# brackets of the bisections (A)
+UPSET_RANGE = {"pwell": (5e-6, 320e-6), "nwell": (20e-6, 1.28e-3)}
+DETECT_LOW = 0.5e-6
+
+CELLS = [(row, 1) for row in range(16) if row != 8] + [(8, column) for column in range(16)]
+
+
+def deck(header, netlist):
+    lines = [
+        "* grey-well hit bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/netlist/gw_slice.sp",
+        f".include {ROOT}/netlist/gw_sensor.sp",
+        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n",
+        "VDD vdd 0 {vdd}",
+        "",
+        "* array side: bit lines held at VDD through the precharge devices' resistance, word lines low",
+    ]
+    lines += [f"RBL{c} bl{c} vdd 2k\nRBLB{c} blb{c} vdd 2k" for c in range(16)]
+    lines += ["RRBL rbl vdd 2k"]
+    lines += [f"RWL{r} wl{r} 0 200" for r in range(16) if r != 8]
+    lines += [
+        "RRWL rwl 0 200",
+        "VWL8 wl8d 0 PULSE(0 {rd*vdd} 5n 100p 100p 9.8n 20n)",
+        "RWL8 wl8d wl8 200",
+        "XS " + " ".join(f"bl{c}" for c in range(16)),
+        "+ " + " ".join(f"blb{c}" for c in range(16)),
+        "+ " + " ".join(f"wl{r}" for r in range(16)) + " rwl rbl vdd 0 nwtap pwtap gw_slice",
+        "",
+        "* sensor side: trim and test inputs through 1 kohm, outputs loaded by their next stage",
+    ]
+    lines += [f"VT{bit} trim{bit}d 0 {{tb{bit}*vdd}}\nRT{bit} trim{bit}d trim{bit} 1k" for bit in range(4)]
+    lines += [
+        "VRST rstd 0 PWL(0 0 {trst} 0 {trst+100p} {vdd} {trst+5n} {vdd} {trst+5.1n} 0 {trst+110n} 0 {trst+110.1n} {vdd} {trst+115n} {vdd} {trst+115.1n} 0)",
+        "RRST rstd rst 1k",
+        "VIP injpd 0 PULSE(0 {ip*vdd} 30n 100p 100p 50n 1)",
+        "RIP injpd injp 1k",
+        "VIN injnd 0 PULSE(0 {in*vdd} 140n 100p 100p 50n 1)",
+        "RIN injnd injn 1k",
+        "RAIN alarmin 0 1k",
+        "XSEN nwtap pwtap trim0 trim1 trim2 trim3 rst injp injn alarmin flag alarm vdd 0 gw_sensor",
+        "CFLAG flag 0 10f",
+        "CALARM alarm 0 10f",
+        "",
+        "* photocurrent: 50 ns at half height with 1 ns edges, from the '1' node into the p-well or from the n-well into the '0' node",
+        "IHP xs.xr8.xc1.q xs.s4pwa0 PULSE(0 {ap} 30n 1n 1n 49n 1)",
+        "IHN xs.s4nwa0 xs.xr8.xc1.qb PULSE(0 {an} 30n 1n 1n 49n 1)",
+        "",
+        "* every real bitcell starts from a stored value, because the operating point of a cell is metastable",
+    ]
+    for row, column in CELLS:
+        one = (row, column) == (8, 1) or (row + column) % 2
+        lines.append(f".ic v(xs.xr{row}.xc{column}.q)={{{int(one)}*vdd}} v(xs.xr{row}.xc{column}.qb)={{{1 - int(one)}*vdd}}")
+    return "\n".join(lines)
+
+
+class Bench:
+    def __init__(self, spice, vdd, temp):
+        self.spice, self.vdd, self.temp = spice, vdd, temp
+        self.code = 8
+        self.cache = {}
+
+    def conditions(self, vdd, temp):
+        self.vdd, self.temp = vdd, temp
+
+    def run(self, stop, **params):
+        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9}
+        values |= dict(zip(("tb0", "tb1", "tb2", "tb3"), trim_bits(self.code)))
+        values |= params
+        saves = ["v(flag)", "v(xs.xr8.xc1.q)", "i(vdd)"] + [f"@r.xs.rpt{k}[i]" for k in range(5)] + [f"@r.xs.rnt{k}[i]" for k in range(5)]
+        return self.spice.transient(0.1e-9, stop, values, self.temp, saves)
+
+    def hit(self, well, amplitude, read=False):
+        """One pulse after a reset: (flagged, upset, time, vectors)."""
+        key = (well, amplitude, read, self.code, self.vdd, self.temp)
+        if key not in self.cache:
+            time, wave = self.run(250e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 10e-9})
+            flagged = window_max(time, wave["v(flag)"], HIT_START, 200e-9) > self.vdd / 2
+            upset = value_at(time, wave["v(xs.xr8.xc1.q)"], 200e-9) < self.vdd / 2
+            quiet = window_max(time, wave["v(flag)"], 20e-9, HIT_START) < self.vdd / 2
+            self.cache[key] = (flagged and quiet, upset, time, wave)
+        return self.cache[key]
+
+    def search(self):
+        """Codes from least to most sensitive, each with a reset and a check before each reference pulse."""
+        results = []
+        for code in range(16):
+            self.code = code
+            time, wave = self.run(240e-9, ip=1, **{"in": 1})
+            flag = wave["v(flag)"]
+            quiet = max(window_max(time, flag, 20e-9, 29e-9), window_max(time, flag, 128e-9, 139e-9)) < self.vdd / 2
+            flagged_p = window_max(time, flag, 30e-9, 120e-9) > self.vdd / 2
+            flagged_n = window_max(time, flag, 140e-9, 240e-9) > self.vdd / 2
+            results.append((code, flagged_p, flagged_n, quiet))
+            print(f"search code {code}: pwell {int(flagged_p)} nwell {int(flagged_n)} quiet {int(quiet)}", flush=True)
+            if first_code(results) is not None:
+                break
+        return first_code(results)
+
+    def threshold(self, well, kind, low, high, read=False):
+        index = 0 if kind == "flag" else 1
+        try:
+            return bisect(lambda amplitude: self.hit(well, amplitude, read)[index], low, high, STEPS)[1]
+        except BoundError as error:
+            print(f"note: {kind} threshold, {well}{' read' if read else ''}: {error}")
+            return math.nan
+
+    def reference(self, well):
+        """Charge that the reference pulse draws from VDD beyond the quiet run's, over its 50 ns."""
+        window = (25e-9, 350e-9)
+        time, base = self.run(350e-9, trst=400e-9)
+        quiet = charge(time, -base["i(vdd)"], *window)
+        time, wave = self.run(350e-9, **({"ip": 1} if well == "pwell" else {"in": 1}), trst=400e-9)
+        return (charge(time, -wave["i(vdd)"], *window) - quiet) / HIT_WIDTH
+
+    def tap_share(self, well, amplitude):
+        flagged, upset, time, wave = self.hit(well, amplitude)
+        sign, name = (1, "rpt") if well == "pwell" else (-1, "rnt")
+        tap = sum(charge(time, sign * wave[f"@r.xs.{name}{k}[i]"], 25e-9, 250e-9) for k in range(5))
+        return tap / (amplitude * HIT_WIDTH)
+
+
+def report(name, value, scale=1.0):
+    print(f"{name} = {value * scale:.6g}" if math.isfinite(value) else f"{name} = nan")
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    spice = Spice()
+    spice.load(deck(header, netlist))
+    bench = Bench(spice, TEST_VDD, TEST_TEMP)
+
+    # trim search at test conditions
+    held = bench.search()
+    report("code", held if held is not None else math.nan)
+
+    # thresholds at the corner
+    bench.conditions(vdd, temp)
+    figures = {}
+    for well in ("pwell", "nwell"):
+        low, high = UPSET_RANGE[well]
+        idle = bench.threshold(well, "upset", low, high)
+        read = bench.threshold(well, "upset", low, high, read=True)
+        upset = min(idle, read)
+        figures[f"upset_{well}_idle_ua"], figures[f"upset_{well}_read_ua"] = idle * 1e6, read * 1e6
+        bench.code = 8
+        figures[f"detect_{well}_code8_ua"] = bench.threshold(well, "flag", DETECT_LOW, 2 * high) * 1e6
+        if held is None or not math.isfinite(upset):
+            figures |= {f"ratio_{well}": math.nan, f"flag_delay_{well}_ns": math.nan, f"ref_over_upset_{well}": math.nan}
+            continue
+        bench.code = held
+        detect = bench.threshold(well, "flag", DETECT_LOW, 2 * upset)
+        figures[f"detect_{well}_ua"] = detect * 1e6
+        figures[f"ratio_{well}"] = detect / upset
+        flagged, upset_seen, time, wave = bench.hit(well, upset)
+        figures[f"flag_delay_{well}_ns"] = (crossing(time, wave["v(flag)"], vdd / 2, HIT_START) - HIT_START) * 1e9
+        reference = bench.reference(well)
+        figures[f"ref_{well}_ua"] = reference * 1e6
+        figures[f"ref_over_upset_{well}"] = reference / upset
+        if math.isfinite(detect):
+            figures[f"tap_share_{well}"] = bench.tap_share(well, detect)
+    for name, value in figures.items():
+        report(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

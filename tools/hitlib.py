@@ -1,0 +1,87 @@
+"""Threshold searches and waveform measures of the hit bench."""
+
+import math
+
+import numpy as np
+
+
+def crossing(time, wave, level, start=0.0):
+    """First time at or after start at which wave is at or above level, interpolated; nan if never."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and wave need the same length, two points at least")
+    found = np.flatnonzero((wave >= level) & (time >= start))
+    if not found.size:
+        return math.nan
+    index = found[0]
+    if index == 0 or time[index - 1] < start:
+        return float(time[index])
+    fraction = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def window_max(time, wave, start, stop):
+    """Largest value in [start, stop]. A window with no sample is an error, never a quiet flag."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= start) & (time <= stop)
+    if time.shape != wave.shape or not inside.any():
+        raise ValueError(f"no sample between {start:g} and {stop:g} s")
+    return float(wave[inside].max())
+
+
+def value_at(time, wave, when):
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or not time[0] <= when <= time[-1]:
+        raise ValueError(f"{when:g} s is outside the run")
+    return float(np.interp(when, time, wave))
+
+
+def charge(time, current, start, stop):
+    """Integral of current over [start, stop], trapezoidal, with the ends interpolated."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the window must lie inside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(values, points))
+
+
+class BoundError(RuntimeError):
+    """The bracket of a bisection does not hold the threshold."""
+
+
+def bisect(trial, low, high, steps):
+    """Least amplitude for which trial(amplitude) is true, by geometric bisection between checked bounds.
+
+    Returns (quiet, active): the largest amplitude found false and the smallest found true."""
+    if not 0 < low < high or steps < 1:
+        raise ValueError("bisect needs 0 < low < high and one step at least")
+    if trial(low):
+        raise BoundError(f"the lower bound {low:g} already acts")
+    if not trial(high):
+        raise BoundError(f"the upper bound {high:g} does not act")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if trial(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def first_code(results):
+    """The first code, in the order tried, whose reference pulses flagged on both wells; None if there is none.
+
+    results is a list of (code, flagged_pwell, flagged_nwell, quiet_before_each_pulse)."""
+    for code, flagged_p, flagged_n, quiet in results:
+        if quiet and flagged_p and flagged_n:
+            return code
+    return None
+
+
+def trim_bits(code):
+    """TRIM3..0 levels (0 or 1) for a code 0..15; leg k is on while bit k is 0."""
+    if not 0 <= int(code) <= 15 or int(code) != code:
+        raise ValueError(f"trim code {code!r} is not 0 to 15")
+    return [(int(code) >> bit) & 1 for bit in range(4)]
