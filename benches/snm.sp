@@ -1,10 +1,73 @@
-* read snm trial
-.include netlist/gw_bitcell.sp
+* gw_bitcell read butterfly with the wells biased through gw_bbics at code 8
+
 VDD vdd 0 {vdd}
-x1 vdd vdd vdd vdd 0 vdd 0 gw_bitcell
+VSS vss 0 0
+
+* read condition, word line high and both bit lines at vdd
+RBL bl vdd 100
+RBLB blb vdd 100
+RWL wl vdd 100
+
+X1 bl blb wl vdd vss nwtap pwtap gw_bitcell
+
+* sensor at code 8, out of reset
+RT0 t0 vss 1k
+RT1 t1 vss 1k
+RT2 t2 vss 1k
+RT3 t3 vdd 1k
+RRST rst vss 1k
+RPOR por vss 1k
+RAI ain vss 1k
+XS nwtap pwtap t0 t1 t2 t3 rst por ain flag alarm vdd vss gw_bbics
+XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
+XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
+
+* lumped well loads; the junctions sit on off transistors and the p-well to deep n-well junction is its
+* capacitance at 1.8 V reverse bias, because the kit's pw2nd and pw2dn diodes stop ngspice once a well moves
+XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0
+XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0
+CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
+XDDN vss nwtap sky130_fd_pr__model__parasitic__diode_ps2dn area=1800 perim=180
+
+* seevinck fixture: u is the rotated axis, each half-cell is forced in turn
+* through a resistor switched between 1 mohm and 1 tohm
+VU u 0 0
+BQ fq 0 v = v(x1.qb) + 1.41421356*v(u)
+BQB fqb 0 v = v(x1.q) - 1.41421356*v(u)
+RFQ fq x1.q 1e12
+RFQB fqb x1.qb 1e12
+
 .control
+save v(x1.q) v(x1.qb) v(u) v(vdd)
 op
-let qv = v(x1.q)
-print qv
+let umax = v(vdd) / 1.41421356
+set ustop = $&umax
+set ustart = -$&umax
+
+alter rfq = 1e-3
+alter rfqb = 1e12
+dc vu $ustart $ustop 2m
+let va = (v(x1.q) + v(x1.qb)) / 1.41421356
+let ua = v(u)
+set plot_a = $curplot
+
+alter rfq = 1e12
+alter rfqb = 1e-3
+dc vu $ustart $ustop 2m
+let vb = (v(x1.q) + v(x1.qb)) / 1.41421356
+
+* lobes on either side of u = 0, diagonal over root 2 is the square's side
+let gap = {$plot_a}.va - vb
+let right_gap = -gap * (v(u) gt 0)
+let left_gap = gap * (v(u) lt 0)
+let lobe_right = vecmax(right_gap) / 1.41421356
+let lobe_left = vecmax(left_gap) / 1.41421356
+let read_snm_mv = 1000 * lobe_right
+if lobe_left lt lobe_right
+  let read_snm_mv = 1000 * lobe_left
+end
+let lobe_right_mv = 1000 * lobe_right
+let lobe_left_mv = 1000 * lobe_left
+print read_snm_mv lobe_right_mv lobe_left_mv
 .endc
 .end

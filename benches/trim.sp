@@ -4,14 +4,15 @@
 
 .param tclk = 25n
 .param tstart = 300n
-.param tstop = 20u
+.param tstop = 17u
 .csparam vhalf = {vdd/2}
 .csparam tclk = {tclk}
 .csparam tstop = {tstop}
 
-* supplies
+* supply
+* every VSS is ground itself, because a 0 V source for it stops gear at the first injector
+* pulse (timestep too small on its branch)
 VDD vdd 0 {vdd}
-VSS vss 0 0
 
 * tester: 40 MHz clock, reset, then test mode
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
@@ -42,27 +43,27 @@ Aof [trim3_d trim2_d trim1_d trim0_d inj_p_d inj_n_d sensor_rst_d
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * drivers into the sensor
-Xbt0 trim0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
-Xbt1 trim1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
-Xbt2 trim2_l vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
-Xbt3 trim3_l vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
-Xbip inj_p_l vss vss vdd vdd inj_p sky130_fd_sc_hd__buf_2
-Xbin inj_n_l vss vss vdd vdd inj_n sky130_fd_sc_hd__buf_2
-Xbrs sensor_rst_l vss vss vdd vdd sensor_rst sky130_fd_sc_hd__buf_2
+Xbt0 trim0_l 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xbt1 trim1_l 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xbt2 trim2_l 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xbt3 trim3_l 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xbip inj_p_l 0 0 vdd vdd inj_p sky130_fd_sc_hd__buf_2
+Xbin inj_n_l 0 0 vdd vdd inj_n sky130_fd_sc_hd__buf_2
+Xbrs sensor_rst_l 0 0 vdd vdd sensor_rst sky130_fd_sc_hd__buf_2
 
 * receivers of the sensor's outputs
-Xrf flag vss vss vdd vdd flag_rx sky130_fd_sc_hd__buf_1
-Xra alarm vss vss vdd vdd alarm_rx sky130_fd_sc_hd__buf_1
+Xrf flag 0 0 vdd vdd flag_rx sky130_fd_sc_hd__buf_1
+Xra alarm 0 0 vdd vdd alarm_rx sky130_fd_sc_hd__buf_1
 Cra alarm_rx 0 5f
 
 * sensor and its well load
-Xsensor nwtap pwtap trim0 trim1 trim2 trim3 sensor_rst inj_p inj_n alarm_in flag alarm vdd vss
+Xsensor nwtap pwtap trim0 trim1 trim2 trim3 sensor_rst inj_p inj_n alarm_in flag alarm vdd 0
 + gw_sensor
 
 * slice idle: bit lines precharged, word lines off
 Xslice bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd vss nwtap pwtap
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vdd 0 nwtap pwtap
 + gw_slice
 Rbl0 bl0 vdd 1k
 Rbl1 bl1 vdd 1k
@@ -97,23 +98,23 @@ Rblb13 blb13 vdd 1k
 Rblb14 blb14 vdd 1k
 Rblb15 blb15 vdd 1k
 Rrbl rbl vdd 1k
-Rwl0 wl0 vss 1k
-Rwl1 wl1 vss 1k
-Rwl2 wl2 vss 1k
-Rwl3 wl3 vss 1k
-Rwl4 wl4 vss 1k
-Rwl5 wl5 vss 1k
-Rwl6 wl6 vss 1k
-Rwl7 wl7 vss 1k
-Rwl8 wl8 vss 1k
-Rwl9 wl9 vss 1k
-Rwl10 wl10 vss 1k
-Rwl11 wl11 vss 1k
-Rwl12 wl12 vss 1k
-Rwl13 wl13 vss 1k
-Rwl14 wl14 vss 1k
-Rwl15 wl15 vss 1k
-Rrwl rwl vss 1k
+Rwl0 wl0 0 1k
+Rwl1 wl1 0 1k
+Rwl2 wl2 0 1k
+Rwl3 wl3 0 1k
+Rwl4 wl4 0 1k
+Rwl5 wl5 0 1k
+Rwl6 wl6 0 1k
+Rwl7 wl7 0 1k
+Rwl8 wl8 0 1k
+Rwl9 wl9 0 1k
+Rwl10 wl10 0 1k
+Rwl11 wl11 0 1k
+Rwl12 wl12 0 1k
+Rwl13 wl13 0 1k
+Rwl14 wl14 0 1k
+Rwl15 wl15 0 1k
+Rrwl rwl 0 1k
 
 .control
 save v(trim0) v(trim1) v(trim2) v(trim3) v(inj_p) v(inj_n) v(sensor_rst) v(flag)

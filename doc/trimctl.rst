@@ -68,7 +68,7 @@ A search starts when TEST is seen high. DONE and FAIL are cleared and the search
      - 4
      - sensor_rst asserted
    * - settle
-     - 12
+     - 8
      - sensor_rst released, wells settle at the new code
    * - check
      - 0
@@ -81,9 +81,10 @@ A search starts when TEST is seen high. DONE and FAIL are cleared and the search
      - FLAG is sampled on the last edge, which also asserts sensor_rst
 
 The sample is taken from the second synchroniser flip-flop, so it reflects FLAG as it was two
-cycles before the reset edge (100 ns after the pulse starts). One code takes 44 cycles (1.1 us),
-and a search through all 16 codes ends about 17.8 us after TEST rises. The cycle counts are
-module parameters.
+cycles before the reset edge (100 ns after the pulse starts). One code takes 36 cycles (0.9 us),
+and a search through all 16 codes ends about 14.8 us after TEST rises. The cycle counts are
+module parameters. Settle lasts 200 ns, at least four well time constants (R_leg C_pw of 19
+to 45 ns).
 
 The code changes on the same edge that asserts sensor_rst, so the trim lines never move while
 the sensor is armed. After the decision, sensor_rst is held for one more clear step to remove
@@ -127,7 +128,7 @@ on every line, so TRIM, RST, INJ_P and INJ_N have real driver edges. FLAG and AL
 VDD/2. Every bridge and the ``d_cosim`` instance are given 10 ps delays in place of the 1 ns
 defaults.
 
-The run stops when DONE rises, or at 20 us. The testbench then repeats the search from the
+The run stops when DONE rises, or at 17 us. The testbench then repeats the search from the
 analog waveforms alone. For every code it takes the largest FLAG voltage between the start of
 each reference pulse and the control's sample time (two clock periods before the reset that
 follows the pulse), and the first code at which both legs exceed VDD/2 is the testbench's own

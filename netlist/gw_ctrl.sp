@@ -3,7 +3,9 @@
 
 * clock
 XCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4
-XPC CLK VSS VSS VDD VDD PCHB sky130_fd_sc_hd__clkbuf_8
+
+* precharge waits for the word-line enable to drop, so that a recovering RBL cannot reopen it
+XPC CLK CKA VSS VSS VDD VDD PCHB sky130_fd_sc_hd__or2_4
 
 * input registers
 XFA0 CK A0 VSS VSS VDD VDD COL0 COL0B sky130_fd_sc_hd__dfxbp_1
@@ -33,11 +35,13 @@ XDL2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__clkdlybuf4s25_1
 XWEN WEQ CKD1 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2
 
 * word-line enable, closed by the replica bit line
-XWLE CKD2 RBL CLK VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and3_4
+XWA CKD2 CLK VSS VSS VDD VDD CKA sky130_fd_sc_hd__and2_1
+XWN CKA RBL VSS VSS VDD VDD WLENB sky130_fd_sc_hd__nand2_2
+XWLE WLENB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_8
 
-* replica word line through a copy of the word-line driver
-XRN VDD VDD WLEN VSS VSS VDD VDD RWLB sky130_fd_sc_hd__nand3_2
-XRD RWLB VSS VSS VDD VDD RWL sky130_fd_sc_hd__inv_4
+* replica word line one buffer behind WLEN: it leads the word lines by part of the row decoder's
+* delay, so the replica closes them sooner than a full copy of the decoder would
+XRWL WLEN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2
 
 * sense enable, reads only
 XSD1 RBL VSS VSS VDD VDD RBLD1 sky130_fd_sc_hd__buf_1
@@ -48,14 +52,14 @@ XSB SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 * output latches, set or cleared by the sense amplifier that resolves, held between reads
 XLS0 SENSE0 QL0 VSS VSS VDD VDD QN0 sky130_fd_sc_hd__nor2_1
 XLR0 SENSEB0 QN0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
-XQ0 QL0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__buf_2
+XQ0 QN0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__inv_2
 XLS1 SENSE1 QL1 VSS VSS VDD VDD QN1 sky130_fd_sc_hd__nor2_1
 XLR1 SENSEB1 QN1 VSS VSS VDD VDD QL1 sky130_fd_sc_hd__nor2_1
-XQ1 QL1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__buf_2
+XQ1 QN1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__inv_2
 XLS2 SENSE2 QL2 VSS VSS VDD VDD QN2 sky130_fd_sc_hd__nor2_1
 XLR2 SENSEB2 QN2 VSS VSS VDD VDD QL2 sky130_fd_sc_hd__nor2_1
-XQ2 QL2 VSS VSS VDD VDD Q2 sky130_fd_sc_hd__buf_2
+XQ2 QN2 VSS VSS VDD VDD Q2 sky130_fd_sc_hd__inv_2
 XLS3 SENSE3 QL3 VSS VSS VDD VDD QN3 sky130_fd_sc_hd__nor2_1
 XLR3 SENSEB3 QN3 VSS VSS VDD VDD QL3 sky130_fd_sc_hd__nor2_1
-XQ3 QL3 VSS VSS VDD VDD Q3 sky130_fd_sc_hd__buf_2
+XQ3 QN3 VSS VSS VDD VDD Q3 sky130_fd_sc_hd__inv_2
 .ends gw_ctrl

@@ -2,7 +2,7 @@
 
 module gw_trimctl #(
     parameter int unsigned RESET_CYCLES = 4,
-    parameter int unsigned SETTLE_CYCLES = 12,
+    parameter int unsigned SETTLE_CYCLES = 8,
     parameter int unsigned PULSE_CYCLES = 2,
     parameter int unsigned WAIT_CYCLES = 4,
     parameter logic [3:0] DEFAULT_CODE = 4'd8

@@ -1,0 +1,65 @@
+* gw_sensor power-up, hit and reset with lumped well loads
+.include netlist/gw_sensor.sp
+
+.param tramp=1u
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+VSS vss 0 0
+
+* inputs, trim code 8
+RT0 t0 vss 1k
+RT1 t1 vss 1k
+RT2 t2 vss 1k
+RT3 t3 vdd 1k
+RIP injp vss 1k
+RIN injn vss 1k
+RAI ain vss 1k
+VRST rsts 0 pwl(0 0 5u 0 5.0001u {vdd} 5.1u {vdd} 5.1001u 0)
+RRST rsts rst 1k
+
+X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
+
+* output loads
+XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
+XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
+
+* lumped well loads; the junctions sit on off transistors and the p-well to deep n-well junction is its
+* capacitance at 1.8 V reverse bias, because the kit's pw2nd and pw2dn diodes stop ngspice once a well moves
+XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0
+XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0
+CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
+XDDN vss nwtap sky130_fd_pr__model__parasitic__diode_ps2dn area=1800 perim=180
+
+* hit into the p-well, 50 ns, far above threshold
+IHIT vss pwtap pwl(0 0 4u 0 4.001u 60u 4.05u 60u 4.051u 0)
+
+.control
+save v(flag) v(alarm) v(x1.xbbics.outa) v(x1.xbbics.outb) v(pwtap) v(nwtap) v(vdd)
+tran 1n 6.5u
+meas tran flag_ramp_fast find v(flag) at=3u
+meas tran alarm_ramp_fast find v(alarm) at=3u
+let latch = v(x1.xbbics.outa) - v(x1.xbbics.outb)
+meas tran latch_ramp_fast find latch at=3u
+meas tran flag_hit max v(flag) from=4u to=4.9u
+meas tran alarm_reset find v(alarm) at=6.4u
+set stand1 = $&flag_ramp_fast
+set stand2 = $&alarm_ramp_fast
+set hit = $&flag_hit
+meas tran supply_fast find v(vdd) at=3u
+set half1 = $&supply_fast
+set after = $&alarm_reset
+
+alterparam tramp=1m
+reset
+tran 10n 1.003m
+meas tran flag_ramp_slow find v(flag) at=1.002m
+meas tran alarm_ramp_slow find v(alarm) at=1.002m
+let latch = v(x1.xbbics.outa) - v(x1.xbbics.outb)
+meas tran latch_ramp_slow find latch at=1.002m
+let half = $half1 / 2
+let stood = ($stand1 gt half) + ($stand2 gt half) + (flag_ramp_slow gt half) + (alarm_ramp_slow gt half)
+let alarm_after_ramp = stood gt 0
+let hit_detected = $hit gt half
+let alarm_after_reset = ($after gt half) or (hit_detected eq 0)
+print alarm_after_ramp alarm_after_reset hit_detected
+.endc
+.end
