@@ -155,3 +155,27 @@ The testbench runs through signoff only, one corner at a time::
 
    make rtl
    signoff sim signoff/grey-well.toml trim --corner tt -j 2
+
+Results
+-------
+
+The run below was made with ``signoff sim signoff/grey-well.toml trim --corner tt -j 2`` on the
+schematics of ``gw_sensor`` and ``gw_slice`` (run folder
+``build/signoff/grey-well.sim.trim``). It took 7.5 minutes.
+
+.. list-table:: Trim search at tt
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - search_ok
+     - 1
+   * - code
+     - 14
+   * - bench_code
+     - 14
+   * - search_time_us
+     - 14.0
+
+In that run the n-well reference sets FLAG from code 6 upwards and the p-well reference only at
+code 14, so the p-well leg decides the code and leaves one code of margin at typical.

@@ -1,11 +1,8 @@
-* memory control: input registers, clock phases, replica timing and output latches
-.subckt gw_ctrl CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RBL SENSE0 SENSE1 SENSE2 SENSE3 SENSEB0 SENSEB1 SENSEB2 SENSEB3 PCHB WLEN SAE WEN SEL0 SEL1 SEL2 SEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
+.subckt gw_ctrl CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RBL SENSE0 SENSE1 SENSE2 SENSE3 SENSEB0 SENSEB1 SENSEB2 SENSEB3
++ PCHB WLEN SAE WEN SEL0 SEL1 SEL2 SEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
 
 * clock
-XCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4
-
-* precharge waits for the word-line enable to drop, so that a recovering RBL cannot reopen it
-XPC CLK CKA VSS VSS VDD VDD PCHB sky130_fd_sc_hd__or2_4
+XCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4 $ eleven flop clock pins
 
 * input registers
 XFA0 CK A0 VSS VSS VDD VDD COL0 COL0B sky130_fd_sc_hd__dfxbp_1
@@ -21,38 +18,47 @@ XFD2 CK D2 VSS VSS VDD VDD DATA2 sky130_fd_sc_hd__dfxtp_1
 XFD3 CK D3 VSS VSS VDD VDD DATA3 sky130_fd_sc_hd__dfxtp_1
 
 * column select
-XS0 COL0 COL1 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor2_2
+XS0 COL0 COL1 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor2_2 $ eight pass gates and 50 um of wire
 XS1 COL0B COL1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__nor2_2
 XS2 COL0 COL1B VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__nor2_2
 XS3 COL0B COL1B VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__nor2_2
 
-* phase delays: the write driver starts once the registers and selects have settled,
-* the word line one step later so that the bit line is already low in a write
+* phase delays
+* CKD1 comes after the registers and selects settle (clock to q plus a nor2), CKD2 one step later,
+* so that in a write the bit line is already low when the word line opens
 XDL1 CLK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__clkdlybuf4s25_1
 XDL2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__clkdlybuf4s25_1
 
-* write enable, cut at once by the falling clock
-XWEN WEQ CKD1 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2
+* write enable, cut by the falling clock itself
+XWEN WEQ CKD1 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2 $ four write drivers
 
 * word-line enable, closed by the replica bit line
 XWA CKD2 CLK VSS VSS VDD VDD CKA sky130_fd_sc_hd__and2_1
-XWN CKA RBL VSS VSS VDD VDD WLENB sky130_fd_sc_hd__nand2_2
-XWLE WLENB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_8
+XWN CKA RBL VSS VSS VDD VDD WLENB sky130_fd_sc_hd__nand2_2 $ single pmos on RBL, so it trips early on the falling edge
+XWLE WLENB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_8 $ sixteen nand3 inputs and 40 um of wire
 
-* replica word line one buffer behind WLEN: it leads the word lines by part of the row decoder's
-* delay, so the replica closes them sooner than a full copy of the decoder would
-XRWL WLEN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2
+* replica word line
+* RWL is one buffer behind WLEN and so leads the word lines by part of the decoder delay. A copy
+* of the whole decoder path lets the bit lines swing further, and RWL straight from WLENB closes
+* the word line before it reaches VDD.
+XRWL WLEN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2 $ four replica pass gates
 
-* sense enable, reads only
+* precharge
+* PCHB falls only after CKA, so that RBL, recovering under precharge, cannot reopen WLEN while the
+* clock edge is still on its way through the and2
+XPC CLK CKA VSS VSS VDD VDD PCHB sky130_fd_sc_hd__or2_4 $ 21 precharge blocks and 50 um of wire, about 110 ff
+
+* sense enable, reads only; two buffers let the bit line pass the column mux threshold
 XSD1 RBL VSS VSS VDD VDD RBLD1 sky130_fd_sc_hd__buf_1
 XSD2 RBLD1 VSS VSS VDD VDD RBLD2 sky130_fd_sc_hd__buf_1
 XSN RBLD2 WEQ VSS VSS VDD VDD SAEI sky130_fd_sc_hd__nor2_1
-XSB SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+XSB SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4 $ four sense amplifiers and 40 um of wire
 
-* output latches, set or cleared by the sense amplifier that resolves, held between reads
+* output latches
+* both sense outputs are low between reads, so each nor latch holds the last read until the next
 XLS0 SENSE0 QL0 VSS VSS VDD VDD QN0 sky130_fd_sc_hd__nor2_1
 XLR0 SENSEB0 QN0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
-XQ0 QN0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__inv_2
+XQ0 QN0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__inv_2 $ 10 ff of next stage
 XLS1 SENSE1 QL1 VSS VSS VDD VDD QN1 sky130_fd_sc_hd__nor2_1
 XLR1 SENSEB1 QN1 VSS VSS VDD VDD QL1 sky130_fd_sc_hd__nor2_1
 XQ1 QN1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__inv_2

@@ -1,9 +1,8 @@
-* grey-well macro: array, sensor and memory periphery
 .include gw_array.sp
 .include gw_sensor.sp
 .subckt gw_macro CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RST TRIM0 TRIM1 TRIM2 TRIM3 INJ_P INJ_N ALARM_IN Q0 Q1 Q2 Q3 FLAG ALARM VDD VSS
 
-* array and well sensor; the wells reach only the sensor
+* array and sensor, the well taps reach nothing else
 XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDD VSS NWTAP PWTAP gw_array
@@ -57,7 +56,7 @@ XPDL3 PCHB DL3 DLB3 VDD VSS gw_precharge
 XWD3 DATA3 WEN DL3 DLB3 VDD VSS gw_write_driver
 XSA3 DL3 DLB3 SAE SENSE3 SENSEB3 VDD VSS gw_sense_amp
 
-* est. wire loads, periphery side at 0.17 ff/um; the array holds its own bit-line and word-line wires
+* est. wire loads at 0.17 ff/um, periphery side only since gw_array holds the wires over the cells
 * bit lines through precharge and mux, 10 um
 CBL0 BL0 VSS 1.7f
 CBLB0 BLB0 VSS 1.7f

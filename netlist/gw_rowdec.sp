@@ -1,4 +1,3 @@
-* row decoder: 2+2 predecode, nand3 gated by WLEN, inverter word-line drivers
 .subckt gw_rowdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * address complements
@@ -17,7 +16,8 @@ XPH1 A2B A3 VSS VSS VDD VDD PH1 sky130_fd_sc_hd__nor2_2
 XPH2 A2 A3B VSS VSS VDD VDD PH2 sky130_fd_sc_hd__nor2_2
 XPH3 A2B A3B VSS VSS VDD VDD PH3 sky130_fd_sc_hd__nor2_2
 
-* word-line drivers: inv_4 gives a word-line edge near 60 ps into 16 cells and 7 fF of wire
+* word-line drivers
+* inv_4 drives 32 pass gates and 8 fF of wire with about a 100 ps edge at tt
 XN0 PL0 PH0 WLEN VSS VSS VDD VDD WLB0 sky130_fd_sc_hd__nand3_2
 XD0 WLB0 VSS VSS VDD VDD WL0 sky130_fd_sc_hd__inv_4
 XN1 PL1 PH0 WLEN VSS VSS VDD VDD WLB1 sky130_fd_sc_hd__nand3_2

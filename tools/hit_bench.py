@@ -13,7 +13,9 @@ from ngshared import SimulationError, Spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TEST_TEMP, TEST_VDD = 27.0, 1.8
 HIT_START, HIT_WIDTH = 30e-9, 50e-9
-STEPS = 7
+# the cell has settled and the well has decayed below the trigger 50 ns after the pulse
+SETTLED = 130e-9
+STEPS = 6
 
 # brackets of the bisections (A)
 UPSET_RANGE = {"pwell": (5e-6, 320e-6), "nwell": (20e-6, 1.28e-3)}
@@ -29,7 +31,7 @@ def deck(header, netlist):
         f".include {netlist}",
         f".include {ROOT}/netlist/gw_slice.sp",
         f".include {ROOT}/netlist/gw_sensor.sp",
-        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n",
+        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2",
         "VDD vdd 0 {vdd}",
         "",
         "* array side: bit lines held at VDD through the precharge devices' resistance, word lines low",
@@ -39,7 +41,7 @@ def deck(header, netlist):
     lines += [f"RWL{r} wl{r} 0 200" for r in range(16) if r != 8]
     lines += [
         "RRWL rwl 0 200",
-        "VWL8 wl8d 0 PULSE(0 {rd*vdd} 5n 100p 100p 9.8n 20n)",
+        "VWL8 wl8d 0 PULSE(0 {rd*vdd} 5n 100p 100p 1.8n 20n)",
         "RWL8 wl8d wl8 200",
         "XS " + " ".join(f"bl{c}" for c in range(16)),
         "+ " + " ".join(f"blb{c}" for c in range(16)),
@@ -49,7 +51,7 @@ def deck(header, netlist):
     ]
     lines += [f"VT{bit} trim{bit}d 0 {{tb{bit}*vdd}}\nRT{bit} trim{bit}d trim{bit} 1k" for bit in range(4)]
     lines += [
-        "VRST rstd 0 PWL(0 0 {trst} 0 {trst+100p} {vdd} {trst+5n} {vdd} {trst+5.1n} 0 {trst+110n} 0 {trst+110.1n} {vdd} {trst+115n} {vdd} {trst+115.1n} 0)",
+        "VRST rstd 0 PWL(0 0 {trst} 0 {trst+100p} {vdd} {trst+5n} {vdd} {trst+5.1n} 0 {trst2} 0 {trst2+100p} {vdd} {trst2+5n} {vdd} {trst2+5.1n} 0)",
         "RRST rstd rst 1k",
         "VIP injpd 0 PULSE(0 {ip*vdd} 30n 100p 100p 50n 1)",
         "RIP injpd injp 1k",
@@ -82,21 +84,22 @@ class Bench:
         self.vdd, self.temp = vdd, temp
 
     def run(self, stop, **params):
-        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9}
+        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9, "trst2": 2.0}
         values |= dict(zip(("tb0", "tb1", "tb2", "tb3"), trim_bits(self.code)))
         values |= params
         saves = ["v(flag)", "v(xs.xr8.xc1.q)", "i(vdd)"] + [f"@r.xs.rpt{k}[i]" for k in range(5)] + [f"@r.xs.rnt{k}[i]" for k in range(5)]
-        return self.spice.transient(0.1e-9, stop, values, self.temp, saves)
+        return self.spice.transient(0.5e-9, stop, values, self.temp, saves)
 
     def hit(self, well, amplitude, read=False):
         """One pulse after a reset: (flagged, upset, time, vectors)."""
         key = (well, amplitude, read, self.code, self.vdd, self.temp)
         if key not in self.cache:
-            time, wave = self.run(250e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 10e-9})
-            flagged = window_max(time, wave["v(flag)"], HIT_START, 200e-9) > self.vdd / 2
-            upset = value_at(time, wave["v(xs.xr8.xc1.q)"], 200e-9) < self.vdd / 2
+            time, wave = self.run(SETTLED + 10e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 10e-9})
+            flagged = window_max(time, wave["v(flag)"], HIT_START, SETTLED) > self.vdd / 2
+            upset = value_at(time, wave["v(xs.xr8.xc1.q)"], SETTLED) < self.vdd / 2
             quiet = window_max(time, wave["v(flag)"], 20e-9, HIT_START) < self.vdd / 2
             self.cache[key] = (flagged and quiet, upset, time, wave)
+            print(f"trial {well}{' read' if read else ''} code {self.code} {amplitude * 1e6:.4g} ua: flag {int(flagged)} upset {int(upset)}", flush=True)
         return self.cache[key]
 
     def search(self):
@@ -104,7 +107,7 @@ class Bench:
         results = []
         for code in range(16):
             self.code = code
-            time, wave = self.run(240e-9, ip=1, **{"in": 1})
+            time, wave = self.run(240e-9, ip=1, trst2=120e-9, **{"in": 1})
             flag = wave["v(flag)"]
             quiet = max(window_max(time, flag, 20e-9, 29e-9), window_max(time, flag, 128e-9, 139e-9)) < self.vdd / 2
             flagged_p = window_max(time, flag, 30e-9, 120e-9) > self.vdd / 2
@@ -126,15 +129,15 @@ class Bench:
     def reference(self, well):
         """Charge that the reference pulse draws from VDD beyond the quiet run's, over its 50 ns."""
         window = (25e-9, 350e-9)
-        time, base = self.run(350e-9, trst=400e-9)
+        time, base = self.run(350e-9, trst=1.0)
         quiet = charge(time, -base["i(vdd)"], *window)
-        time, wave = self.run(350e-9, **({"ip": 1} if well == "pwell" else {"in": 1}), trst=400e-9)
+        time, wave = self.run(350e-9, **({"ip": 1} if well == "pwell" else {"in": 1}), trst=1.0)
         return (charge(time, -wave["i(vdd)"], *window) - quiet) / HIT_WIDTH
 
     def tap_share(self, well, amplitude):
         flagged, upset, time, wave = self.hit(well, amplitude)
         sign, name = (1, "rpt") if well == "pwell" else (-1, "rnt")
-        tap = sum(charge(time, sign * wave[f"@r.xs.{name}{k}[i]"], 25e-9, 250e-9) for k in range(5))
+        tap = sum(charge(time, sign * wave[f"@r.xs.{name}{k}[i]"], 25e-9, SETTLED + 10e-9) for k in range(5))
         return tap / (amplitude * HIT_WIDTH)
 
 

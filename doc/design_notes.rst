@@ -1,0 +1,52 @@
+Design failures and their fixes
+===============================
+
+Each note gives what failed, its cause and the fix. Figures come from the schematic and name
+the run that showed them.
+
+Floating bit lines stopped the pulse transient
+----------------------------------------------
+
+A first pulse deck drove only the hit column's bit lines and left the other fifteen pairs
+floating. ngspice stopped on "timestep too small" as soon as a 200 uA hit lifted the p-well
+(scratch run of gw_slice at tt, wells tied to the rails). A bit line held only by reverse
+junctions has no DC path. Every bit line of the hit bench is now held at VDD through the
+precharge resistance, as in the array.
+
+Metastable cells at the operating point
+---------------------------------------
+
+Without initial conditions every bitcell of the slice sits at its metastable point (both
+nodes at 0.79 V at tt) and draws crowbar current, and any well movement then flips cells at
+random. The hit bench gives every transistor bitcell a stored value by ``.ic``. The memory
+benches start from the values that their write cycles set.
+
+The kit's isolated p-well resistor and well diodes stop ngspice
+---------------------------------------------------------------
+
+With the wells on the sensor, every p-well hit above about 20 uA stopped ngspice on "timestep
+too small" at the instant the hit span's p-well passed 0.1 V (scratch runs of gw_slice at tt
+with a stand-in sensor, 50 to 400 uA). Removing parts one at a time showed three causes:
+
+* ``diode_pw2nd_05v5`` has a sidewall built-in potential of 0.2 V, so its capacitance switches
+  to the forward-bias form at 0.1 V, where the solver cannot pass.
+* ``diode_pw2dn``, also inside ``res_iso_pw``, stops the solver as well, and its DC current is
+  so small that a node held only by it is singular at the operating point.
+* ``res_iso_pw`` itself is a voltage-dependent behavioural resistor with a kink at zero bias.
+  Trapezoidal integration rings there, and it costs about 0.2 s an instance in an 80 ns run
+  (336 instances took 65 s against 3 s without them).
+
+The junction loads of the slice (gw_cell_load) and of the lumped benches are now the drain and
+source junctions of off transistors, whose BSIM4 junction model passes forward bias. The
+p-well strips are resistors at the kit's isolated p-well sheet value ``sw_pw_rs`` with the
+temperature coefficients of ``res_iso_pw``, and the p-well to deep n-well junction is its
+capacitance from the kit's ``sw_pw_dnw_cj``, taken at 1.8 V reverse bias. The same runs then
+passed at 100 and 400 uA. Every simulation also uses Gear integration (``[spice] options``).
+Note that the voltage coefficients of ``res_iso_pw`` (1.3% a volt, and 3% a volt of deep
+n-well bias) are left out by this.
+
+The kit's transistor models stop at a length of 20 um
+-----------------------------------------------------
+
+The first p-well bias legs were single devices of 34 and 40 um length, which no model bin
+covers, so the netlist did not load. Each unit leg is now two 17 um devices in series.

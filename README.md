@@ -1,0 +1,61 @@
+# grey-well
+
+grey-well is a 16 x 16 6T SRAM macro (64 words of 4 bits) on SKY130 for a secure
+microcontroller. Its array wells are biased only through a double-access bulk built-in current
+sensor, after "Experimental validation of a Bulk Built-In Current Sensor for detecting
+laser-induced currents" (section III), so a laser photocurrent in either well that is large
+enough to upset a bitcell sets an alarm latch. A 4-bit trim bank sets the sensor's threshold, a
+test injector fires a reference current into each well tap, and a SystemVerilog control finds
+the trim code in production test. Supply is 1.62 to 1.98 V and temperature -40 to 85 C.
+
+```
+ CLK A[5:0] WE D[3:0]                       RST TRIM[3:0] INJ_P INJ_N ALARM_IN
+   |                                            |
+ gw_ctrl (sc_hd flops, clock phases)            |         gw_porhold -> power-up reset
+   | A[5:2]      | PCHB WLEN SAE WEN SEL[3:0]   v           |
+ gw_rowdec (sc_hd 4:16 and WL drivers)    +-----------------------------+
+   | WL[15:0]                              | gw_bbics: MP1/MN1 trim legs,|--> FLAG
+ +------------------------------+  NWTAP   | MP2/MN2 triggers, weak      |--> ALARM = FLAG | ALARM_IN
+ | gw_array: 16 x 16 gw_bitcell |----------| latch, MP3/MN3 reset        |
+ | replica column, well straps  |  PWTAP   +-----------------------------+
+ | every 4 columns, DNW p-well  |----------  gw_injector: res_high_po legs
+ +------------------------------+            VDD -> PWTAP (INJ_P), NWTAP -> VSS (INJ_N)
+   | BL/BLB[15:0]
+ gw_precharge x16, gw_colmux 4:1 x4, gw_write_driver x4, gw_sense_amp x4 -> Q[3:0]
+```
+
+Every well tap of the array goes through the sensor, with no power-grid tap. The trim code is
+found once at 27 C and 1.8 V and held over temperature and supply; code 0 (every bias leg on)
+is the least sensitive and code 15 the most, and the untrimmed code after reset is 8.
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The project needs, on the machine: GNU make, ngspice 45 with its shared library, Icarus
+Verilog, Python 3 with numpy, scipy and pytest (`pip install -r requirements.txt`), the SKY130
+PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the
+project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+```
+make         # builds the sizing tables and the test control, runs the typical-corner benches, prints the table
+make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+```
+
+`.ci/run` installs the Python packages (and the simulators from Debian where the machine lacks
+them) and calls `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
+| benches/ | ngspice decks of the benches |
+| tools/ | the sizing-table generator and the hit bench, which runs ngspice as a shared library |
+| rtl/ | gw_trimctl, the production-test control |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| tests/ | unit tests of the measurement code, tests/cases for own inputs, tests/faults for planted faults |
+| doc/ | block descriptions, the design review table and the design-failure notes |
