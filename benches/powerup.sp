@@ -23,11 +23,12 @@ XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
 * lumped well loads; the junctions sit on off transistors and the p-well to deep n-well junction is its
-* capacitance at 1.8 V reverse bias, because the kit's pw2nd and pw2dn diodes stop ngspice once a well moves
+* capacitance at 1.8 V reverse bias, as is deep n-well to substrate, because the kit's pw2nd, pw2dn and
+* ps2dn diodes stop ngspice once a well moves
 XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0
 XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0
 CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
-XDDN vss nwtap sky130_fd_pr__model__parasitic__diode_ps2dn area=1800 perim=180
+CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 
 * hit into the p-well, 50 ns, far above threshold
 IHIT vss pwtap pwl(0 0 4u 0 4.001u 60u 4.05u 60u 4.051u 0)

@@ -42,7 +42,9 @@ p-well strips are resistors at the kit's isolated p-well sheet value ``sw_pw_rs`
 temperature coefficients of ``res_iso_pw``, and the p-well to deep n-well junction is its
 capacitance from the kit's ``sw_pw_dnw_cj``, taken at 1.8 V reverse bias. The same runs then
 passed at 100 and 400 uA. Every simulation also uses Gear integration (``[spice] options``).
-Note that the voltage coefficients of ``res_iso_pw`` (1.3% a volt, and 3% a volt of deep
+The hit bench at ss_cold then stopped the same way in the deep n-well to substrate diode
+(``diode_ps2dn``) during the first reset, so that junction is also its capacitance from the kit's
+``sw_dnw_sub_cj`` at 1.8 V reverse bias. Note that the voltage coefficients of ``res_iso_pw`` (1.3% a volt, and 3% a volt of deep
 n-well bias) are left out by this.
 
 The kit's transistor models stop at a length of 20 um

@@ -77,12 +77,13 @@ RNT2 NWS2 NWTAP sky130_fd_pr__res_generic_m1 w=0.3 l=45
 RNT3 NWS3 NWTAP sky130_fd_pr__res_generic_m1 w=0.3 l=45
 RNT4 NWS4 NWTAP sky130_fd_pr__res_generic_m1 w=0.3 l=45
 
-* deep n-well to substrate, 43 x 46 um with its ring, shared among the strap columns
-XDW0 VSS NWS0 sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=36
-XDW1 VSS NWS1 sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=36
-XDW2 VSS NWS2 sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=36
-XDW3 VSS NWS3 sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=36
-XDW4 VSS NWS4 sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=36
+* deep n-well to substrate, 43 x 46 um with its ring, shared among the strap columns; its capacitance at
+* 1.8 V reverse bias from the kit's sw_dnw_sub_cj, because the kit's ps2dn diode stops ngspice at -40 C
+CDW0 NWS0 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
+CDW1 NWS1 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
+CDW2 NWS2 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
+CDW3 NWS3 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
+CDW4 NWS4 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
 
 * est. wire loads: 42 um bit lines and 40 um word lines at 0.17 ff/um, 250 um tap lines
 CBL0 BL0 VSS 7f

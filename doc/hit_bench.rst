@@ -1,0 +1,119 @@
+Hit bench
+=========
+
+The hit bench measures how the sensor's detection threshold compares with the bitcell's upset
+threshold. It runs gw_slice (row 8 whole, column 1 as transistors, every other cell as its
+junctions in gw_cell_load) with gw_sensor on its well taps, and drives ngspice as a shared
+library from ``tools/hit_bench.py``, so that the kit's models are loaded once for the whole
+search. The measurement functions are in ``tools/hitlib.py`` and are tested by
+``tests/test_hitlib.py``.
+
+Photocurrent
+------------
+
+A hit is a 50 ns current pulse (50 ns at half height, 1 ns edges) from a storage node of the
+hit cell (row 8, column 1) into its span's well node: from the '1' node into the p-well, or
+from the n-well into the '0' node. The hit span is the centre of a strap span, where the well
+resistance to the straps is highest. Every bit line is held at VDD through 2 kohm and every
+other word line is low through 200 ohm. Each transistor bitcell starts from a stored value.
+
+Sequence
+--------
+
+1. Search at the corner's process with 27 C and 1.8 V. For each code from 0 (least sensitive)
+   upwards, one run resets the sensor, checks FLAG low, fires the p-well reference for 50 ns,
+   reads FLAG as its largest value over the following 90 ns, resets, checks FLAG low again,
+   and does the same for the n-well. The first code at which both references flagged is held.
+   If no code flags, ``code`` prints as nan and every figure that rests on the held code has no
+   value, which fails its row.
+2. At the corner's temperature and supply, with the held code: the upset threshold of each
+   well by bisection, once with the cell idle and once while word line 8 is pulsed for 2 ns
+   every 20 ns (a read at 50 MHz, the bit lines held high). The lower of the two is the upset
+   threshold.
+3. The detection threshold of each well by bisection, at the held code and at code 8.
+4. The flag delay: pulse start to FLAG at VDD/2, for a pulse at the upset threshold.
+5. The reference current: the charge drawn from VDD by a reference pulse, less that of a quiet
+   run over the same window, divided by 50 ns.
+6. The tap share: the charge through the strap columns into the tap, over the hit charge, at
+   the detection threshold.
+
+Each trial is a fresh transient, and FLAG is read from the saved waveform as its largest value
+in a fixed window, so a quiet trial never inherits an earlier flag. Each bisection first checks
+that its lower bound is quiet and its upper bound acts; where it does not, the figure prints as
+nan. Bisections take six geometric steps.
+
+Printed figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``code``
+     - held trim code
+   * - ``ratio_pwell``, ``ratio_nwell``
+     - detection threshold at the held code over the lower upset threshold
+   * - ``flag_delay_pwell_ns``, ``flag_delay_nwell_ns``
+     - pulse start to FLAG, at the upset threshold
+   * - ``ref_over_upset_pwell``, ``ref_over_upset_nwell``
+     - reference current over the upset threshold
+   * - ``upset_*_idle_ua``, ``upset_*_read_ua``
+     - upset thresholds of the idle and of the read cell
+   * - ``detect_*_ua``, ``detect_*_code8_ua``
+     - detection thresholds at the held code and at code 8
+   * - ``ref_*_ua``
+     - reference currents at the corner
+   * - ``tap_share_pwell``, ``tap_share_nwell``
+     - share of the hit charge that reaches the tap
+
+Results at tt
+-------------
+
+From ``signoff sim signoff/grey-well.toml hit --corner tt`` (schematic, tt, 27 C, 1.8 V; about
+8 minutes of CPU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - p-well
+     - n-well
+   * - held code
+     - 13
+     - 13
+   * - upset threshold, idle (uA)
+     - 63.0
+     - 306
+   * - upset threshold, read (uA)
+     - 35.1
+     - 287
+   * - detection threshold, code 8 (uA)
+     - 22.4
+     - 61.0
+   * - detection threshold, held code (uA)
+     - 17.5
+     - 40.9
+   * - ratio
+     - 0.498
+     - 0.142
+   * - flag delay (ns)
+     - 21.9
+     - 7.06
+   * - reference current (uA)
+     - 17.2
+     - 67.4
+   * - reference over upset
+     - 0.490
+     - 0.235
+   * - tap share
+     - 0.88
+     - 1.00
+
+The read upset threshold of the p-well is little more than half the idle one, so the p-well
+ratio and flag delay are set by the read case. The p-well capacitance implied by the code 8
+threshold (22.4 uA against 12 uA in steady state with 23 kohm and 0.275 V) is about 2.8 pF,
+twice the plan's estimate, so the 50 ns floor C_pw V_trig / 50 ns is about 15 uA. With a read
+upset threshold of 35 uA no trim code can bring the p-well ratio much below 0.45, and a pulse at
+that threshold needs about 22 ns to lift the well to the trigger. Both wait on a lower trigger
+voltage, a smaller p-well capacitance or a stronger pull-up, and stand in the open list.
