@@ -454,9 +454,13 @@ VD3 d3_src 0 PWL(0 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd} 130n 
 + 2490.1n {vdd} 2530n {vdd} 2530.1n 0 2550n 0 2550.1n {vdd} 2570n {vdd} 2570.1n 0)
 RD3 d3_src d3 1k
 
+* reltol 3e-3 and a 5 ns step limit halve the run time; on ten cycles at tt and ff_hot they moved
+* the p-well excursion by under 0.2 mV and the supply current by under 2%
+.option reltol=3e-3
+
 .control
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(flag) v(xmacro.pwtap) v(xmacro.nwtap) i(vdd)
-tran 1n 2600n 0 2n
+tran 1n 2600n 0 5n
 meas tran supply find v(vdd) at=1n
 
 * read-back: each q at 15 ns into its read cycle against the written bit

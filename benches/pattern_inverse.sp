@@ -458,9 +458,13 @@ VD3 d3_src 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd} 90n {vdd} 90.1n 0 1
 + 2570.1n {vdd})
 RD3 d3_src d3 1k
 
+* reltol 3e-3 and a 5 ns step limit halve the run time; on ten cycles at tt and ff_hot they moved
+* the p-well excursion by under 0.2 mV and the supply current by under 2%
+.option reltol=3e-3
+
 .control
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(flag) v(xmacro.pwtap) v(xmacro.nwtap) i(vdd)
-tran 1n 2600n 0 2n
+tran 1n 2600n 0 5n
 meas tran supply find v(vdd) at=1n
 
 * read-back: each q at 15 ns into its read cycle against the written bit

@@ -52,3 +52,14 @@ The kit's transistor models stop at a length of 20 um
 
 The first p-well bias legs were single devices of 34 and 40 um length, which no model bin
 covers, so the netlist did not load. Each unit leg is now two 17 um devices in series.
+
+The kit's 20 um bin fails at ss and -40 C
+-----------------------------------------
+
+At ss_cold every run with the sensor stopped: the powerup bench at its operating point and the
+hit bench at its first reset edge. A bare device deck showed that ngspice refuses the kit's
+model bin for ``nfet_01v8`` and ``pfet_01v8`` of 0.42 x 20 um at ss and -40 C (BSIM4 parameter
+check: Pclm is negative), while 10 and 17 um pass at all five corners. The latch hold devices of
+gw_bbics and the loads of gw_porhold are now pairs of 10 um devices in series, and the powerup
+bench then ran at ss_cold (``signoff sim signoff/grey-well.toml powerup --corner ss_cold
+--samples 0``: no alarm after either ramp, alarm cleared after the reset).

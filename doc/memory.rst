@@ -112,9 +112,10 @@ line has closed. The sense amplifier's outputs set or clear a nor latch in gw_ct
 inverter drives Q.
 
 PCHB is an or2 of CLK and the internal CKD2-and-CLK term. Precharge therefore starts only once
-the word-line enable is off, because otherwise RBL, recovering under precharge, can reopen
-WLEN for the few tens of picoseconds that the falling clock needs to pass the and2 (this
-produced an oscillation between RBL and RWL in an earlier version).
+the word-line enable is off. Otherwise RBL, recovering under precharge, can reopen WLEN for the
+few tens of picoseconds that the falling clock needs to pass the and2. An earlier version with
+PCHB straight from CLK stopped ngspice with "timestep too small" at the replica cell on the
+falling clock edge.
 
 Bit-line swing
 ^^^^^^^^^^^^^^
@@ -211,35 +212,76 @@ metastable point in the operating point and draws crowbar current.
 
 Each read is checked by sampling every Q at 15 ns into its cycle against the written bit. A
 bounce figure is the largest excursion of the tap from its value 1 ns before the first clock
-edge. The pattern run is split in two because one 256-cycle run is estimated at about 45
-minutes a corner (see below).
+edge. The pattern run is split in two because one 256-cycle run would take over 20 minutes a
+corner (see "Simulation cost").
 
 Results
 -------
 
-All figures are from the schematic.
+All figures are from the schematic, with the trim code at 15. The access runs are
+``signoff sim signoff/grey-well.toml access --corner CORNER -j 1`` (tt with ``-j 2``), the pattern
+runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the same for
+``pattern_inverse``.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-     - corner
-     - run
+     - tt
+     - ff_hot
+     - sf_cold
+     - fs_hot
    * - read_access_ns
-     - 1.45 ns
-     - tt
-     - ``signoff sim signoff/grey-well.toml access --corner tt -j 2``
+     - 1.45
+     - 1.09
+     - 2.12
+     - 1.79
    * - bitline_swing_v
-     - 1.27 V
-     - tt
-     - same run
+     - 1.27
+     - 1.33
+     - 1.33
+     - 1.12
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - pattern, tt
+     - pattern_inverse, tt
+   * - errors
+     - PATTERN_ERRORS
+     - INVERSE_ERRORS
+   * - false_flags
+     - PATTERN_FLAGS
+     - INVERSE_FLAGS
+   * - pwell_bounce_mv
+     - PATTERN_PW
+     - INVERSE_PW
+   * - nwell_bounce_mv
+     - PATTERN_NW
+     - INVERSE_NW
+   * - supply_current_ua
+     - PATTERN_SUPPLY
+     - INVERSE_SUPPLY
+
+The p-well excursion meets the specification's 100 mV but not the architecture's budget of
+50 mV, because every bit line of the open row swings by about 1.3 V (see "Bit-line swing").
+The largest excursion is the first access after the start, when the well moves from its
+resting value by the full step of one access. Later accesses alternate about the resting
+value.
+
+At ss_cold the access run does not finish: the operating point needs gmin stepping, and the
+transient stops on "timestep too small" 0.4 ns after RST rises, at the deep n-well junction of
+the array. The same deck with a resistor in place of gw_sensor (a scratch run) finishes at
+ss_cold with read_access_ns = 2.42 and bitline_swing_v = 1.23.
 
 Simulation cost
 ^^^^^^^^^^^^^^^
 
-Ten cycles (five writes and five reads, with the 40 ns start) of the pattern deck, run through
-``signoff sim`` on a scratch configuration holding the same blocks, took 153 s of ngspice time
-at tt (125 s of it transient) and 166 s at ff_hot (124 s transient). Extrapolated, 256 cycles
-take about 45 minutes a corner and each 128-cycle half about 23 minutes. The same ten cycles
-at ss_cold stopped on "timestep too small" 2.4 ns into the run, during the reset pulse.
+Ten cycles (five writes and five reads, with the 40 ns start) of the pattern deck were timed
+through ``signoff sim`` on a scratch configuration holding the same blocks. At the default
+tolerance and a 2 ns step limit they took 153 s of ngspice time at tt (125 s of it transient)
+and 166 s at ff_hot, so 256 cycles would take about 45 minutes a corner. With reltol 3e-3 and a
+5 ns step limit the same ten cycles took 95 s at tt and 95 s at ff_hot, and moved the p-well
+excursion by under 0.2 mV and the supply current by under 2%. The pattern decks use these
+settings, and the run is split into two 128-cycle testbenches: CPU_SPLIT.

@@ -62,11 +62,15 @@ XMN2 OUTA PWTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 
 XMP2 OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * weak latch, outa high and outb low is no alarm
-XMPA1 OUTA OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPA2 HA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 um devices are split in two, because the kit's 20 um bin has a negative pclm at ss and -40 c
+XMPA1 OUTA OUTB HA1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA2 HA1 OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA3 HA OUTB HA2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA4 HA2 OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA OUTA OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB OUTB OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB1 OUTB OUTA HB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB2 HB OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset
 XRN RST POR VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nor2_1
