@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl pytest typical test clean
+.PHONY: all tables rtl benches pytest typical test clean
 
 all: typical
 
@@ -17,6 +17,11 @@ rtl: build/rtl/gw_trimctl.vvp
 build/rtl/gw_trimctl.vvp: rtl/gw_trimctl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+benches:
+	$(PYTHON) tools/write_memory_benches.py half 0 > benches/pattern.sp
+	$(PYTHON) tools/write_memory_benches.py half 1 > benches/pattern_inverse.sp
+	$(PYTHON) tools/write_memory_benches.py access > benches/access.sp
 
 pytest:
 	$(PYTHON) -m pytest -q tests

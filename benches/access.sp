@@ -1,4 +1,5 @@
 access: read of the far row and column after a read of opposite data elsewhere
+* written by tools/write_memory_benches.py
 .include netlist/gw_macro.sp
 
 * supply and clock

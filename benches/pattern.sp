@@ -1,4 +1,5 @@
 pattern: checkerboard written and read over the whole array at 50 MHz
+* written by tools/write_memory_benches.py
 .include netlist/gw_macro.sp
 
 * supply and clock

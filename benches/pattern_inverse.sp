@@ -1,4 +1,5 @@
 pattern_inverse: inverse checkerboard written over the checkerboard and read at 50 MHz
+* written by tools/write_memory_benches.py
 .include netlist/gw_macro.sp
 
 * supply and clock
