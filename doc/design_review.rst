@@ -94,8 +94,9 @@ so and the item stands in ``signoff/pending``.
        transistors; a design just within budget at ss with high R misses 0.5 with low R.
      - high
      - To be run: the hit bench at ss_cold and at fs_hot with low resistors, each kept as a
-       project row with the 0.5 limit.
-     - Not built yet: listed in ``signoff/pending`` (``ratio_low_resistors``).
+       project row with the 0.5 limit. Two more corners would also run every pattern bench,
+       which does not fit the CI time yet.
+     - None yet: listed in ``signoff/pending`` (``rows/ratio_low_resistors``).
    * - S2
      - The upset threshold of an idle cell is higher than that of a cell being read, because
        the pass gate pulls the '0' node up; the ratio and flag delay were taken at too high a
@@ -105,4 +106,5 @@ so and the item stands in ``signoff/pending``.
        the bit lines held high, and uses the lower of the idle and read values for the ratio
        and the flag delay.
      - hit bench prints ``upset_pwell_idle_ua``, ``upset_pwell_read_ua`` and the n-well pair
-       at every corner.
+       at every corner. The case held: in the signoff run of ``.ci/run`` the p-well read upset
+       threshold is 35 uA against 63 uA idle at tt (schematic), and it sets ratio_pwell.

@@ -218,7 +218,8 @@ corner (see "Simulation cost").
 Results
 -------
 
-All figures are from the schematic, with the trim code at 15. The access runs are
+All figures are from the schematic, with the trim code at 15. The pattern figures are from the
+signoff run of ``.ci/run`` on a clean clone. The access runs are
 ``signoff sim signoff/grey-well.toml access --corner CORNER -j 1`` (tt with ``-j 2``), the pattern
 runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the same for
 ``pattern_inverse``.
@@ -249,19 +250,86 @@ runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the sam
      - pattern, tt
      - pattern_inverse, tt
    * - errors
-     - PATTERN_ERRORS
+     - 8
      - INVERSE_ERRORS
    * - false_flags
-     - PATTERN_FLAGS
+     - 0
      - INVERSE_FLAGS
    * - pwell_bounce_mv
-     - PATTERN_PW
+     - 67.7
      - INVERSE_PW
    * - nwell_bounce_mv
-     - PATTERN_NW
+     - 22.6
      - INVERSE_NW
    * - supply_current_ua
-     - PATTERN_SUPPLY
+     - 80.5
+     - INVERSE_SUPPLY
+
+The p-well excursion meets the specification's 100 mV but not the architecture's budget of
+50 mV, because every bit line of the open row swings by about 1.3 V (see "Bit-line swing").
+The largest excursion is the first access after the start, when the well moves from its
+resting value by the full step of one access. Later accesses alternate about the resting
+value.
+
+In the signoff run of ``.ci/run`` the access bench gave read_access_ns of 1.45 at tt, 2.42 at
+ss_cold, 1.09 at ff_hot, 2.12 at sf_cold and 1.79 at fs_hot, after the deep n-well junction of
+the array became its capacitance. The checkerboard half read 0 bits wrong at ss_cold and
+sf_cold, 20 at ff_hot and 104 at fs_hot. The misreads come from a write driver that is enabled
+while the previous cycle's data or column select still stands. A version of gw_ctrl with WEN
+three delay cells after the clock, the word line four, and SAE also waiting for WLEN to fall
+read both halves with no error at tt, but was not run at the other corners in time, so it is
+not in this release.
+
+Simulation cost").
+
+Results
+-------
+
+All figures are from the schematic, with the trim code at 15. The pattern figures are from the
+signoff run of ``.ci/run`` on a clean clone. The access runs are
+``signoff sim signoff/grey-well.toml access --corner CORNER -j 1`` (tt with ``-j 2``), the pattern
+runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the same for
+``pattern_inverse``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - read_access_ns
+     - 1.45
+     - 1.09
+     - 2.12
+     - 1.79
+   * - bitline_swing_v
+     - 1.27
+     - 1.33
+     - 1.33
+     - 1.12
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - pattern, tt
+     - pattern_inverse, tt
+   * - errors
+     - 8
+     - INVERSE_ERRORS
+   * - false_flags
+     - 0
+     - INVERSE_FLAGS
+   * - pwell_bounce_mv
+     - 67.7
+     - INVERSE_PW
+   * - nwell_bounce_mv
+     - 22.6
+     - INVERSE_NW
+   * - supply_current_ua
+     - 80.5
      - INVERSE_SUPPLY
 
 The p-well excursion meets the specification's 100 mV but not the architecture's budget of
@@ -284,4 +352,7 @@ tolerance and a 2 ns step limit they took 153 s of ngspice time at tt (125 s of 
 and 166 s at ff_hot, so 256 cycles would take about 45 minutes a corner. With reltol 3e-3 and a
 5 ns step limit the same ten cycles took 95 s at tt and 95 s at ff_hot, and moved the p-well
 excursion by under 0.2 mV and the supply current by under 2%. The pattern decks use these
-settings, and the run is split into two 128-cycle testbenches: CPU_SPLIT.
+settings, and the run is split into two 128-cycle testbenches. In the signoff run of ``.ci/run``
+on a clean clone (eight runs at once on eight cores) the checkerboard half took 1388 s of
+ngspice analysis time at tt, 1585 s at ss_cold, 1345 s at ff_hot, 1907 s at sf_cold and 1267 s
+at fs_hot, so each half stays under the 40 minutes set for its bench.
