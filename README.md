@@ -30,7 +30,35 @@ is the least sensitive and code 15 the most, and the untrimmed code after reset 
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
+ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each binding row, from the
+schematic, in the signoff run of `.ci/run` on a clean clone on 2026-12-23 (its
+`build/signoff/grey-well/spec/` logs). The verdict of that run is SIGNOFF OPEN: every miss
+stands in `signoff/pending`, so the macro is not signed off.
+
+| row | limit | worst (corner) | status |
+|---|---|---|---|
+| detection over upset threshold, p-well | at most 0.5 | 1.23 (sf_cold); none at ss_cold; 0.461 at tt | missed |
+| detection over upset threshold, n-well | at most 0.5 | 0.155 (ff_hot); none at ss_cold | missed at ss_cold |
+| flag delay, p-well | at most 20 ns | 27.5 ns (fs_hot); 21.3 ns at tt; none at sf_cold and ss_cold | missed |
+| flag delay, n-well | at most 20 ns | 7.4 ns (sf_cold); none at ss_cold | missed at ss_cold |
+| reference over upset threshold, p-well | at most 1 | 1.23 (sf_cold); none at ss_cold | missed |
+| reference over upset threshold, n-well | at most 1 | 0.339 (ff_hot); none at ss_cold | missed at ss_cold |
+| bits read wrong, checkerboard, tt (function_tt) | 0 | 8 | missed |
+| bits read wrong, checkerboard | 0 | 104 (fs_hot); 0 at ss_cold and sf_cold | missed |
+| false flags, checkerboard | 0 | 0 | met |
+| p-well bounce, checkerboard | at most 100 mV | 67.8 mV (ss_cold) | met |
+| n-well bounce, checkerboard | at most 100 mV | 24.1 mV (ss_cold) | met |
+| supply current at tt | at most 300 uA | 80.5 uA | met |
+| read SNM, 30 samples a corner | at least 120 mV | 285 mV | met |
+| read access | at most 5 ns | 2.42 ns (ss_cold) | met |
+| alarm after power-up, 30 samples a corner | 0 | 1 at ff_hot and fs_hot (1 ms ramp) | missed |
+| alarm after reset | 0 | 0 | met |
+| trim search at tt | 1 | 1 (code 14) | met |
+
+The inverse half of the pattern run, the error model, the logic bench and the flow rows are
+listed in `signoff/pending`. The hit bench's figures for every corner are in
+`doc/hit_bench.rst`.
 
 ## Setting up and running
 
