@@ -251,19 +251,19 @@ runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the sam
      - pattern_inverse, tt
    * - errors
      - 8
-     - INVERSE_ERRORS
+     - 8
    * - false_flags
      - 0
-     - INVERSE_FLAGS
+     - 0
    * - pwell_bounce_mv
      - 67.7
-     - INVERSE_PW
+     - 70.5
    * - nwell_bounce_mv
      - 22.6
-     - INVERSE_NW
+     - 23.7
    * - supply_current_ua
      - 80.5
-     - INVERSE_SUPPLY
+     - 81.2
 
 The p-well excursion meets the specification's 100 mV but not the architecture's budget of
 50 mV, because every bit line of the open row swings by about 1.3 V (see "Bit-line swing").
@@ -318,19 +318,19 @@ runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the sam
      - pattern_inverse, tt
    * - errors
      - 8
-     - INVERSE_ERRORS
+     - 8
    * - false_flags
      - 0
-     - INVERSE_FLAGS
+     - 0
    * - pwell_bounce_mv
      - 67.7
-     - INVERSE_PW
+     - 70.5
    * - nwell_bounce_mv
      - 22.6
-     - INVERSE_NW
+     - 23.7
    * - supply_current_ua
      - 80.5
-     - INVERSE_SUPPLY
+     - 81.2
 
 The p-well excursion meets the specification's 100 mV but not the architecture's budget of
 50 mV, because every bit line of the open row swings by about 1.3 V (see "Bit-line swing").

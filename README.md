@@ -46,6 +46,7 @@ stands in `signoff/pending`, so the macro is not signed off.
 | reference over upset threshold, n-well | at most 1 | 0.339 (ff_hot); none at ss_cold | missed at ss_cold |
 | bits read wrong, checkerboard, tt (function_tt) | 0 | 8 | missed |
 | bits read wrong, checkerboard | 0 | 104 (fs_hot); 0 at ss_cold and sf_cold | missed |
+| bits read wrong, inverse half (project rows) | 0 | 100 (fs_hot); 8 at tt | missed |
 | false flags, checkerboard | 0 | 0 | met |
 | p-well bounce, checkerboard | at most 100 mV | 67.8 mV (ss_cold) | met |
 | n-well bounce, checkerboard | at most 100 mV | 24.1 mV (ss_cold) | met |
@@ -56,7 +57,7 @@ stands in `signoff/pending`, so the macro is not signed off.
 | alarm after reset | 0 | 0 | met |
 | trim search at tt | 1 | 1 (code 14) | met |
 
-The inverse half of the pattern run, the error model, the logic bench and the flow rows are
+The error model, the logic bench and the flow rows are
 listed in `signoff/pending`. The hit bench's figures for every corner are in
 `doc/hit_bench.rst`.
 
