@@ -163,7 +163,8 @@ def main():
         low, high = UPSET_RANGE[well]
         idle = bench.threshold(well, "upset", low, high)
         read = bench.threshold(well, "upset", low, high, read=True)
-        upset = min(idle, read)
+        # min() would pass over a nan from a failed bound check when it comes second
+        upset = min(idle, read) if math.isfinite(idle) and math.isfinite(read) else math.nan
         figures[f"upset_{well}_idle_ua"], figures[f"upset_{well}_read_ua"] = idle * 1e6, read * 1e6
         bench.code = 8
         figures[f"detect_{well}_code8_ua"] = bench.threshold(well, "flag", DETECT_LOW, 2 * high) * 1e6
