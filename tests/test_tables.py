@@ -183,3 +183,15 @@ def test_deck_devices(tmp_path):
     for line in mos_lines:
         for key in ("ad=", "as=", "pd=", "ps="):
             assert key in line
+
+
+def test_library_path_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(TableError, match="PDK_ROOT is not set"):
+        tables.library_path()
+
+
+def test_library_path_wrong_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(TableError, match="model library not found"):
+        tables.library_path()

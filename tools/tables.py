@@ -56,7 +56,9 @@ def device_list():
 
 
 def library_path():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TableError("PDK_ROOT is not set: point it at the folder that holds sky130A")
     path = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not path.is_file():
         raise TableError(f"model library not found: {path}")
