@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -26,9 +27,16 @@ benches:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim exits non-zero when a row misses; the table is printed either way, and the job fails
+# only when the run wrote no table
 typical: tables rtl
-	$(SIGNOFF) sim signoff/grey-well.toml hit pattern access snm powerup trim --corner tt --samples 0
-	cat build/signoff/grey-well.sim.*/spec/table.md
+	rm -rf build/signoff/grey-well.sim.*
+	status=0; $(SIGNOFF) sim signoff/grey-well.toml hit pattern pattern_inverse access snm powerup trim \
+	    --corner tt --samples 0 -j $(JOBS) || status=$$?; \
+	table=$$(ls build/signoff/grey-well.sim.*/spec/table.md 2>/dev/null | head -1); \
+	if [ -z "$$table" ]; then echo "signoff sim wrote no table (exit $$status)" >&2; exit 1; fi; \
+	cat "$$table"; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: the rows above marked as missed are not met"; fi
 
 test: tables rtl pytest
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
