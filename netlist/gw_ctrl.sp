@@ -17,23 +17,27 @@ XFD1 CK D1 VSS VSS VDD VDD DATA1 sky130_fd_sc_hd__dfxtp_1
 XFD2 CK D2 VSS VSS VDD VDD DATA2 sky130_fd_sc_hd__dfxtp_1
 XFD3 CK D3 VSS VSS VDD VDD DATA3 sky130_fd_sc_hd__dfxtp_1
 
-* column select
-XS0 COL0 COL1 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor2_2 $ eight pass gates and 50 um of wire
-XS1 COL0B COL1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__nor2_2
-XS2 COL0 COL1B VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__nor2_2
-XS3 COL0B COL1B VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__nor2_2
+* column select, all off until SELENB falls
+* The selects open only late in the high phase, so that a write driver can never see the previous
+* cycle's column while the address registers settle.
+XS0 COL0 COL1 SELENB VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor3_2 $ eight pass gates and 50 um of wire
+XS1 COL0B COL1 SELENB VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__nor3_2
+XS2 COL0 COL1B SELENB VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__nor3_2
+XS3 COL0B COL1B SELENB VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__nor3_2
 
 * phase delays
-* CKD1 comes after the registers and selects settle (clock to q plus a nor2), CKD2 one step later,
-* so that in a write the bit line is already low when the word line opens
 XDL1 CLK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__clkdlybuf4s25_1
 XDL2 CKD1 VSS VSS VDD VDD CKD2 sky130_fd_sc_hd__clkdlybuf4s25_1
+XDL3 CKD2 VSS VSS VDD VDD CKD3 sky130_fd_sc_hd__clkdlybuf4s25_1
+XDL4 CKD3 VSS VSS VDD VDD CKD4 sky130_fd_sc_hd__clkdlybuf4s25_1
 
-* write enable, cut by the falling clock itself
-XWEN WEQ CKD1 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2 $ four write drivers
+* select enable and write enable, after the registers and the column decode have settled
+* (CKD3 is three delay cells after CLK against about two for clock to q and the decode)
+XSE CKD3 CLK VSS VSS VDD VDD SELENB sky130_fd_sc_hd__nand2_2 $ four nor3 inputs
+XWEN WEQ CKD3 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2 $ four write drivers
 
 * word-line enable, closed by the replica bit line
-XWA CKD2 CLK VSS VSS VDD VDD CKA sky130_fd_sc_hd__and2_1
+XWA CKD4 CLK VSS VSS VDD VDD CKA sky130_fd_sc_hd__and2_1 $ one delay cell after the selects, so a write's bit line is low when the cell opens
 XWN CKA RBL VSS VSS VDD VDD WLENB sky130_fd_sc_hd__nand2_2 $ single pmos on RBL, so it trips early on the falling edge
 XWLE WLENB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_8 $ sixteen nand3 inputs and 40 um of wire
 
@@ -55,7 +59,8 @@ XSN RBLD2 WEQ VSS VSS VDD VDD SAEI sky130_fd_sc_hd__nor2_1
 XSB SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4 $ four sense amplifiers and 40 um of wire
 
 * output latches
-* both sense outputs are low between reads, so each nor latch holds the last read until the next
+* both sense outputs are low between accesses, so each nor latch holds its word until the next
+* read; a write sets it too, through the data line that the write driver pulls low
 XLS0 SENSE0 QL0 VSS VSS VDD VDD QN0 sky130_fd_sc_hd__nor2_1
 XLR0 SENSEB0 QN0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
 XQ0 QN0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__inv_2 $ 10 ff of next stage
