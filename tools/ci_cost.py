@@ -3,8 +3,8 @@
 python3 tools/ci_cost.py build/signoff/grey-well "run name" > table.rst
 
 Each bench run is one ngspice (or bench command) process on one thread, so its core time is its
-wall time: from the creation of its run.log, when the process starts writing, to the log's last
-change, when it ends. The file system must record creation times (statx); where it does not,
+wall time: from the creation of its run.log (command.log for a command bench), when the process
+starts writing, to the log's last change, when it ends. The file system must record creation times (statx); where it does not,
 the tool stops instead of guessing.
 """
 import pathlib
@@ -89,8 +89,11 @@ def main():
     if not spec.is_dir():
         raise CostError(f"{spec} is not a signoff output folder")
     runs = []
-    for log in sorted(spec.glob("*/*/run.log")):
-        runs.append((log.parent.parent.name, log.parent.name, run_seconds(log)))
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+        if len(logs) != 1:
+            raise CostError(f"{folder} holds {len(logs)} of run.log and command.log, not one")
+        runs.append((folder.parent.name, folder.name, run_seconds(logs[0])))
     print(render(collect(runs), sys.argv[2]))
 
 
