@@ -317,6 +317,9 @@ RD2 d2_src d2 1k
 VD3 d3_src 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 130n 0 130.1n {vdd} 150n {vdd} 150.1n 0)
 RD3 d3_src d3 1k
 
+* KLU: at tt and ff_hot it gave the same figures as the sparse solver in under half the time
+.option klu
+
 .control
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(xmacro.bl15) v(xmacro.blb15)
 tran 1n 200n 0 2n

@@ -34,7 +34,7 @@ CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/
 IHIT vss pwtap pwl(0 0 4u 0 4.001u 60u 4.05u 60u 4.051u 0)
 
 .control
-save v(flag) v(alarm) v(x1.xbbics.outa) v(x1.xbbics.outb) v(pwtap) v(nwtap) v(vdd)
+save v(flag) v(alarm) v(x1.xbbics.outa) v(x1.xbbics.outb) v(vdd)
 tran 1n 6.5u
 meas tran flag_ramp_fast find v(flag) at=3u
 meas tran alarm_ramp_fast find v(alarm) at=3u

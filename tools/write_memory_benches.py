@@ -89,6 +89,35 @@ CALARM alarm 0 10f
     return lines
 
 
+def well_nodes(well):
+    """The tap and every strap-span centre of one well ("pw" or "nw"): eight strips of four
+    cell spans and one replica span each."""
+    return [f"xmacro.{well}tap"] + [f"xmacro.xarray.s{k}{well}{span}" for k in range(8)
+                                    for span in ("a0", "a1", "a2", "a3", "r")]
+
+
+def well_excursions(first, stop):
+    """Control text: the largest excursion of any node of each well, and of each tap alone, from
+    its value 1 ns before the first clock edge."""
+    lines = ["* well excursions from their values before the first access: the tap alone, and the",
+             "* largest of the tap and every strap-span centre"]
+    for well, name in (("pw", "pwell"), ("nw", "nwell")):
+        for k, node in enumerate(well_nodes(well)):
+            lines += [f"meas tran {well}_start{k} find v({node}) at={ns(first - 1e-9)}",
+                      f"meas tran {well}_high{k} max v({node}) from={ns(first)} to={ns(stop)}",
+                      f"meas tran {well}_low{k} min v({node}) from={ns(first)} to={ns(stop)}",
+                      f"let up = {well}_high{k} - {well}_start{k}",
+                      f"let down = {well}_start{k} - {well}_low{k}",
+                      f"let swing{k} = 1000 * (up * (up ge down) + down * (down gt up))"]
+            if k == 0:
+                lines += [f"let {name}_tap_bounce_mv = swing0", f"let {name}_bounce_mv = swing0"]
+            else:
+                lines.append(f"let {name}_bounce_mv = {name}_bounce_mv * ({name}_bounce_mv ge swing{k})"
+                             f" + swing{k} * (swing{k} gt {name}_bounce_mv)")
+    lines.append("print pwell_bounce_mv nwell_bounce_mv pwell_tap_bounce_mv nwell_tap_bounce_mv")
+    return "\n".join(lines) + "\n"
+
+
 def checkerboard(address):
     return (address & 1) ^ (address >> 2 & 1)
 
@@ -102,7 +131,7 @@ def pattern_cycles(ncycles=256):
     return cycles
 
 
-def pattern(ncycles=256, first=40e-9, tmax="5n", cycles=None, half=None):
+def pattern(ncycles=256, first=40e-9, tmax="2n", cycles=None, half=None):
     offset = 0
     if half is not None:
         cycles = pattern_cycles(256)[128 * half:128 * (half + 1)]
@@ -115,13 +144,15 @@ def pattern(ncycles=256, first=40e-9, tmax="5n", cycles=None, half=None):
              "pattern_inverse: inverse checkerboard written over the checkerboard and read at 50 MHz"][0 if half is None else half + 1]
     deck = [title, "* written by tools/write_memory_benches.py", ".include netlist/gw_macro.sp"] + common(first, written=half == 1) + ["* address, write enable and data"]
     deck += inputs(cycles, first)
+    excursions = well_excursions(first, stop)
     deck += [f"""
-* reltol 3e-3 and a 5 ns step limit halve the run time; on ten cycles at tt and ff_hot they moved
-* the p-well excursion by under 0.2 mV and the supply current by under 2%
-.option reltol=3e-3
+* KLU factors the matrix in about half the time of the default sparse solver. The tolerances stay
+* at their defaults: reltol 3e-3 fired SAE up to 0.2 ns early in some reads and read 132 bits wrong
+* in a run that reads clean at the default (design notes, "A loose tolerance misread the array")
+.option klu
 
 .control
-save v(vdd) v(q0) v(q1) v(q2) v(q3) v(flag) v(xmacro.pwtap) v(xmacro.nwtap) i(vdd)
+save v(vdd) v(q0) v(q1) v(q2) v(q3) v(flag) {" ".join(f"v({n})" for n in well_nodes("pw") + well_nodes("nw"))} i(vdd)
 tran 1n {ns(stop)} 0 {tmax}
 meas tran supply find v(vdd) at=1n
 
@@ -160,6 +191,7 @@ while n lt {ncycles}
       end
       if got ne expected
         let errors = errors + 1
+        echo "read miss: cycle $&n address $&address bit $&k level $&level"
       end
       let k = k + 1
     end
@@ -173,21 +205,7 @@ meas tran flag_max max v(flag) from=15n to={ns(stop)}
 let false_flags = flag_max gt supply / 2
 print false_flags
 
-* well excursions from their values before the first access
-meas tran pw_start find v(xmacro.pwtap) at={ns(first - 1e-9)}
-meas tran pw_high max v(xmacro.pwtap) from={ns(first)} to={ns(stop)}
-meas tran pw_low min v(xmacro.pwtap) from={ns(first)} to={ns(stop)}
-meas tran nw_start find v(xmacro.nwtap) at={ns(first - 1e-9)}
-meas tran nw_high max v(xmacro.nwtap) from={ns(first)} to={ns(stop)}
-meas tran nw_low min v(xmacro.nwtap) from={ns(first)} to={ns(stop)}
-let up = pw_high - pw_start
-let down = pw_start - pw_low
-let pwell_bounce_mv = 1000 * (up * (up ge down) + down * (down gt up))
-let up = nw_high - nw_start
-let down = nw_start - nw_low
-let nwell_bounce_mv = 1000 * (up * (up ge down) + down * (down gt up))
-print pwell_bounce_mv nwell_bounce_mv
-
+{excursions}
 * mean supply current over the cycles
 meas tran supply_mean avg i(vdd) from={ns(first)} to={ns(stop)}
 let supply_current_ua = -1e6 * supply_mean
@@ -206,7 +224,8 @@ def access(first=40e-9, tmax="2n"):
             ".include netlist/gw_macro.sp"] + common(first)
     deck += ["* writes 1010 to address 63 and 0101 to address 0, reads 0 then 63; then again with the data swapped"]
     deck += inputs(cycles, first)
-    control = [".control",
+    control = ["* KLU: at tt and ff_hot it gave the same figures as the sparse solver in under half the time",
+               ".option klu", "", ".control",
                "save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(xmacro.bl15) v(xmacro.blb15)",
                f"tran 1n {ns(stop)} 0 {tmax}",
                "meas tran supply find v(vdd) at=1n",
