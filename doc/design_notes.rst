@@ -63,3 +63,39 @@ check: Pclm is negative), while 10 and 17 um pass at all five corners. The latch
 gw_bbics and the loads of gw_porhold are now pairs of 10 um devices in series, and the powerup
 bench then ran at ss_cold (``signoff sim signoff/grey-well.toml powerup --corner ss_cold
 --samples 0``: no alarm after either ramp, alarm cleared after the reset).
+
+A loose tolerance misread the array
+-----------------------------------
+
+The first signoff run of ``.ci/run`` read 8 bits wrong in each pattern half at tt, 20 and 12 at
+ff_hot and 104 and 100 at fs_hot (schematic, reltol 3e-3 and a 5 ns step limit). The misses
+were first put down to a write race: at tt WEN rose at 0.41 ns after CLK while the previous
+column's select fell only at 0.45 ns, so the write driver saw the old column for 40 ps.
+
+Waveforms did not bear that out. An eight-cycle probe of the landed circuit at tt and fs_hot
+(writes of 0, F, 0, F to addresses 0 to 3, then reads, default tolerance, KLU) showed the
+previous column's complement bit line BLB12 untouched in the overlap (1.80 to 1.85 V at tt,
+1.62 to 1.68 V at fs_hot): the write driver's stack and the closing pass gate move the line by
+less than 10 mV in 40 ps. Every write of that probe landed. The same landed circuit read the
+checkerboard half at tt with 12 misses at reltol 3e-3 under KLU against 8 under the sparse
+solver, at other addresses (41, 55 and 63 against two others), so the misses followed the
+solver and not the circuit.
+
+A run of the inverse half at tt that saved every cell, word line, data line and SAE (the version
+with gated selects below, reltol 3e-3, KLU, 132 misses) showed every write landing and every
+cell holding its value up to its read. The failing reads were those where SAE rose at 1.33 to
+1.35 ns with 0.23 to 0.25 V between the data lines, against 1.56 ns and 1.24 V in the same
+reads at the default tolerance: with 80 time points a cycle the integration placed the replica
+bit line's fall, and so SAE, up to 0.2 ns early. The same deck at the default tolerance (reltol
+1e-3) with a 2 ns step limit read all 128 cycles clean at tt (``signoff sim`` of a scratch
+configuration, pattern_inverse, tt), at 976 s against 765 s.
+
+The trapezoidal rule at the default tolerance misread the same way: 56 and 57 bits wrong in
+the two halves at fs_hot, where Gear read none (CI cost, section "Pattern").
+
+Fix: the pattern decks run at the default tolerance with a 2 ns step limit, Gear and KLU. The write
+overlap was closed as well, since at fs_hot it was down to 20 ps (WEN at 0.52 ns, the old
+select falling at 0.54 ns): gw_ctrl now holds every column select off while CLK is low and
+until CKD3, three delay cells after the clock edge, and opens the word line one delay cell
+later at CKD4. Read access grows from 1.45 to 1.84 ns at tt and from 2.42 to 3.14 ns at
+ss_cold (access bench, schematic), inside the 5 ns limit.

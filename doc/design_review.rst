@@ -87,7 +87,9 @@ so and the item stands in ``signoff/pending``.
      - medium
      - Ten typical cycles are timed first and the bench split if a corner needs over 20
        minutes.
-     - The measured cost is in ``doc/memory.rst``; CI's wall time at every landing.
+     - The ten-cycle timings and the core-minutes of every bench run of the last CI are in
+       ``doc/ci_cost.rst`` (written by ``tools/ci_cost.py``). The sum is still over the 240
+       core-minutes of 30 minutes on 8 cores (pending ``ci/budget``).
    * - S1
      - The locked corners pair ss with high resistors and ff with low ones, so the trimmed
        ratio (set by I_ref, which goes as 1/R_inj) is never run with low resistors on slow

@@ -5,7 +5,10 @@ The periphery turns the 16 x 16 array into a 64-word by 4-bit synchronous memory
 write enable and data are registered on the rising clock edge. While the clock is high the
 precharge is off, one word line opens, and the replica bit line closes it again and fires the
 sense amplifiers. While the clock is low every bit line, data line and the replica bit line is
-precharged to VDD. Each output holds the last word read until the next read.
+precharged to VDD. Each output holds its word until the next access. A write also
+sets the outputs to the written word (write-through): the sense amplifier's isolation is open
+while SAE is low, so the data line that the write driver pulls low sets the output latch, as
+the probes at tt show (Q3 followed each written bit about 1.6 ns after CLK).
 
 Address bits A[5:2] select the row and A[1:0] the column within each group of four. Physical
 column c belongs to data bit c/4 and is selected when A[1:0] equals c mod 4.
@@ -99,19 +102,23 @@ the array's NWTAP and PWTAP reach only the sensor.
 Timing
 ------
 
-The clock edge reaches the registers through a clkbuf_4. Two clkdlybuf4s25 cells give the
-phases CKD1 and CKD2. CKD1 follows the registers' clock-to-output and the column select, and
-starts the write drivers (WEN). CKD2 comes one delay later and opens the word line, so that in
-a write the selected bit line is already low when the cell is connected.
+The clock edge reaches the registers through a clkbuf_4. Four clkdlybuf4s25 cells give the
+phases CKD1 to CKD4, about 0.19 ns apart at tt. Every column select is a nor3 of the two
+registered column bits and SELENB, a nand2 of CKD3 and CLK, so all selects are off while CLK is
+low and stay off until CKD3, when the registers (0.31 to 0.33 ns at tt) and the decode have
+settled. WEN is an and3 of the registered write enable, CKD3 and CLK. The word line opens at
+CKD4, one delay cell later, so that in a write the selected bit line is already low when the
+cell is connected. In a probe at tt the select rose 0.9 ns after CLK, WEN 0.8 ns, and word
+line 0 was above VDD/2 from 1.22 to 1.53 ns.
 
-WLEN is a nand2 of CKD2 and RBL followed by an inv_8. RWL is a buf_2 after WLEN, so the replica
+WLEN is a nand2 of CKD4 (and CLK) and RBL followed by an inv_8. RWL is a buf_2 after WLEN, so the replica
 cells start before the word lines, which pass through the decoder's nand3 and inv_4. When RBL
 falls through the nand2's threshold WLEN drops and the word line closes. SAE is RBL through two
 buffers and a nor2 with the registered write enable, so it fires only on reads, after the word
 line has closed. The sense amplifier's outputs set or clear a nor latch in gw_ctrl whose
 inverter drives Q.
 
-PCHB is an or2 of CLK and the internal CKD2-and-CLK term. Precharge therefore starts only once
+PCHB is an or2 of CLK and the internal CKD4-and-CLK term. Precharge therefore starts only once
 the word-line enable is off. Otherwise RBL, recovering under precharge, can reopen WLEN for the
 few tens of picoseconds that the falling clock needs to pass the and2. An earlier version with
 PCHB straight from CLK stopped ngspice with "timestep too small" at the replica cell on the
@@ -211,148 +218,118 @@ metastable point in the operating point and draws crowbar current.
      - as pattern
 
 Each read is checked by sampling every Q at 15 ns into its cycle against the written bit. A
-bounce figure is the largest excursion of the tap from its value 1 ns before the first clock
-edge. The pattern run is split in two because one 256-cycle run would take over 20 minutes a
+bounce figure (pwell_bounce_mv, nwell_bounce_mv) is the largest excursion of any node of the
+well, its tap and the centre of every strap span (eight strips of four cell spans and a replica
+span), from its value 1 ns before the first clock edge; the specification bounds the well, not
+the tap. The excursions of the taps alone are printed as pwell_tap_bounce_mv and
+nwell_tap_bounce_mv. The pattern run is split in two because one 256-cycle run would take over 20 minutes a
 corner (see "Simulation cost").
 
 Results
 -------
 
-All figures are from the schematic, with the trim code at 15. The pattern figures are from the
-signoff run of ``.ci/run`` on a clean clone. The access runs are
-``signoff sim signoff/grey-well.toml access --corner CORNER -j 1`` (tt with ``-j 2``), the pattern
-runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the same for
-``pattern_inverse``.
+All figures are from the schematic, with the trim code at 15 and the gated-select gw_ctrl. The
+access figures are from ``signoff sim signoff/grey-well.toml access --corner
+tt,ss_cold,fs_hot,ff_hot,sf_cold -j 2`` with the sparse solver (the KLU deck gave the same
+figures at tt and ff_hot). The pattern figures are from full 128-cycle runs of the committed
+decks (default tolerance, Gear, KLU): the netlist that ``signoff sim`` writes for each deck, run
+by ngspice on one thread at each corner with that corner's model header. The signoff run of
+``.ci/run`` repeats them all.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_cold
      - ff_hot
      - sf_cold
      - fs_hot
    * - read_access_ns
-     - 1.45
-     - 1.09
-     - 2.12
-     - 1.79
+     - 1.84
+     - 3.14
+     - 1.39
+     - 2.72
+     - 2.28
    * - bitline_swing_v
-     - 1.27
-     - 1.33
-     - 1.33
-     - 1.12
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - pattern, tt
-     - pattern_inverse, tt
-   * - errors
-     - 8
-     - 8
-   * - false_flags
-     - 0
-     - 0
-   * - pwell_bounce_mv
-     - 67.7
-     - 70.5
-   * - nwell_bounce_mv
-     - 22.6
-     - 23.7
-   * - supply_current_ua
-     - 80.5
-     - 81.2
-
-The p-well excursion meets the specification's 100 mV but not the architecture's budget of
-50 mV, because every bit line of the open row swings by about 1.3 V (see "Bit-line swing").
-The largest excursion is the first access after the start, when the well moves from its
-resting value by the full step of one access. Later accesses alternate about the resting
-value.
-
-In the signoff run of ``.ci/run`` the access bench gave read_access_ns of 1.45 at tt, 2.42 at
-ss_cold, 1.09 at ff_hot, 2.12 at sf_cold and 1.79 at fs_hot, after the deep n-well junction of
-the array became its capacitance. The checkerboard half read 0 bits wrong at ss_cold and
-sf_cold, 20 at ff_hot and 104 at fs_hot. The misreads come from a write driver that is enabled
-while the previous cycle's data or column select still stands. A version of gw_ctrl with WEN
-three delay cells after the clock, the word line four, and SAE also waiting for WLEN to fall
-read both halves with no error at tt, but was not run at the other corners in time, so it is
-not in this release.
-
-Simulation cost").
-
-Results
--------
-
-All figures are from the schematic, with the trim code at 15. The pattern figures are from the
-signoff run of ``.ci/run`` on a clean clone. The access runs are
-``signoff sim signoff/grey-well.toml access --corner CORNER -j 1`` (tt with ``-j 2``), the pattern
-runs ``signoff sim signoff/grey-well.toml pattern --corner tt -j 1`` and the same for
-``pattern_inverse``.
+     - 1.30
+     - 1.26
+     - 1.37
+     - 1.49
+     - 1.14
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_cold
      - ff_hot
      - sf_cold
      - fs_hot
-   * - read_access_ns
-     - 1.45
-     - 1.09
-     - 2.12
-     - 1.79
-   * - bitline_swing_v
-     - 1.27
-     - 1.33
-     - 1.33
-     - 1.12
+   * - errors, checkerboard / inverse
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - false_flags, checkerboard / inverse
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - pwell_bounce_mv (any node), checkerboard / inverse
+     - 93.2 / 96.1
+     - 86.2 / 88.4
+     - 96.7 / 100.7
+     - 78.9 / 81.3
+     - 88.4 / 83.0
+   * - pwell_tap_bounce_mv, checkerboard / inverse
+     - 66.9 / 70.5
+     - 66.4 / 69.0
+     - 68.0 / 71.7
+     - 60.0 / 62.8
+     - 65.9 / 60.4
+   * - nwell_bounce_mv (any node), checkerboard / inverse
+     - 27.3 / 28.5
+     - 28.0 / 29.0
+     - 23.9 / 25.3
+     - 19.1 / 19.9
+     - 28.7 / 29.3
+   * - nwell_tap_bounce_mv, checkerboard / inverse
+     - 22.6 / 23.7
+     - 24.0 / 24.9
+     - 20.6 / 21.7
+     - 16.5 / 17.2
+     - 22.2 / 23.2
+   * - supply_current_ua, checkerboard / inverse
+     - 84.3 / 85.0
+     - 69.9 / 70.5
+     - 99.8 / 100.6
+     - 69.3 / 69.9
+     - 76.0 / 76.8
 
-.. list-table::
-   :header-rows: 1
+The largest p-well excursion is inside the array, at the strap-span centres, about 25 to 30 mV
+above the tap's. It meets the specification's 100 mV in the checkerboard half at every corner
+(96.7 mV at ff_hot) but reaches 100.7 mV in the inverse half at ff_hot, and it is far over the
+architecture's budget of 50 mV, because every bit line of the open row swings by about 1.3 V
+(see "Bit-line swing"). The largest excursion is the first access after the start, when the
+well moves from its resting value by the full step of one access; later accesses alternate
+about the resting value. Holding the bit-line swing is the revision B item that answers this
+(finding B3 of the design review); pwell_bounce_inverse stands in ``signoff/pending``.
 
-   * - figure
-     - pattern, tt
-     - pattern_inverse, tt
-   * - errors
-     - 8
-     - 8
-   * - false_flags
-     - 0
-     - 0
-   * - pwell_bounce_mv
-     - 67.7
-     - 70.5
-   * - nwell_bounce_mv
-     - 22.6
-     - 23.7
-   * - supply_current_ua
-     - 80.5
-     - 81.2
+At ff_hot and 105 C (the stretch row false_flags_105c) the checkerboard half raised one false
+flag; it read every bit right.
 
-The p-well excursion meets the specification's 100 mV but not the architecture's budget of
-50 mV, because every bit line of the open row swings by about 1.3 V (see "Bit-line swing").
-The largest excursion is the first access after the start, when the well moves from its
-resting value by the full step of one access. Later accesses alternate about the resting
-value.
-
-At ss_cold the access run does not finish: the operating point needs gmin stepping, and the
-transient stops on "timestep too small" 0.4 ns after RST rises, at the deep n-well junction of
-the array. The same deck with a resistor in place of gw_sensor (a scratch run) finishes at
-ss_cold with read_access_ns = 2.42 and bitline_swing_v = 1.23.
+Before the gated selects and the default tolerance, the signoff run of ``.ci/run`` read 8 bits
+wrong in each half at tt, 20 and 12 at ff_hot and 104 and 100 at fs_hot; the design notes
+("A loose tolerance misread the array") give the cause.
 
 Simulation cost
 ^^^^^^^^^^^^^^^
 
-Ten cycles (five writes and five reads, with the 40 ns start) of the pattern deck were timed
-through ``signoff sim`` on a scratch configuration holding the same blocks. At the default
-tolerance and a 2 ns step limit they took 153 s of ngspice time at tt (125 s of it transient)
-and 166 s at ff_hot, so 256 cycles would take about 45 minutes a corner. With reltol 3e-3 and a
-5 ns step limit the same ten cycles took 95 s at tt and 95 s at ff_hot, and moved the p-well
-excursion by under 0.2 mV and the supply current by under 2%. The pattern decks use these
-settings, and the run is split into two 128-cycle testbenches. In the signoff run of ``.ci/run``
-on a clean clone (eight runs at once on eight cores) the checkerboard half took 1388 s of
-ngspice analysis time at tt, 1585 s at ss_cold, 1345 s at ff_hot, 1907 s at sf_cold and 1267 s
-at fs_hot, so each half stays under the 40 minutes set for its bench.
+The pattern run is split into two 128-cycle benches, the second starting from the written
+checkerboard, because one 256-cycle run takes over 20 minutes a corner. The timings of ten
+cycles under each solver setting, of the full halves, and the core-minutes of every bench of
+the last CI are in ``doc/ci_cost.rst``.

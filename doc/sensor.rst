@@ -144,12 +144,17 @@ cell (416.6 mV at tt).
 Open items
 ----------
 
-The following were not measured:
+What the later runs show, and what is still open (schematic figures):
 
-* The powerup testbench does not complete. The latch comes up without alarm after the 1 us ramp,
-  but the transient stops with a time step too small as soon as the 50 ns hit forward-biases the
-  p-well junctions.
-* With the pw2dn diode as a p-well load, an operating point on a free p-well node fails with a
-  singular matrix.
-* The trigger voltages at 85 C and the 50 ns detection threshold against code were not measured
-  for the same reason.
+* The powerup bench runs at every corner with its 30 samples. In the signoff runs of ``.ci/run``
+  on a clean clone (2026-12-23) the latch comes up without alarm after both ramps at tt, ss_cold
+  and sf_cold, but in alarm after the 1 ms ramp at ff_hot and fs_hot (85 C): the reset is
+  released near 1.1 V, long before the slow ramp ends, and the weak latch then loses to the
+  low-Vt trigger's leakage. powerup_quiet stands in ``signoff/pending``; the revision B hold
+  currents are meant to clear it.
+* The p-well junction loads no longer stop the solver: the kit's pw2dn and ps2dn diodes were
+  replaced by their capacitances at 1.8 V reverse bias (design notes, "The kit's isolated p-well
+  resistor and well diodes stop ngspice"), and the 50 ns hit runs at every corner.
+* The 50 ns detection threshold against code is measured by the hit bench at the held code and
+  at code 8 at every corner (doc/hit_bench.rst). The trigger voltages at 85 C have no bench of
+  their own yet; revision B's sensor bench prints the slow-ramp trip margins.

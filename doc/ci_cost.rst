@@ -1,0 +1,184 @@
+CI cost
+=======
+
+CI has a hard limit of 120 minutes and a budget of 30 minutes on 8 cores, so the core-minutes of
+every bench run, summed, should stay at or under 240. Every ngspice run uses one thread, so a
+run's core-minutes are its wall time. The table of the last CI run below is written by
+``python3 tools/ci_cost.py build/signoff/grey-well TITLE`` from that run's output folder (each
+run's time from the creation of its run.log to its last change).
+
+Status: the sum is over budget (pending ``ci/budget``). The cuts below took powerup from about
+165 core-minutes to about 15 and cut the hit and access benches, but the pattern runs had to
+go back to the default tolerance (see "Pattern" below), and their eleven runs alone take about
+170 core-minutes. Cutting the pattern's cost per cycle further is the next item of the
+revision B issue.
+
+Before this change
+------------------
+
+The clean-clone run of ``.ci/run`` before this change (its report is not kept in this
+checkout; the figures are those recorded in the revision B issue) took 88 minutes of wall time
+and 513 core-minutes on 8 cores: the two pattern halves about 267, powerup about 165 (66 s a
+sample, 155 runs), hit 43, and access, snm and trim together about 38.
+
+Powerup
+-------
+
+The 1 ms ramp stepped at 10 ns (``tran 10n 1.003m`` sets a 10 ns maximum step) and took
+100 000 steps. It now runs ``tran 1u 1.003m``: the supply moves 1.8 mV a step. Checked with
+``signoff sim signoff/grey-well.toml powerup --corner C --samples 2`` at tt and ff_hot, old
+deck against new (schematic): the latch difference at 1.002 ms agreed to 27 uV at tt (1.797000
+against 1.797024 V nominal, 1.797481 against 1.797505 V and 1.797598 against 1.797621 V for
+samples 1 and 2) and to six digits at ff_hot (-1.979889, -1.979909 and -1.979872 V in both),
+and every printed figure was the same. A nominal run took 6.0 s on its own (1133 time points)
+against 56 to 60 s before.
+
+Pattern
+-------
+
+Ten cycles (five writes and five reads, ``python3 tools/write_memory_benches.py cost``, the
+gated-select gw_ctrl) were run through ``signoff sim`` on scratch configurations at tt and at
+ff_hot (85 C), one run each, with up to eight runs at once on the 8 cores, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - corner
+     - s
+     - time points
+     - pwell_bounce_mv
+     - nwell_bounce_mv
+     - supply_current_ua
+   * - sparse, Gear, reltol 3e-3, 5 ns (before)
+     - tt
+     - 170
+     - 872
+     - 64.35
+     - 21.34
+     - 83.73
+   * - sparse, Gear, default tolerance, 2 ns
+     - tt
+     - 189
+     - 1438
+     - 66.90
+     - 22.58
+     - 83.95
+   * - KLU, Gear, default tolerance, 2 ns (now)
+     - tt
+     - 118
+     - 1442
+     - 67.32
+     - 22.69
+     - 83.94
+   * - KLU, trapezoidal, default tolerance, 2 ns
+     - tt
+     - 79
+     - 1001
+     - 69.61
+     - 23.11
+     - 84.34
+   * - KLU, Gear, reltol 1e-4, 0.5 ns (reference)
+     - tt
+     - 208
+     - 4362
+     - 67.12
+     - 22.71
+     - 83.97
+   * - sparse, Gear, reltol 3e-3, 5 ns (before)
+     - ff_hot
+     - 119
+     - 855
+     - 64.80
+     - 19.40
+     - 99.61
+   * - KLU, Gear, default tolerance, 2 ns (now)
+     - ff_hot
+     - 104
+     - 1437
+     - 101.71
+     - 67.87
+     - 177.35
+   * - KLU, trapezoidal, default tolerance, 2 ns
+     - ff_hot
+     - 80
+     - 955
+     - 68.87
+     - 21.45
+     - 98.91
+
+At tt the default tolerance with KLU is 0.2 mV from the reference, the loose tolerance 2.8 mV
+below it and the trapezoidal rule 2.5 mV above it. Every ten-cycle run read all bits right.
+
+The KLU run at ff_hot is an outlier: its n-well rose to 2.047 V, 68 mV over VDD, and the
+supply drew 177 uA against 99 to 100 uA in the other two runs and in the full KLU runs at
+ff_hot (99.8 and 100.6 uA for the two halves). Its operating point needed gmin stepping, as
+the others did, and its p-well started at 16.2 mV as the old run's did; the trapezoidal run
+started at -8.3 mV. A short deck's start from the operating point is therefore not settled at
+ff_hot; this was not run down further in this change, and the full runs below are the figures
+that count.
+
+The loose tolerance also misread the array (design notes, "A loose tolerance misread the
+array"), so the pattern decks run at the default tolerance with KLU. Full 128-cycle halves of the
+committed decks (gated-select gw_ctrl, Gear, bounce over every well node), one ngspice run each
+with that corner's model header and up to nine runs at once on the 8 cores (ngspice's own
+elapsed time, schematic, every run reading all bits right):
+
+.. list-table::
+   :header-rows: 1
+
+   * - half
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - ff_hot, 105 C
+   * - checkerboard, s
+     - 891
+     - 1015
+     - 918
+     - 1028
+     - 829
+     - 867
+   * - inverse, s
+     - 894
+     - 999
+     - 915
+     - 1043
+     - 825
+     -
+
+Together that is 10 224 s, 170 core-minutes for the eleven pattern runs of a CI. An earlier
+round of the same decks before the well-node measures, with up to eight runs at once, took
+12 540 s.
+
+The trapezoidal rule was tried on the full halves with the same tolerance and KLU (the same
+decks with ``method=trap``, one ngspice run each with that corner's model header, schematic).
+It took 720 and 713 s at tt, 880 and 876 s at ss_cold, 948 and 957 s at sf_cold, 779 and 767 s
+at ff_hot and 762 and 761 s at fs_hot, about a third less than Gear, and read every bit right at
+tt, ss_cold, sf_cold and ff_hot, but 56 and 57 bits wrong at fs_hot, where Gear reads none. On
+ten cycles at tt it also put the largest excursion of any p-well node at 89.4 mV against 93.8 mV
+under Gear and 94.9 mV in the reference run (reltol 1e-4, 0.5 ns step): it under-reads the
+well's peak by 5.5 mV, which at ff_hot, where it gave 95.6 and 96.0 mV, would hide a miss of
+the 100 mV limit. Gear therefore stays.
+
+Access
+------
+
+The access deck now also uses KLU. ``signoff sim`` of a scratch configuration with the KLU deck
+at tt and ff_hot gave the same figures as the sparse deck (read_access_ns 1.843 and 1.394,
+bitline_swing_v 1.2974 and 1.3685) in 79 s and 73 s against 212 s and 190 s (two runs at once
+beside six others, schematic).
+
+Hit
+---
+
+The hit bench's deck now uses KLU. ``signoff sim signoff/grey-well.toml hit`` at tt and ff_hot
+with and without it printed the same figures to the last digit; it took 429 s against 509 s at tt
+and 280 s against 335 s at ff_hot (schematic, up to eight runs at once).
+
+Last CI run
+-----------
+
+To be filled from the clean-clone run of ``.ci/run`` that lands this change.

@@ -74,6 +74,14 @@ make         # builds the sizing tables and the test control, runs the typical-c
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
+`make` runs every bench once at tt (eight runs, since the checkerboard half also runs at 105 C for
+a stretch row; `JOBS`, by default every core, at once) and prints
+its table whether or not every row is met; a run that writes no table fails. Its longest runs
+are the two pattern halves, which took 17 to 20 minutes each at tt with eight runs at once on 8
+cores in the runs of this change, so `make` takes about 20 to 25 minutes on 8 cores (an estimate
+from those bench times; `make` itself was not timed). `make test` runs every corner and sample
+and takes about as long as CI (see doc/ci_cost.rst).
+
 `.ci/run` installs the Python packages (and the simulators from Debian where the machine lacks
 them) and calls `make test`.
 
