@@ -99,3 +99,17 @@ select falling at 0.54 ns): gw_ctrl now holds every column select off while CLK 
 until CKD3, three delay cells after the clock edge, and opens the word line one delay cell
 later at CKD4. Read access grows from 1.45 to 1.84 ns at tt and from 2.42 to 3.14 ns at
 ss_cold (access bench, schematic), inside the 5 ns limit.
+
+The p-well moves more inside the array than at its tap
+------------------------------------------------------
+
+Once the bounce figures took every strap-span centre as well as the tap, the inverse half of the
+pattern run at ff_hot moved the p-well by 100.7 mV against the 100 mV limit, while its tap moved
+71.7 mV (full runs of the committed pattern decks at every corner, schematic; CI cost, section
+"Pattern"). At tt the centres moved 93.2 and 96.1 mV in the two halves against 66.9 and 70.5 mV
+at the tap. The largest step comes at the first access after the start. Cause: each access
+swings every bit line of the open row by about 1.3 V (access bench: 1.14 to 1.49 V over the
+corners), and the strap spans add their resistance between the coupled charge and the tap.
+Fix: not made yet. Holding the bit-line swing to the architecture's budget is finding B3 of the
+design review and an item of the revision B issue; pwell_bounce_inverse stands in
+``signoff/pending`` with its figure.
