@@ -32,266 +32,266 @@ CALARM alarm 0 10f
 * power-up state: every cell and output latch holds 0, since a symmetric latch would otherwise
 * settle at its metastable point in the operating point
 
-.nodeset v(xmacro.xarray.xr0.xc0.q)=0
-.nodeset v(xmacro.xarray.xr0.xc1.q)=0
-.nodeset v(xmacro.xarray.xr0.xc2.q)=0
-.nodeset v(xmacro.xarray.xr0.xc3.q)=0
-.nodeset v(xmacro.xarray.xr0.xc4.q)=0
-.nodeset v(xmacro.xarray.xr0.xc5.q)=0
-.nodeset v(xmacro.xarray.xr0.xc6.q)=0
-.nodeset v(xmacro.xarray.xr0.xc7.q)=0
-.nodeset v(xmacro.xarray.xr0.xc8.q)=0
-.nodeset v(xmacro.xarray.xr0.xc9.q)=0
-.nodeset v(xmacro.xarray.xr0.xc10.q)=0
-.nodeset v(xmacro.xarray.xr0.xc11.q)=0
-.nodeset v(xmacro.xarray.xr0.xc12.q)=0
-.nodeset v(xmacro.xarray.xr0.xc13.q)=0
-.nodeset v(xmacro.xarray.xr0.xc14.q)=0
-.nodeset v(xmacro.xarray.xr0.xc15.q)=0
-.nodeset v(xmacro.xarray.xr1.xc0.q)=0
-.nodeset v(xmacro.xarray.xr1.xc1.q)=0
-.nodeset v(xmacro.xarray.xr1.xc2.q)=0
-.nodeset v(xmacro.xarray.xr1.xc3.q)=0
-.nodeset v(xmacro.xarray.xr1.xc4.q)=0
-.nodeset v(xmacro.xarray.xr1.xc5.q)=0
-.nodeset v(xmacro.xarray.xr1.xc6.q)=0
-.nodeset v(xmacro.xarray.xr1.xc7.q)=0
-.nodeset v(xmacro.xarray.xr1.xc8.q)=0
-.nodeset v(xmacro.xarray.xr1.xc9.q)=0
-.nodeset v(xmacro.xarray.xr1.xc10.q)=0
-.nodeset v(xmacro.xarray.xr1.xc11.q)=0
-.nodeset v(xmacro.xarray.xr1.xc12.q)=0
-.nodeset v(xmacro.xarray.xr1.xc13.q)=0
-.nodeset v(xmacro.xarray.xr1.xc14.q)=0
-.nodeset v(xmacro.xarray.xr1.xc15.q)=0
-.nodeset v(xmacro.xarray.xr2.xc0.q)=0
-.nodeset v(xmacro.xarray.xr2.xc1.q)=0
-.nodeset v(xmacro.xarray.xr2.xc2.q)=0
-.nodeset v(xmacro.xarray.xr2.xc3.q)=0
-.nodeset v(xmacro.xarray.xr2.xc4.q)=0
-.nodeset v(xmacro.xarray.xr2.xc5.q)=0
-.nodeset v(xmacro.xarray.xr2.xc6.q)=0
-.nodeset v(xmacro.xarray.xr2.xc7.q)=0
-.nodeset v(xmacro.xarray.xr2.xc8.q)=0
-.nodeset v(xmacro.xarray.xr2.xc9.q)=0
-.nodeset v(xmacro.xarray.xr2.xc10.q)=0
-.nodeset v(xmacro.xarray.xr2.xc11.q)=0
-.nodeset v(xmacro.xarray.xr2.xc12.q)=0
-.nodeset v(xmacro.xarray.xr2.xc13.q)=0
-.nodeset v(xmacro.xarray.xr2.xc14.q)=0
-.nodeset v(xmacro.xarray.xr2.xc15.q)=0
-.nodeset v(xmacro.xarray.xr3.xc0.q)=0
-.nodeset v(xmacro.xarray.xr3.xc1.q)=0
-.nodeset v(xmacro.xarray.xr3.xc2.q)=0
-.nodeset v(xmacro.xarray.xr3.xc3.q)=0
-.nodeset v(xmacro.xarray.xr3.xc4.q)=0
-.nodeset v(xmacro.xarray.xr3.xc5.q)=0
-.nodeset v(xmacro.xarray.xr3.xc6.q)=0
-.nodeset v(xmacro.xarray.xr3.xc7.q)=0
-.nodeset v(xmacro.xarray.xr3.xc8.q)=0
-.nodeset v(xmacro.xarray.xr3.xc9.q)=0
-.nodeset v(xmacro.xarray.xr3.xc10.q)=0
-.nodeset v(xmacro.xarray.xr3.xc11.q)=0
-.nodeset v(xmacro.xarray.xr3.xc12.q)=0
-.nodeset v(xmacro.xarray.xr3.xc13.q)=0
-.nodeset v(xmacro.xarray.xr3.xc14.q)=0
-.nodeset v(xmacro.xarray.xr3.xc15.q)=0
-.nodeset v(xmacro.xarray.xr4.xc0.q)=0
-.nodeset v(xmacro.xarray.xr4.xc1.q)=0
-.nodeset v(xmacro.xarray.xr4.xc2.q)=0
-.nodeset v(xmacro.xarray.xr4.xc3.q)=0
-.nodeset v(xmacro.xarray.xr4.xc4.q)=0
-.nodeset v(xmacro.xarray.xr4.xc5.q)=0
-.nodeset v(xmacro.xarray.xr4.xc6.q)=0
-.nodeset v(xmacro.xarray.xr4.xc7.q)=0
-.nodeset v(xmacro.xarray.xr4.xc8.q)=0
-.nodeset v(xmacro.xarray.xr4.xc9.q)=0
-.nodeset v(xmacro.xarray.xr4.xc10.q)=0
-.nodeset v(xmacro.xarray.xr4.xc11.q)=0
-.nodeset v(xmacro.xarray.xr4.xc12.q)=0
-.nodeset v(xmacro.xarray.xr4.xc13.q)=0
-.nodeset v(xmacro.xarray.xr4.xc14.q)=0
-.nodeset v(xmacro.xarray.xr4.xc15.q)=0
-.nodeset v(xmacro.xarray.xr5.xc0.q)=0
-.nodeset v(xmacro.xarray.xr5.xc1.q)=0
-.nodeset v(xmacro.xarray.xr5.xc2.q)=0
-.nodeset v(xmacro.xarray.xr5.xc3.q)=0
-.nodeset v(xmacro.xarray.xr5.xc4.q)=0
-.nodeset v(xmacro.xarray.xr5.xc5.q)=0
-.nodeset v(xmacro.xarray.xr5.xc6.q)=0
-.nodeset v(xmacro.xarray.xr5.xc7.q)=0
-.nodeset v(xmacro.xarray.xr5.xc8.q)=0
-.nodeset v(xmacro.xarray.xr5.xc9.q)=0
-.nodeset v(xmacro.xarray.xr5.xc10.q)=0
-.nodeset v(xmacro.xarray.xr5.xc11.q)=0
-.nodeset v(xmacro.xarray.xr5.xc12.q)=0
-.nodeset v(xmacro.xarray.xr5.xc13.q)=0
-.nodeset v(xmacro.xarray.xr5.xc14.q)=0
-.nodeset v(xmacro.xarray.xr5.xc15.q)=0
-.nodeset v(xmacro.xarray.xr6.xc0.q)=0
-.nodeset v(xmacro.xarray.xr6.xc1.q)=0
-.nodeset v(xmacro.xarray.xr6.xc2.q)=0
-.nodeset v(xmacro.xarray.xr6.xc3.q)=0
-.nodeset v(xmacro.xarray.xr6.xc4.q)=0
-.nodeset v(xmacro.xarray.xr6.xc5.q)=0
-.nodeset v(xmacro.xarray.xr6.xc6.q)=0
-.nodeset v(xmacro.xarray.xr6.xc7.q)=0
-.nodeset v(xmacro.xarray.xr6.xc8.q)=0
-.nodeset v(xmacro.xarray.xr6.xc9.q)=0
-.nodeset v(xmacro.xarray.xr6.xc10.q)=0
-.nodeset v(xmacro.xarray.xr6.xc11.q)=0
-.nodeset v(xmacro.xarray.xr6.xc12.q)=0
-.nodeset v(xmacro.xarray.xr6.xc13.q)=0
-.nodeset v(xmacro.xarray.xr6.xc14.q)=0
-.nodeset v(xmacro.xarray.xr6.xc15.q)=0
-.nodeset v(xmacro.xarray.xr7.xc0.q)=0
-.nodeset v(xmacro.xarray.xr7.xc1.q)=0
-.nodeset v(xmacro.xarray.xr7.xc2.q)=0
-.nodeset v(xmacro.xarray.xr7.xc3.q)=0
-.nodeset v(xmacro.xarray.xr7.xc4.q)=0
-.nodeset v(xmacro.xarray.xr7.xc5.q)=0
-.nodeset v(xmacro.xarray.xr7.xc6.q)=0
-.nodeset v(xmacro.xarray.xr7.xc7.q)=0
-.nodeset v(xmacro.xarray.xr7.xc8.q)=0
-.nodeset v(xmacro.xarray.xr7.xc9.q)=0
-.nodeset v(xmacro.xarray.xr7.xc10.q)=0
-.nodeset v(xmacro.xarray.xr7.xc11.q)=0
-.nodeset v(xmacro.xarray.xr7.xc12.q)=0
-.nodeset v(xmacro.xarray.xr7.xc13.q)=0
-.nodeset v(xmacro.xarray.xr7.xc14.q)=0
-.nodeset v(xmacro.xarray.xr7.xc15.q)=0
-.nodeset v(xmacro.xarray.xr8.xc0.q)=0
-.nodeset v(xmacro.xarray.xr8.xc1.q)=0
-.nodeset v(xmacro.xarray.xr8.xc2.q)=0
-.nodeset v(xmacro.xarray.xr8.xc3.q)=0
-.nodeset v(xmacro.xarray.xr8.xc4.q)=0
-.nodeset v(xmacro.xarray.xr8.xc5.q)=0
-.nodeset v(xmacro.xarray.xr8.xc6.q)=0
-.nodeset v(xmacro.xarray.xr8.xc7.q)=0
-.nodeset v(xmacro.xarray.xr8.xc8.q)=0
-.nodeset v(xmacro.xarray.xr8.xc9.q)=0
-.nodeset v(xmacro.xarray.xr8.xc10.q)=0
-.nodeset v(xmacro.xarray.xr8.xc11.q)=0
-.nodeset v(xmacro.xarray.xr8.xc12.q)=0
-.nodeset v(xmacro.xarray.xr8.xc13.q)=0
-.nodeset v(xmacro.xarray.xr8.xc14.q)=0
-.nodeset v(xmacro.xarray.xr8.xc15.q)=0
-.nodeset v(xmacro.xarray.xr9.xc0.q)=0
-.nodeset v(xmacro.xarray.xr9.xc1.q)=0
-.nodeset v(xmacro.xarray.xr9.xc2.q)=0
-.nodeset v(xmacro.xarray.xr9.xc3.q)=0
-.nodeset v(xmacro.xarray.xr9.xc4.q)=0
-.nodeset v(xmacro.xarray.xr9.xc5.q)=0
-.nodeset v(xmacro.xarray.xr9.xc6.q)=0
-.nodeset v(xmacro.xarray.xr9.xc7.q)=0
-.nodeset v(xmacro.xarray.xr9.xc8.q)=0
-.nodeset v(xmacro.xarray.xr9.xc9.q)=0
-.nodeset v(xmacro.xarray.xr9.xc10.q)=0
-.nodeset v(xmacro.xarray.xr9.xc11.q)=0
-.nodeset v(xmacro.xarray.xr9.xc12.q)=0
-.nodeset v(xmacro.xarray.xr9.xc13.q)=0
-.nodeset v(xmacro.xarray.xr9.xc14.q)=0
-.nodeset v(xmacro.xarray.xr9.xc15.q)=0
-.nodeset v(xmacro.xarray.xr10.xc0.q)=0
-.nodeset v(xmacro.xarray.xr10.xc1.q)=0
-.nodeset v(xmacro.xarray.xr10.xc2.q)=0
-.nodeset v(xmacro.xarray.xr10.xc3.q)=0
-.nodeset v(xmacro.xarray.xr10.xc4.q)=0
-.nodeset v(xmacro.xarray.xr10.xc5.q)=0
-.nodeset v(xmacro.xarray.xr10.xc6.q)=0
-.nodeset v(xmacro.xarray.xr10.xc7.q)=0
-.nodeset v(xmacro.xarray.xr10.xc8.q)=0
-.nodeset v(xmacro.xarray.xr10.xc9.q)=0
-.nodeset v(xmacro.xarray.xr10.xc10.q)=0
-.nodeset v(xmacro.xarray.xr10.xc11.q)=0
-.nodeset v(xmacro.xarray.xr10.xc12.q)=0
-.nodeset v(xmacro.xarray.xr10.xc13.q)=0
-.nodeset v(xmacro.xarray.xr10.xc14.q)=0
-.nodeset v(xmacro.xarray.xr10.xc15.q)=0
-.nodeset v(xmacro.xarray.xr11.xc0.q)=0
-.nodeset v(xmacro.xarray.xr11.xc1.q)=0
-.nodeset v(xmacro.xarray.xr11.xc2.q)=0
-.nodeset v(xmacro.xarray.xr11.xc3.q)=0
-.nodeset v(xmacro.xarray.xr11.xc4.q)=0
-.nodeset v(xmacro.xarray.xr11.xc5.q)=0
-.nodeset v(xmacro.xarray.xr11.xc6.q)=0
-.nodeset v(xmacro.xarray.xr11.xc7.q)=0
-.nodeset v(xmacro.xarray.xr11.xc8.q)=0
-.nodeset v(xmacro.xarray.xr11.xc9.q)=0
-.nodeset v(xmacro.xarray.xr11.xc10.q)=0
-.nodeset v(xmacro.xarray.xr11.xc11.q)=0
-.nodeset v(xmacro.xarray.xr11.xc12.q)=0
-.nodeset v(xmacro.xarray.xr11.xc13.q)=0
-.nodeset v(xmacro.xarray.xr11.xc14.q)=0
-.nodeset v(xmacro.xarray.xr11.xc15.q)=0
-.nodeset v(xmacro.xarray.xr12.xc0.q)=0
-.nodeset v(xmacro.xarray.xr12.xc1.q)=0
-.nodeset v(xmacro.xarray.xr12.xc2.q)=0
-.nodeset v(xmacro.xarray.xr12.xc3.q)=0
-.nodeset v(xmacro.xarray.xr12.xc4.q)=0
-.nodeset v(xmacro.xarray.xr12.xc5.q)=0
-.nodeset v(xmacro.xarray.xr12.xc6.q)=0
-.nodeset v(xmacro.xarray.xr12.xc7.q)=0
-.nodeset v(xmacro.xarray.xr12.xc8.q)=0
-.nodeset v(xmacro.xarray.xr12.xc9.q)=0
-.nodeset v(xmacro.xarray.xr12.xc10.q)=0
-.nodeset v(xmacro.xarray.xr12.xc11.q)=0
-.nodeset v(xmacro.xarray.xr12.xc12.q)=0
-.nodeset v(xmacro.xarray.xr12.xc13.q)=0
-.nodeset v(xmacro.xarray.xr12.xc14.q)=0
-.nodeset v(xmacro.xarray.xr12.xc15.q)=0
-.nodeset v(xmacro.xarray.xr13.xc0.q)=0
-.nodeset v(xmacro.xarray.xr13.xc1.q)=0
-.nodeset v(xmacro.xarray.xr13.xc2.q)=0
-.nodeset v(xmacro.xarray.xr13.xc3.q)=0
-.nodeset v(xmacro.xarray.xr13.xc4.q)=0
-.nodeset v(xmacro.xarray.xr13.xc5.q)=0
-.nodeset v(xmacro.xarray.xr13.xc6.q)=0
-.nodeset v(xmacro.xarray.xr13.xc7.q)=0
-.nodeset v(xmacro.xarray.xr13.xc8.q)=0
-.nodeset v(xmacro.xarray.xr13.xc9.q)=0
-.nodeset v(xmacro.xarray.xr13.xc10.q)=0
-.nodeset v(xmacro.xarray.xr13.xc11.q)=0
-.nodeset v(xmacro.xarray.xr13.xc12.q)=0
-.nodeset v(xmacro.xarray.xr13.xc13.q)=0
-.nodeset v(xmacro.xarray.xr13.xc14.q)=0
-.nodeset v(xmacro.xarray.xr13.xc15.q)=0
-.nodeset v(xmacro.xarray.xr14.xc0.q)=0
-.nodeset v(xmacro.xarray.xr14.xc1.q)=0
-.nodeset v(xmacro.xarray.xr14.xc2.q)=0
-.nodeset v(xmacro.xarray.xr14.xc3.q)=0
-.nodeset v(xmacro.xarray.xr14.xc4.q)=0
-.nodeset v(xmacro.xarray.xr14.xc5.q)=0
-.nodeset v(xmacro.xarray.xr14.xc6.q)=0
-.nodeset v(xmacro.xarray.xr14.xc7.q)=0
-.nodeset v(xmacro.xarray.xr14.xc8.q)=0
-.nodeset v(xmacro.xarray.xr14.xc9.q)=0
-.nodeset v(xmacro.xarray.xr14.xc10.q)=0
-.nodeset v(xmacro.xarray.xr14.xc11.q)=0
-.nodeset v(xmacro.xarray.xr14.xc12.q)=0
-.nodeset v(xmacro.xarray.xr14.xc13.q)=0
-.nodeset v(xmacro.xarray.xr14.xc14.q)=0
-.nodeset v(xmacro.xarray.xr14.xc15.q)=0
-.nodeset v(xmacro.xarray.xr15.xc0.q)=0
-.nodeset v(xmacro.xarray.xr15.xc1.q)=0
-.nodeset v(xmacro.xarray.xr15.xc2.q)=0
-.nodeset v(xmacro.xarray.xr15.xc3.q)=0
-.nodeset v(xmacro.xarray.xr15.xc4.q)=0
-.nodeset v(xmacro.xarray.xr15.xc5.q)=0
-.nodeset v(xmacro.xarray.xr15.xc6.q)=0
-.nodeset v(xmacro.xarray.xr15.xc7.q)=0
-.nodeset v(xmacro.xarray.xr15.xc8.q)=0
-.nodeset v(xmacro.xarray.xr15.xc9.q)=0
-.nodeset v(xmacro.xarray.xr15.xc10.q)=0
-.nodeset v(xmacro.xarray.xr15.xc11.q)=0
-.nodeset v(xmacro.xarray.xr15.xc12.q)=0
-.nodeset v(xmacro.xarray.xr15.xc13.q)=0
-.nodeset v(xmacro.xarray.xr15.xc14.q)=0
-.nodeset v(xmacro.xarray.xr15.xc15.q)=0
-.nodeset v(xmacro.xctrl.ql0)=0
-.nodeset v(xmacro.xctrl.ql1)=0
-.nodeset v(xmacro.xctrl.ql2)=0
-.nodeset v(xmacro.xctrl.ql3)=0
+.ic v(xmacro.xarray.xr0.xc0.q)=0 v(xmacro.xarray.xr0.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc1.q)=0 v(xmacro.xarray.xr0.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc2.q)=0 v(xmacro.xarray.xr0.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc3.q)=0 v(xmacro.xarray.xr0.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc4.q)=0 v(xmacro.xarray.xr0.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc5.q)=0 v(xmacro.xarray.xr0.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc6.q)=0 v(xmacro.xarray.xr0.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc7.q)=0 v(xmacro.xarray.xr0.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc8.q)=0 v(xmacro.xarray.xr0.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc9.q)=0 v(xmacro.xarray.xr0.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc10.q)=0 v(xmacro.xarray.xr0.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc11.q)=0 v(xmacro.xarray.xr0.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc12.q)=0 v(xmacro.xarray.xr0.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc13.q)=0 v(xmacro.xarray.xr0.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc14.q)=0 v(xmacro.xarray.xr0.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr0.xc15.q)=0 v(xmacro.xarray.xr0.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc0.q)=0 v(xmacro.xarray.xr1.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc1.q)=0 v(xmacro.xarray.xr1.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc2.q)=0 v(xmacro.xarray.xr1.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc3.q)=0 v(xmacro.xarray.xr1.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc4.q)=0 v(xmacro.xarray.xr1.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc5.q)=0 v(xmacro.xarray.xr1.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc6.q)=0 v(xmacro.xarray.xr1.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc7.q)=0 v(xmacro.xarray.xr1.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc8.q)=0 v(xmacro.xarray.xr1.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc9.q)=0 v(xmacro.xarray.xr1.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc10.q)=0 v(xmacro.xarray.xr1.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc11.q)=0 v(xmacro.xarray.xr1.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc12.q)=0 v(xmacro.xarray.xr1.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc13.q)=0 v(xmacro.xarray.xr1.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc14.q)=0 v(xmacro.xarray.xr1.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr1.xc15.q)=0 v(xmacro.xarray.xr1.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc0.q)=0 v(xmacro.xarray.xr2.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc1.q)=0 v(xmacro.xarray.xr2.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc2.q)=0 v(xmacro.xarray.xr2.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc3.q)=0 v(xmacro.xarray.xr2.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc4.q)=0 v(xmacro.xarray.xr2.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc5.q)=0 v(xmacro.xarray.xr2.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc6.q)=0 v(xmacro.xarray.xr2.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc7.q)=0 v(xmacro.xarray.xr2.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc8.q)=0 v(xmacro.xarray.xr2.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc9.q)=0 v(xmacro.xarray.xr2.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc10.q)=0 v(xmacro.xarray.xr2.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc11.q)=0 v(xmacro.xarray.xr2.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc12.q)=0 v(xmacro.xarray.xr2.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc13.q)=0 v(xmacro.xarray.xr2.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc14.q)=0 v(xmacro.xarray.xr2.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr2.xc15.q)=0 v(xmacro.xarray.xr2.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc0.q)=0 v(xmacro.xarray.xr3.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc1.q)=0 v(xmacro.xarray.xr3.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc2.q)=0 v(xmacro.xarray.xr3.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc3.q)=0 v(xmacro.xarray.xr3.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc4.q)=0 v(xmacro.xarray.xr3.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc5.q)=0 v(xmacro.xarray.xr3.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc6.q)=0 v(xmacro.xarray.xr3.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc7.q)=0 v(xmacro.xarray.xr3.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc8.q)=0 v(xmacro.xarray.xr3.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc9.q)=0 v(xmacro.xarray.xr3.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc10.q)=0 v(xmacro.xarray.xr3.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc11.q)=0 v(xmacro.xarray.xr3.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc12.q)=0 v(xmacro.xarray.xr3.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc13.q)=0 v(xmacro.xarray.xr3.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc14.q)=0 v(xmacro.xarray.xr3.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr3.xc15.q)=0 v(xmacro.xarray.xr3.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc0.q)=0 v(xmacro.xarray.xr4.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc1.q)=0 v(xmacro.xarray.xr4.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc2.q)=0 v(xmacro.xarray.xr4.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc3.q)=0 v(xmacro.xarray.xr4.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc4.q)=0 v(xmacro.xarray.xr4.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc5.q)=0 v(xmacro.xarray.xr4.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc6.q)=0 v(xmacro.xarray.xr4.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc7.q)=0 v(xmacro.xarray.xr4.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc8.q)=0 v(xmacro.xarray.xr4.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc9.q)=0 v(xmacro.xarray.xr4.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc10.q)=0 v(xmacro.xarray.xr4.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc11.q)=0 v(xmacro.xarray.xr4.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc12.q)=0 v(xmacro.xarray.xr4.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc13.q)=0 v(xmacro.xarray.xr4.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc14.q)=0 v(xmacro.xarray.xr4.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr4.xc15.q)=0 v(xmacro.xarray.xr4.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc0.q)=0 v(xmacro.xarray.xr5.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc1.q)=0 v(xmacro.xarray.xr5.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc2.q)=0 v(xmacro.xarray.xr5.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc3.q)=0 v(xmacro.xarray.xr5.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc4.q)=0 v(xmacro.xarray.xr5.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc5.q)=0 v(xmacro.xarray.xr5.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc6.q)=0 v(xmacro.xarray.xr5.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc7.q)=0 v(xmacro.xarray.xr5.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc8.q)=0 v(xmacro.xarray.xr5.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc9.q)=0 v(xmacro.xarray.xr5.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc10.q)=0 v(xmacro.xarray.xr5.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc11.q)=0 v(xmacro.xarray.xr5.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc12.q)=0 v(xmacro.xarray.xr5.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc13.q)=0 v(xmacro.xarray.xr5.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc14.q)=0 v(xmacro.xarray.xr5.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr5.xc15.q)=0 v(xmacro.xarray.xr5.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc0.q)=0 v(xmacro.xarray.xr6.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc1.q)=0 v(xmacro.xarray.xr6.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc2.q)=0 v(xmacro.xarray.xr6.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc3.q)=0 v(xmacro.xarray.xr6.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc4.q)=0 v(xmacro.xarray.xr6.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc5.q)=0 v(xmacro.xarray.xr6.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc6.q)=0 v(xmacro.xarray.xr6.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc7.q)=0 v(xmacro.xarray.xr6.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc8.q)=0 v(xmacro.xarray.xr6.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc9.q)=0 v(xmacro.xarray.xr6.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc10.q)=0 v(xmacro.xarray.xr6.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc11.q)=0 v(xmacro.xarray.xr6.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc12.q)=0 v(xmacro.xarray.xr6.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc13.q)=0 v(xmacro.xarray.xr6.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc14.q)=0 v(xmacro.xarray.xr6.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr6.xc15.q)=0 v(xmacro.xarray.xr6.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc0.q)=0 v(xmacro.xarray.xr7.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc1.q)=0 v(xmacro.xarray.xr7.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc2.q)=0 v(xmacro.xarray.xr7.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc3.q)=0 v(xmacro.xarray.xr7.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc4.q)=0 v(xmacro.xarray.xr7.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc5.q)=0 v(xmacro.xarray.xr7.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc6.q)=0 v(xmacro.xarray.xr7.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc7.q)=0 v(xmacro.xarray.xr7.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc8.q)=0 v(xmacro.xarray.xr7.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc9.q)=0 v(xmacro.xarray.xr7.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc10.q)=0 v(xmacro.xarray.xr7.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc11.q)=0 v(xmacro.xarray.xr7.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc12.q)=0 v(xmacro.xarray.xr7.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc13.q)=0 v(xmacro.xarray.xr7.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc14.q)=0 v(xmacro.xarray.xr7.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr7.xc15.q)=0 v(xmacro.xarray.xr7.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc0.q)=0 v(xmacro.xarray.xr8.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc1.q)=0 v(xmacro.xarray.xr8.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc2.q)=0 v(xmacro.xarray.xr8.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc3.q)=0 v(xmacro.xarray.xr8.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc4.q)=0 v(xmacro.xarray.xr8.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc5.q)=0 v(xmacro.xarray.xr8.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc6.q)=0 v(xmacro.xarray.xr8.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc7.q)=0 v(xmacro.xarray.xr8.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc8.q)=0 v(xmacro.xarray.xr8.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc9.q)=0 v(xmacro.xarray.xr8.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc10.q)=0 v(xmacro.xarray.xr8.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc11.q)=0 v(xmacro.xarray.xr8.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc12.q)=0 v(xmacro.xarray.xr8.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc13.q)=0 v(xmacro.xarray.xr8.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc14.q)=0 v(xmacro.xarray.xr8.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr8.xc15.q)=0 v(xmacro.xarray.xr8.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc0.q)=0 v(xmacro.xarray.xr9.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc1.q)=0 v(xmacro.xarray.xr9.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc2.q)=0 v(xmacro.xarray.xr9.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc3.q)=0 v(xmacro.xarray.xr9.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc4.q)=0 v(xmacro.xarray.xr9.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc5.q)=0 v(xmacro.xarray.xr9.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc6.q)=0 v(xmacro.xarray.xr9.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc7.q)=0 v(xmacro.xarray.xr9.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc8.q)=0 v(xmacro.xarray.xr9.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc9.q)=0 v(xmacro.xarray.xr9.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc10.q)=0 v(xmacro.xarray.xr9.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc11.q)=0 v(xmacro.xarray.xr9.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc12.q)=0 v(xmacro.xarray.xr9.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc13.q)=0 v(xmacro.xarray.xr9.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc14.q)=0 v(xmacro.xarray.xr9.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr9.xc15.q)=0 v(xmacro.xarray.xr9.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc0.q)=0 v(xmacro.xarray.xr10.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc1.q)=0 v(xmacro.xarray.xr10.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc2.q)=0 v(xmacro.xarray.xr10.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc3.q)=0 v(xmacro.xarray.xr10.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc4.q)=0 v(xmacro.xarray.xr10.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc5.q)=0 v(xmacro.xarray.xr10.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc6.q)=0 v(xmacro.xarray.xr10.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc7.q)=0 v(xmacro.xarray.xr10.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc8.q)=0 v(xmacro.xarray.xr10.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc9.q)=0 v(xmacro.xarray.xr10.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc10.q)=0 v(xmacro.xarray.xr10.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc11.q)=0 v(xmacro.xarray.xr10.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc12.q)=0 v(xmacro.xarray.xr10.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc13.q)=0 v(xmacro.xarray.xr10.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc14.q)=0 v(xmacro.xarray.xr10.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr10.xc15.q)=0 v(xmacro.xarray.xr10.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc0.q)=0 v(xmacro.xarray.xr11.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc1.q)=0 v(xmacro.xarray.xr11.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc2.q)=0 v(xmacro.xarray.xr11.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc3.q)=0 v(xmacro.xarray.xr11.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc4.q)=0 v(xmacro.xarray.xr11.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc5.q)=0 v(xmacro.xarray.xr11.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc6.q)=0 v(xmacro.xarray.xr11.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc7.q)=0 v(xmacro.xarray.xr11.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc8.q)=0 v(xmacro.xarray.xr11.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc9.q)=0 v(xmacro.xarray.xr11.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc10.q)=0 v(xmacro.xarray.xr11.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc11.q)=0 v(xmacro.xarray.xr11.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc12.q)=0 v(xmacro.xarray.xr11.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc13.q)=0 v(xmacro.xarray.xr11.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc14.q)=0 v(xmacro.xarray.xr11.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr11.xc15.q)=0 v(xmacro.xarray.xr11.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc0.q)=0 v(xmacro.xarray.xr12.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc1.q)=0 v(xmacro.xarray.xr12.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc2.q)=0 v(xmacro.xarray.xr12.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc3.q)=0 v(xmacro.xarray.xr12.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc4.q)=0 v(xmacro.xarray.xr12.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc5.q)=0 v(xmacro.xarray.xr12.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc6.q)=0 v(xmacro.xarray.xr12.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc7.q)=0 v(xmacro.xarray.xr12.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc8.q)=0 v(xmacro.xarray.xr12.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc9.q)=0 v(xmacro.xarray.xr12.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc10.q)=0 v(xmacro.xarray.xr12.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc11.q)=0 v(xmacro.xarray.xr12.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc12.q)=0 v(xmacro.xarray.xr12.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc13.q)=0 v(xmacro.xarray.xr12.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc14.q)=0 v(xmacro.xarray.xr12.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr12.xc15.q)=0 v(xmacro.xarray.xr12.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc0.q)=0 v(xmacro.xarray.xr13.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc1.q)=0 v(xmacro.xarray.xr13.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc2.q)=0 v(xmacro.xarray.xr13.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc3.q)=0 v(xmacro.xarray.xr13.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc4.q)=0 v(xmacro.xarray.xr13.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc5.q)=0 v(xmacro.xarray.xr13.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc6.q)=0 v(xmacro.xarray.xr13.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc7.q)=0 v(xmacro.xarray.xr13.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc8.q)=0 v(xmacro.xarray.xr13.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc9.q)=0 v(xmacro.xarray.xr13.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc10.q)=0 v(xmacro.xarray.xr13.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc11.q)=0 v(xmacro.xarray.xr13.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc12.q)=0 v(xmacro.xarray.xr13.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc13.q)=0 v(xmacro.xarray.xr13.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc14.q)=0 v(xmacro.xarray.xr13.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr13.xc15.q)=0 v(xmacro.xarray.xr13.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc0.q)=0 v(xmacro.xarray.xr14.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc1.q)=0 v(xmacro.xarray.xr14.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc2.q)=0 v(xmacro.xarray.xr14.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc3.q)=0 v(xmacro.xarray.xr14.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc4.q)=0 v(xmacro.xarray.xr14.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc5.q)=0 v(xmacro.xarray.xr14.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc6.q)=0 v(xmacro.xarray.xr14.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc7.q)=0 v(xmacro.xarray.xr14.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc8.q)=0 v(xmacro.xarray.xr14.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc9.q)=0 v(xmacro.xarray.xr14.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc10.q)=0 v(xmacro.xarray.xr14.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc11.q)=0 v(xmacro.xarray.xr14.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc12.q)=0 v(xmacro.xarray.xr14.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc13.q)=0 v(xmacro.xarray.xr14.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc14.q)=0 v(xmacro.xarray.xr14.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr14.xc15.q)=0 v(xmacro.xarray.xr14.xc15.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc0.q)=0 v(xmacro.xarray.xr15.xc0.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc1.q)=0 v(xmacro.xarray.xr15.xc1.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc2.q)=0 v(xmacro.xarray.xr15.xc2.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc3.q)=0 v(xmacro.xarray.xr15.xc3.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc4.q)=0 v(xmacro.xarray.xr15.xc4.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc5.q)=0 v(xmacro.xarray.xr15.xc5.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc6.q)=0 v(xmacro.xarray.xr15.xc6.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc7.q)=0 v(xmacro.xarray.xr15.xc7.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc8.q)=0 v(xmacro.xarray.xr15.xc8.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc9.q)=0 v(xmacro.xarray.xr15.xc9.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc10.q)=0 v(xmacro.xarray.xr15.xc10.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc11.q)=0 v(xmacro.xarray.xr15.xc11.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc12.q)=0 v(xmacro.xarray.xr15.xc12.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc13.q)=0 v(xmacro.xarray.xr15.xc13.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc14.q)=0 v(xmacro.xarray.xr15.xc14.qb)={vdd}
+.ic v(xmacro.xarray.xr15.xc15.q)=0 v(xmacro.xarray.xr15.xc15.qb)={vdd}
+.ic v(xmacro.xctrl.ql0)=0
+.ic v(xmacro.xctrl.ql1)=0
+.ic v(xmacro.xctrl.ql2)=0
+.ic v(xmacro.xctrl.ql3)=0
 
 * writes 1010 to address 63 and 0101 to address 0, reads 0 then 63; then again with the data swapped
 VA0 a0_src 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 90n 0 90.1n {vdd} 130n {vdd} 130.1n 0 170n 0 170.1n {vdd})

@@ -51,9 +51,9 @@ set after = $&alarm_reset
 
 alterparam tramp=1m
 reset
-* the 1 ms ramp steps at up to 1 us: the supply moves 1.8 mV a step, and the latch state at 1.002 ms
-* is the same as at 10 ns steps (run written down in doc/ci_cost.rst)
-tran 1u 1.003m
+* the 1 ms ramp steps at up to 300 ns, the supply 0.54 mV a step: at 1 us a sample at tt whose latch
+* decision is marginal came up in alarm, at 300 ns it agrees with 10 ns steps (CI cost, "Powerup")
+tran 300n 1.003m
 meas tran flag_ramp_slow find v(flag) at=1.002m
 meas tran alarm_ramp_slow find v(alarm) at=1.002m
 let latch = v(x1.xbbics.outa) - v(x1.xbbics.outb)

@@ -25,13 +25,18 @@ Powerup
 -------
 
 The 1 ms ramp stepped at 10 ns (``tran 10n 1.003m`` sets a 10 ns maximum step) and took
-100 000 steps. It now runs ``tran 1u 1.003m``: the supply moves 1.8 mV a step. Checked with
-``signoff sim signoff/grey-well.toml powerup --corner C --samples 2`` at tt and ff_hot, old
-deck against new (schematic): the latch difference at 1.002 ms agreed to 27 uV at tt (1.797000
-against 1.797024 V nominal, 1.797481 against 1.797505 V and 1.797598 against 1.797621 V for
-samples 1 and 2) and to six digits at ff_hot (-1.979889, -1.979909 and -1.979872 V in both),
-and every printed figure was the same. A nominal run took 6.0 s on its own (1133 time points)
-against 56 to 60 s before.
+100 000 steps. A first cut ran ``tran 1u 1.003m``. Checked with ``signoff sim
+signoff/grey-well.toml powerup --corner C --samples 2`` at tt and ff_hot, old deck against new
+(schematic), the latch difference at 1.002 ms agreed to 27 uV at tt and to six digits at ff_hot,
+and a nominal run took 6.0 s on its own against 56 to 60 s. But the clean-clone run of
+``.ci/run`` with it raised the alarm after the slow ramp in two samples more than before, tt
+sample 11 and sf_cold sample 19 (62 of 150 against 60). ``signoff sim ... powerup --corner tt
+--samples 11`` reproduced it: sample 11 ended with the latch at -1.799999 V (alarm) at 1 us
+steps and at +1.796787 V with the old 10 ns steps. The deck now steps at up to 300 ns: sample
+11 ended at +1.796789 V (100 ns steps: +1.796788 V), and all eleven tt samples and all
+nineteen sf_cold samples up to sample 19 came up without alarm, as with 10 ns steps. A sample
+whose latch decides within a few microvolts of its balance is still sensitive to the step;
+the step was chosen by these runs and not by an error bound.
 
 Pattern
 -------

@@ -113,3 +113,21 @@ corners), and the strap spans add their resistance between the coupled charge an
 Fix: not made yet. Holding the bit-line swing to the architecture's budget is finding B3 of the
 design review and an item of the revision B issue; pwell_bounce_inverse stands in
 ``signoff/pending`` with its figure.
+
+Every bitcell metastable at the operating point at ff_hot
+---------------------------------------------------------
+
+The clean-clone run of ``.ci/run`` that first ran the pattern decks on KLU failed: the
+checkerboard half at ff_hot gave 131.2 mV of p-well excursion (101.7 mV at the tap) against
+96.7 mV in a run of the same deck outside signoff, and drew 105.7 uA against 99.8 uA. The same
+happened on ten cycles through ``signoff sim`` at ff_hot. Saving the taps, word lines and VDD
+current of that ten-cycle run showed VDD delivering 14.7 mA for the whole 40 ns before the first
+clock edge, the n-well jumping to 2.047 V (68 mV over VDD) and the p-well falling by 70 mV at
+41.1 ns, when the first word line closed and the current dropped to 0.2 mA. An operating point
+of the same deck printed every cell's Q and QB at 0.846 V at ff_hot, and 2.8 uA of VDD current at
+tt: the operating point at ff_hot needed gmin stepping (the only pattern run of that CI that
+did), which drops a ``.nodeset``, so all 256 cells settled at their metastable point and the
+first access flipped them all at once.
+
+Fix: the memory benches give each cell's Q and QB, and each output latch, by ``.ic``, which
+holds them through the operating point.

@@ -230,8 +230,7 @@ Results
 
 All figures are from the schematic, with the trim code at 15 and the gated-select gw_ctrl. The
 access figures are from ``signoff sim signoff/grey-well.toml access --corner
-tt,ss_cold,fs_hot,ff_hot,sf_cold -j 2`` with the sparse solver (the KLU deck gave the same
-figures at tt and ff_hot). The pattern figures are from full 128-cycle runs of the committed
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`` of the committed deck (KLU, cells held by ``.ic``). The pattern figures are from full 128-cycle runs of the committed
 decks (default tolerance, Gear, KLU): the netlist that ``signoff sim`` writes for each deck, run
 by ngspice on one thread at each corner with that corner's model header. The signoff run of
 ``.ci/run`` repeats them all.
@@ -255,7 +254,7 @@ by ngspice on one thread at each corner with that corner's model header. The sig
      - 1.30
      - 1.26
      - 1.37
-     - 1.49
+     - 1.50
      - 1.14
 
 .. list-table::

@@ -82,9 +82,13 @@ CALARM alarm 0 10f
     if written:
         lines[-3:-1] = ["* start from the written checkerboard; the output latches hold 0, since a symmetric latch would",
                         "* otherwise settle at its metastable point in the operating point"]
-    level = lambda r, c: VDD if written and (r + c) % 2 else "0"
-    lines += [f".nodeset v(xmacro.xarray.xr{r}.xc{c}.q)={level(r, c)}" for r in range(16) for c in range(16)]
-    lines += [f".nodeset v(xmacro.xctrl.ql{k})=0" for k in range(4)]
+    # .ic holds these nodes through the operating point; a .nodeset is dropped when the operating
+    # point needs gmin stepping, as it did at ff_hot, and every cell then sat metastable at 0.85 V
+    bit = lambda r, c: int(written and (r + c) % 2 == 1)
+    level = lambda r, c, node: VDD if bit(r, c) == (node == "q") else "0"
+    lines += [f".ic v(xmacro.xarray.xr{r}.xc{c}.q)={level(r, c, 'q')} v(xmacro.xarray.xr{r}.xc{c}.qb)={level(r, c, 'qb')}"
+              for r in range(16) for c in range(16)]
+    lines += [f".ic v(xmacro.xctrl.ql{k})=0" for k in range(4)]
     lines += [""]
     return lines
 
