@@ -104,10 +104,9 @@ The p-well moves more inside the array than at its tap
 ------------------------------------------------------
 
 Once the bounce figures took every strap-span centre as well as the tap, the inverse half of the
-pattern run at ff_hot moved the p-well by 100.7 mV against the 100 mV limit, while its tap moved
-71.7 mV (full runs of the committed pattern decks at every corner, schematic; CI cost, section
-"Pattern"). At tt the centres moved 93.2 and 96.1 mV in the two halves against 66.9 and 70.5 mV
-at the tap. The largest step comes at the first access after the start. Cause: each access
+pattern run at ff_hot moved the p-well by 100.6 mV against the 100 mV limit, while its tap moved
+71.4 mV (clean-clone signoff run of ``.ci/run`` at commit 1189831, schematic). At tt the centres
+moved 93.2 and 96.1 mV in the two halves against 66.9 and 70.5 mV at the tap. The largest step comes at the first access after the start. Cause: each access
 swings every bit line of the open row by about 1.3 V (access bench: 1.14 to 1.49 V over the
 corners), and the strap spans add their resistance between the coupled charge and the tap.
 Fix: not made yet. Holding the bit-line swing to the architecture's budget is finding B3 of the

@@ -230,10 +230,8 @@ Results
 
 All figures are from the schematic, with the trim code at 15 and the gated-select gw_ctrl. The
 access figures are from ``signoff sim signoff/grey-well.toml access --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`` of the committed deck (KLU, cells held by ``.ic``). The pattern figures are from full 128-cycle runs of the committed
-decks (default tolerance, Gear, KLU): the netlist that ``signoff sim`` writes for each deck, run
-by ngspice on one thread at each corner with that corner's model header. The signoff run of
-``.ci/run`` repeats them all.
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`` of the committed deck (KLU, cells held by ``.ic``). The pattern figures are from the clean-clone signoff run of ``.ci/run``
+on 2026-12-23 at commit 1189831 (its ``build/signoff/grey-well/spec/`` logs).
 
 .. list-table::
    :header-rows: 1
@@ -280,38 +278,38 @@ by ngspice on one thread at each corner with that corner's model header. The sig
      - 0 / 0
    * - pwell_bounce_mv (any node), checkerboard / inverse
      - 93.2 / 96.1
-     - 86.2 / 88.4
-     - 96.7 / 100.7
-     - 78.9 / 81.3
-     - 88.4 / 83.0
+     - 86.7 / 88.9
+     - 96.5 / 100.6
+     - 78.6 / 81.3
+     - 80.4 / 83.0
    * - pwell_tap_bounce_mv, checkerboard / inverse
      - 66.9 / 70.5
-     - 66.4 / 69.0
-     - 68.0 / 71.7
-     - 60.0 / 62.8
-     - 65.9 / 60.4
+     - 66.4 / 68.8
+     - 67.7 / 71.4
+     - 59.7 / 62.8
+     - 57.3 / 60.4
    * - nwell_bounce_mv (any node), checkerboard / inverse
      - 27.3 / 28.5
-     - 28.0 / 29.0
-     - 23.9 / 25.3
+     - 28.1 / 29.0
+     - 24.1 / 25.2
      - 19.1 / 19.9
-     - 28.7 / 29.3
+     - 28.5 / 29.3
    * - nwell_tap_bounce_mv, checkerboard / inverse
      - 22.6 / 23.7
-     - 24.0 / 24.9
-     - 20.6 / 21.7
+     - 24.0 / 24.8
+     - 20.4 / 21.6
      - 16.5 / 17.2
-     - 22.2 / 23.2
+     - 22.1 / 23.2
    * - supply_current_ua, checkerboard / inverse
      - 84.3 / 85.0
-     - 69.9 / 70.5
-     - 99.8 / 100.6
+     - 69.8 / 70.3
+     - 99.6 / 100.5
      - 69.3 / 69.9
-     - 76.0 / 76.8
+     - 76.1 / 76.8
 
 The largest p-well excursion is inside the array, at the strap-span centres, about 25 to 30 mV
 above the tap's. It meets the specification's 100 mV in the checkerboard half at every corner
-(96.7 mV at ff_hot) but reaches 100.7 mV in the inverse half at ff_hot, and it is far over the
+(96.5 mV at ff_hot) but reaches 100.6 mV in the inverse half at ff_hot, and it is far over the
 architecture's budget of 50 mV, because every bit line of the open row swings by about 1.3 V
 (see "Bit-line swing"). The largest excursion is the first access after the start, when the
 well moves from its resting value by the full step of one access; later accesses alternate

@@ -32,8 +32,8 @@ is the least sensitive and code 15 the most, and the untrimmed code after reset 
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
 ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each binding row, from the
-schematic, in the signoff run of `.ci/run` on a clean clone on 2026-12-23 (its
-`build/signoff/grey-well/spec/` logs). The verdict of that run is SIGNOFF OPEN: every miss
+schematic, in the signoff run of `.ci/run` on a clean clone on 2026-12-23 at commit 1189831
+(its `build/signoff/grey-well/spec/` logs). The verdict of that run is SIGNOFF OPEN: every miss
 stands in `signoff/pending`, so the macro is not signed off.
 
 | row | limit | worst (corner) | status |
@@ -44,18 +44,20 @@ stands in `signoff/pending`, so the macro is not signed off.
 | flag delay, n-well | at most 20 ns | 7.4 ns (sf_cold); none at ss_cold | missed at ss_cold |
 | reference over upset threshold, p-well | at most 1 | 1.23 (sf_cold); none at ss_cold | missed |
 | reference over upset threshold, n-well | at most 1 | 0.339 (ff_hot); none at ss_cold | missed at ss_cold |
-| bits read wrong, checkerboard, tt (function_tt) | 0 | 8 | missed |
-| bits read wrong, checkerboard | 0 | 104 (fs_hot); 0 at ss_cold and sf_cold | missed |
-| bits read wrong, inverse half (project rows) | 0 | 100 (fs_hot); 8 at tt | missed |
-| false flags, checkerboard | 0 | 0 | met |
-| p-well bounce, checkerboard | at most 100 mV | 67.8 mV (ss_cold) | met |
-| n-well bounce, checkerboard | at most 100 mV | 24.1 mV (ss_cold) | met |
-| supply current at tt | at most 300 uA | 80.5 uA | met |
-| read SNM, 30 samples a corner | at least 120 mV | 285 mV | met |
-| read access | at most 5 ns | 2.42 ns (ss_cold) | met |
-| alarm after power-up, 30 samples a corner | 0 | 1 at ff_hot and fs_hot (1 ms ramp) | missed |
+| bits read wrong, checkerboard, tt (function_tt) | 0 | 0 | met |
+| bits read wrong, checkerboard | 0 | 0 at every corner | met |
+| bits read wrong, inverse half (project rows) | 0 | 0 at every corner | met |
+| false flags, both halves | 0 | 0 | met |
+| p-well bounce, any well node, checkerboard | at most 100 mV | 96.5 mV (ff_hot); tap alone 67.7 mV | met |
+| p-well bounce, any well node, inverse half (project row) | at most 100 mV | 100.6 mV (ff_hot); tap alone 71.4 mV | missed |
+| n-well bounce, any well node, both halves | at most 100 mV | 29.3 mV (fs_hot) | met |
+| supply current at tt | at most 300 uA | 84.3 uA (85.0 uA inverse half) | met |
+| read SNM, 30 samples a corner | at least 120 mV | 285 mV (sf_cold) | met |
+| read access | at most 5 ns | 3.14 ns (ss_cold); 1.84 ns at tt | met |
+| alarm after power-up, 30 samples a corner | 0 | 1 in 60 of the 150 samples, all at ff_hot and fs_hot (1 ms ramp) | missed |
 | alarm after reset | 0 | 0 | met |
-| trim search at tt | 1 | 1 (code 14) | met |
+| trim search at tt | 1 | 1 | met |
+| stretch: false flags at 105 C, ff_hot | 0 | 1 | printed, not binding |
 
 The error model, the logic bench and the flow rows are
 listed in `signoff/pending`. The hit bench's figures for every corner are in
@@ -80,7 +82,7 @@ its table whether or not every row is met; a run that writes no table fails. Its
 are the two pattern halves, which took 17 to 20 minutes each at tt with eight runs at once on 8
 cores in the runs of this change, so `make` takes about 20 to 25 minutes on 8 cores (an estimate
 from those bench times; `make` itself was not timed). `make test` runs every corner and sample
-and takes about as long as CI (see doc/ci_cost.rst).
+and takes about as long as CI: 38.8 minutes on 8 cores in the last clean-clone run (doc/ci_cost.rst).
 
 `.ci/run` installs the Python packages (and the simulators from Debian where the machine lacks
 them) and calls `make test`.
