@@ -54,7 +54,10 @@ so and the item stands in ``signoff/pending``.
      - high
      - A replica column (four replica cells on RWL) closes the word line and fires SAE at 0.2
        to 0.3 V of swing. Bounce budget 50 mV.
-     - pattern bench ``pwell_bounce_mv`` at every corner, code 15.
+     - pattern and pattern_inverse ``pwell_bounce_mv`` at every corner, code 15, over the tap
+       and every strap-span centre. The case holds: the swing stayed at about 1.3 V, and in the
+       clean-clone signoff run at commit 1189831 the inverse half moved the p-well by 100.6 mV
+       at ff_hot (pending ``grey-well:spec:pwell_bounce_inverse``; revision B, finding B3).
    * - R6
      - Equal injector legs cannot serve both wells, since I_up,n / I_up,p is 3 to 10.
      - medium
