@@ -116,12 +116,12 @@ At tt the default tolerance with KLU is 0.2 mV from the reference, the loose tol
 below it and the trapezoidal rule 2.5 mV above it. Every ten-cycle run read all bits right.
 
 The KLU run at ff_hot is an outlier: its n-well rose to 2.047 V, 68 mV over VDD, and the
-supply drew 177 uA against 99 to 100 uA in the other two runs and in the full KLU runs at
-ff_hot (99.8 and 100.6 uA for the two halves). Its operating point needed gmin stepping, as
-the others did, and its p-well started at 16.2 mV as the old run's did; the trapezoidal run
-started at -8.3 mV. A short deck's start from the operating point is therefore not settled at
-ff_hot; this was not run down further in this change, and the full runs below are the figures
-that count.
+supply drew 177 uA against 99 to 100 uA in the other two runs. Its operating point needed gmin
+stepping, which dropped the cells' ``.nodeset``, so every cell started metastable (design notes,
+"Every bitcell metastable at the operating point at ff_hot"). These ten-cycle decks still set
+the cells by ``.nodeset`` and their bounce column is the tap alone. With the cells held by
+``.ic``, the same ten cycles at ff_hot through ``signoff sim`` gave 67.71 mV at the p-well tap,
+96.50 mV at the worst p-well node and 98.87 uA.
 
 The loose tolerance also misread the array (design notes, "A loose tolerance misread the
 array"), so the pattern decks run at the default tolerance with KLU. Full 128-cycle halves of the
@@ -154,12 +154,18 @@ elapsed time, schematic, every run reading all bits right):
      - 825
      -
 
-Together that is 10 224 s, 170 core-minutes for the eleven pattern runs of a CI. An earlier
+These runs were made outside signoff, by ngspice without signoff's start-up file (which sets,
+among others, ``ngbehavior=hsa``), and with the cells still set by ``.nodeset``; their
+figures differ a little from the CI's runs of the same decks (the worst p-well node of the
+checkerboard half at fs_hot: 88.4 mV here, 80.4 mV in CI), and only the CI's figures are used
+in the other documents. Together that is 10 224 s, 170 core-minutes for the eleven pattern runs
+of a CI. An earlier
 round of the same decks before the well-node measures, with up to eight runs at once, took
 12 540 s.
 
 The trapezoidal rule was tried on the full halves with the same tolerance and KLU (the same
-decks with ``method=trap``, one ngspice run each with that corner's model header, schematic).
+decks with ``method=trap``, one ngspice run each with that corner's model header, outside
+signoff as above, schematic).
 It took 720 and 713 s at tt, 880 and 876 s at ss_cold, 948 and 957 s at sf_cold, 779 and 767 s
 at ff_hot and 762 and 761 s at fs_hot, about a third less than Gear, and read every bit right at
 tt, ss_cold, sf_cold and ff_hot, but 56 and 57 bits wrong at fs_hot, where Gear reads none. On

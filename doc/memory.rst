@@ -8,7 +8,7 @@ sense amplifiers. While the clock is low every bit line, data line and the repli
 precharged to VDD. Each output holds its word until the next access. A write also
 sets the outputs to the written word (write-through): the sense amplifier's isolation is open
 while SAE is low, so the data line that the write driver pulls low sets the output latch, as
-the probes at tt show (Q3 followed each written bit about 1.6 ns after CLK).
+the same probe shows (Q3 followed each written bit about 1.6 ns after CLK, schematic).
 
 Address bits A[5:2] select the row and A[1:0] the column within each group of four. Physical
 column c belongs to data bit c/4 and is selected when A[1:0] equals c mod 4.
@@ -108,8 +108,9 @@ registered column bits and SELENB, a nand2 of CKD3 and CLK, so all selects are o
 low and stay off until CKD3, when the registers (0.31 to 0.33 ns at tt) and the decode have
 settled. WEN is an and3 of the registered write enable, CKD3 and CLK. The word line opens at
 CKD4, one delay cell later, so that in a write the selected bit line is already low when the
-cell is connected. In a probe at tt the select rose 0.9 ns after CLK, WEN 0.8 ns, and word
-line 0 was above VDD/2 from 1.22 to 1.53 ns.
+cell is connected. In an eight-cycle probe at tt (``signoff sim`` of a scratch deck,
+schematic) the select rose 0.9 ns after CLK, WEN 0.8 ns, and word line 0 was above VDD/2 from
+1.22 to 1.53 ns.
 
 WLEN is a nand2 of CKD4 (and CLK) and RBL followed by an inv_8. RWL is a buf_2 after WLEN, so the replica
 cells start before the word lines, which pass through the decoder's nand3 and inv_4. When RBL
