@@ -13,7 +13,7 @@ RT3 t3 vdd 1k
 RIP injp vss 1k
 RIN injn vss 1k
 RAI ain vss 1k
-VRST rsts 0 pwl(0 0 5u 0 5.0001u {vdd} 5.1u {vdd} 5.1001u 0)
+VRST rsts 0 pwl(0 0 45u 0 45.0001u {vdd} 45.1u {vdd} 45.1001u 0)
 RRST rsts rst 1k
 
 X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
@@ -30,22 +30,23 @@ XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps
 CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
 CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 
-* hit into the p-well, 50 ns, far above threshold
-IHIT vss pwtap pwl(0 0 4u 0 4.001u 60u 4.05u 60u 4.051u 0)
+* hit into the p-well, 50 ns, far above threshold, after the power-up hold (about 11 us at tt)
+* has let the latch go
+IHIT vss pwtap pwl(0 0 42u 0 42.001u 60u 42.05u 60u 42.051u 0)
 
 .control
 save v(flag) v(alarm) v(x1.xbbics.outa) v(x1.xbbics.outb) v(vdd)
-tran 1n 6.5u
-meas tran flag_ramp_fast find v(flag) at=3u
-meas tran alarm_ramp_fast find v(alarm) at=3u
+tran 5n 47u
+meas tran flag_ramp_fast find v(flag) at=40u
+meas tran alarm_ramp_fast find v(alarm) at=40u
 let latch = v(x1.xbbics.outa) - v(x1.xbbics.outb)
-meas tran latch_ramp_fast find latch at=3u
-meas tran flag_hit max v(flag) from=4u to=4.9u
-meas tran alarm_reset find v(alarm) at=6.4u
+meas tran latch_ramp_fast find latch at=40u
+meas tran flag_hit max v(flag) from=42u to=42.9u
+meas tran alarm_reset find v(alarm) at=46.9u
 set stand1 = $&flag_ramp_fast
 set stand2 = $&alarm_ramp_fast
 set hit = $&flag_hit
-meas tran supply_fast find v(vdd) at=3u
+meas tran supply_fast find v(vdd) at=40u
 set half1 = $&supply_fast
 set after = $&alarm_reset
 

@@ -18,7 +18,8 @@ RT3 t3 vdd 1k
 RRST rst vss 1k
 RPOR por vss 1k
 RAI ain vss 1k
-XS nwtap pwtap t0 t1 t2 t3 rst por ain flag alarm vdd vss gw_bbics
+XB vdd vss pwref holdp holdn holdr gw_wellbias
+XS nwtap pwtap pwref holdp holdn holdr t0 t1 t2 t3 rst por ain flag alarm vdd vss gw_bbics
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 

@@ -130,3 +130,85 @@ first access flipped them all at once.
 
 Fix: the memory benches give each cell's Q and QB, and each output latch, by ``.ic``, which
 holds them through the operating point.
+
+Revision B: the sense node, not the trigger, set the dynamic trip
+-----------------------------------------------------------------
+
+The first revision B latch held OUTA with four 2 um pfets mirrored from I_R and used standard
+pfet and nfet feedback devices. In a scratch run of gw_sensor with lumped well loads (tt,
+code 15, 3.8 uA for 50 ns) the p-well reached 0.442 V at the end of the pulse, 0.15 V above its
+rest level, and MN2 carried 1.24 uA against 0.78 uA of hold. OUTA fell only to 1.2 V and came
+back: the net 0.45 uA discharged about 12 fF at 35 mV/ns, and the standard feedback pmos needs
+about 0.9 V of swing before it conducts. Fix: the feedback pair is lvt (0.5 um long, because the
+0.35 um lvt pmos leaks tens of nA per um at 85 C), the hold pfet is one device on the sense node,
+and MN2 is one two-finger device on one drain. The same run then flagged 3.8 uA at 42 ns into the
+pulse, and the 50 ns threshold at code 15 fell from 3.98 to 2.93 uA.
+
+Revision B: the n-well trigger leaked at 105 C
+----------------------------------------------
+
+MP2 at 2 um / 0.35 um (lvt) rested at 117 nA at 85 C and 225 nA at 105 C against 1.3 uA of hold
+(scratch runs of gw_sensor, tt, after a reset). At 1 um length it rests at 1.2 nA and 3.2 nA.
+
+Revision B: an n-well hit that upset the cell was not flagged
+-------------------------------------------------------------
+
+The hit bench at tt (schematic, held code 7) found no flag at 574 uA into the n-well, twice the
+upset threshold, while 302 uA flagged. In the waveforms the hit cell's '0' node rose to 2.87 V
+within 2 ns and the cell flipped; the photocurrent then returned into the n-well through the
+forward-biased drain junction of the flipped node, and the n-well tap fell only to 1.35 V
+(0.45 V of drop) against about 0.5 V that the 4 um / 1 um MP2 needed. At ss_cold 269 and 452 uA
+upset the cell without a flag. Fix: MP2 is four 4 um units, which trip at about 0.33 V of drop
+at tt, and R_inj,n is two units (about 40 uA), so that the search holds a more sensitive code for
+the n-well.
+
+Revision B: a fixed n-well hold spread over the corners
+-------------------------------------------------------
+
+With a fixed hold current of two master units the sensor bench gave an n-well trip of 130 mV and
+a rest-to-hold ratio of 3.8 at fs_hot and 105 C, against a 687 mV trip at sf_cold (schematic,
+code 15, no mismatch): the lvt pmos threshold moves by about 0.4 V from sf and -40 C to fs and
+85 C. Fix: most of the n-side hold now comes from HOLDR, a replica of one MP2 unit whose gate
+sits two master segments below VDD, so the hold follows the pmos over process and temperature.
+One master unit stays as a floor that keeps the n side fast at ss and -40 C. The ratio at fs_hot
+and 105 C is now 28 without mismatch and 23.4 at the worst of 30 samples.
+
+Revision B: the power-up hold released at 0.3 V on a slow ramp
+--------------------------------------------------------------
+
+The powerup bench at ff_hot showed the alarm standing after the 1 ms ramp. In a scratch run of
+the same ramp, POR fell at VDD = 0.29 V and the latch settled in alarm. DETB never rose: the
+detector's standard pmos load needs about 0.9 V, and below that the detector nfet's leakage at
+85 C held DETB low, so the delay capacitor charged from 0.3 V through the new lvt current
+sources. Fix: the load is lvt, so DETB follows VDD from about 0.4 V, the discharge nfet is lvt,
+and a standard pmos on DETB sits in series with the charging sources. POR now falls at about
+1.05 V plus the hold time at ff_hot, and the latch comes up clear.
+
+Revision B: mirror mismatch set the spread of the p-well trip margin
+--------------------------------------------------------------------
+
+With 1 um x 1 um mirror pfets (MPR, MPQ) the sensor bench's 30 samples gave a p-well trip margin
+from 78.7 mV (ss_cold) up, 38 of 150 values outside 90 to 160 mV; its spread came mostly from
+the small reference pfet. At 4 um length the spread fell to 4.4 mV (one sigma, fs_hot) and the
+mean rose with the changed mirror current, so the hold was set to four I_R units: 95.2 to
+158.0 mV over the 150 samples (sensor bench, schematic).
+
+Revision B: the small-signal well capacitance read the leg's path at 1 MHz
+--------------------------------------------------------------------------
+
+At 1 MHz the admittance at PWTAP gave 3.07 pF at code 0 and 1.90 pF at code 15 (tt, schematic),
+because the leg and pwref's 4 pF capacitor form a series path whose reactance reads as
+capacitance. At 30 MHz the same probe gives 1.10 and 1.03 pF, and at 100 MHz the well's own
+resistance starts to hide the far cells (1.01 and 0.99 pF). The hit bench prints C_pw at 30 MHz.
+
+The hit bench searched at the corner's temperature, not at 27 C
+---------------------------------------------------------------
+
+The hit bench runs every transient in one libngspice instance and set the temperature with
+``option temp`` before ``reset``. The reset restores the deck's own ``.temp`` (the corner's), so
+the trim search, meant to run at 27 C and 1.8 V, ran at the corner's temperature. It showed when
+pwref at fs_hot sat at 0.220 V in a search run, its 85 C value, against 0.314 V at 27 C: the
+ngspice log read "Doing analysis at TEMP = 85" for every requested temperature. Every search of
+the first cut's signoff runs (held codes in the README of that time) was made this way; the
+thresholds at the corner were at the right temperature. Fix: ``tools/ngshared.py`` sets the
+temperature after the reset, and the log then reads 27, 85 and -40 C as asked.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before any design work, by reading the requirements and the plan
 and working concrete cases through them by hand. Findings R1 to R10 come from that round and
-findings S1 and S2 from a second reading of the plan. Each row names the case that fails, its
+findings S1 and S2 from a second reading of the plan. Findings B1 to B6 came from the
+measured first cut and a reading of the revised plan (revision B). Each row names the case that fails, its
 severity, the fix that was taken, and the test or run that now covers it. A run named here is
 one of the benches of ``signoff/grey-well.toml``; where none covers the case yet, the row says
 so and the item stands in ``signoff/pending``.
@@ -113,3 +114,47 @@ so and the item stands in ``signoff/pending``.
      - hit bench prints ``upset_pwell_idle_ua``, ``upset_pwell_read_ua`` and the n-well pair
        at every corner. The case held: in the signoff run of ``.ci/run`` the p-well read upset
        threshold is 35 uA against 63 uA idle at tt (schematic), and it sets ratio_pwell.
+   * - B1
+     - First cut at tt: C_pw 1.15 to 1.81 pF at PWTAP; the tap at 0.35 V before OUTA moves and
+       0.45 V when FLAG rises; ratio_pwell 1.23 and no flag at the read upset threshold at
+       sf_cold, and no held code at ss_cold.
+     - high
+     - Revision B: the p-well legs return to PWREF from a replica of MN2 (gw_wellbias), the
+       latch is held by mirrored currents with small lvt feedback, the legs are poly.
+     - hit bench at every corner with C_pw at codes 0 and 15, and the sensor bench's trip
+       margins. Met at all five corners in this session's runs: worst ratio_pwell 0.365 and
+       flag delay 18.2 ns at fs_hot (schematic). The cell was not hardened; ss_cold holds
+       24.6 % of margin on the flag delay (listed).
+   * - B2
+     - A pfet_01v8_lvt replica pre-biasing the n-well would move its rest level by over 0.5 V
+       across the corners.
+     - high
+     - The n-well stays on VDD. Its hold current comes from HOLDR, a replica of one MP2 unit at
+       a fixed drop below VDD, plus a floor from the master current, because a fixed hold gave
+       a rest-to-hold ratio of 3.8 at fs_hot and 105 C.
+     - sensor bench rows ``sensor_rest_n_85c`` and ``sensor_rest_n_105c`` over 30 samples at
+       every corner (worst 23.4, fs_hot, 105 C); pattern false_flags at every corner.
+   * - B3
+     - Writes swing four bit lines fully while the half-selected lines of the open row
+       discharge; reads swing them 1.1 to 1.6 V.
+     - high
+     - The bounce figures take every well node; the bit-line swing itself is held by the
+       column and control changes described in the memory chapter.
+     - pattern and pattern_inverse bounce at every corner, taps and span centres.
+   * - B4
+     - The hit current returns through PWREF, whose impedance adds to R_leg.
+     - medium
+     - A 45 um square mim capacitor on PWREF; Z_ref enters the forms and the printed figures.
+     - hit bench prints ``r_leg_kohm`` and ``z_ref_kohm`` at the held code: Z_ref 9.6 to
+       11.3 kohm against 0.25 R_leg(15) of about 17 kohm (schematic, all corners).
+   * - B5
+     - C_pw at ss_cold 1.22 to 1.46 pF puts the flag-delay floor at 15 to 18 ns.
+     - medium
+     - MN1 legs moved to poly and MN2 to 16 um / 1 um; C_pw at code 15 is 1.20 pF at ss_cold.
+     - hit bench ``c_pw_code15_pf`` at ss_cold (1.20 pF, over the 1.14 pF budget) and
+       ``flag_delay_pwell_ns`` there (15.1 ns, met).
+   * - B6
+     - The CI cost of the pattern and powerup benches.
+     - medium
+     - Core-minutes per bench in the CI cost chapter; explicit steps on the slow ramps.
+     - the CI cost table of each clean-clone run; ``ci/budget`` stays listed while over.

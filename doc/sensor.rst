@@ -4,8 +4,11 @@ Bulk built-in current sensor
 The sensor biases the array wells and raises an alarm when a photocurrent lifts the p-well or
 pulls down the n-well. It follows the double-access bulk built-in current sensor of
 "Experimental validation of a Bulk Built-In Current Sensor for detecting laser-induced
-currents", section III. Three leaf blocks are wired together in ``gw_sensor``: the sensor itself
-(``gw_bbics``), its power-up hold (``gw_porhold``) and the test injector (``gw_injector``).
+currents", section III, with the p-well pre-biased just below its trigger after "On the influence
+of triple-well technology on laser fault injection and laser sensor efficiency", section IV.
+Four leaf blocks are wired together in ``gw_sensor``: the bias (``gw_wellbias``), the sensor
+itself (``gw_bbics``), its power-up hold (``gw_porhold``) and the test injector
+(``gw_injector``).
 
 Ports
 -----
@@ -21,6 +24,10 @@ Ports
      - NWTAP, PWTAP
      - inout
      - array n-well and p-well taps
+   * - gw_bbics
+     - PWREF, HOLDP, HOLDN, HOLDR
+     - in
+     - p-well reference and the gate voltages of the three hold mirrors, from gw_wellbias
    * - gw_bbics
      - TRIM0 to TRIM3
      - in
@@ -41,10 +48,18 @@ Ports
      - ALARM
      - out
      - FLAG or ALARM_IN
+   * - gw_wellbias
+     - PWREF, HOLDP, HOLDN, HOLDR
+     - out
+     - see above
+   * - gw_porhold
+     - HOLDP
+     - in
+     - I_R mirror gate, which times the hold
    * - gw_porhold
      - POR
      - out
-     - high while VDD rises and for a hold time after the detector trips
+     - high while VDD is below about 1.05 to 1.2 V and for a hold time after
    * - gw_injector
      - INJ_P
      - in
@@ -58,103 +73,170 @@ Ports
      - supply
      - 1.62 V to 1.98 V
 
-Topology
+The architecture lists gw_wellbias with a POR input and gw_porhold with no bias input. The
+design inverts this: the hold time of gw_porhold is charged from an I_R mirror, so the hold runs
+only while I_R flows, and it is long enough for PWREF to settle at every corner. gw_wellbias
+needs no start-up aid and has no POR input. HOLDR is a third hold gate that the architecture did
+not list (see the n-well trigger below).
+
+Bias
+----
+
+A master current of about 4.6 uA at 1.8 V runs from VDD through eight res_high_po segments
+(about 31 kohm each) into sixteen diode-connected nfet_01v8 units (HOLDN). One unit of twice the
+length (MNS) takes about 1/32 of it as I_R (about 0.2 uA at tt), which a 1 um / 4 um lvt pmos
+diode (MPR, HOLDP) mirrors into MNR, 25 diode-connected nfet_01v8_lvt units of 4 um / 1 um. Their
+gate is PWREF: about 0.29 V at tt, 0.38 V at ss and -40 C, 0.22 V at ff and 85 C. A 45 um square
+mim capacitor on PWREF keeps its impedance near 10 kohm over a 50 ns pulse, because the hit
+current returns through it. I_R itself needs to be known only roughly, since both the p-well
+trip margin and the hold ratios are ratios of matched devices.
+
+p-well trigger
+--------------
+
+The p-well legs run from PWTAP to PWREF, so the p-well rests at PWREF. They are a series chain of
+res_high_po units (0.35 um / 1.6 um, about 2.5 kohm): a base of 12 units and binary legs of 1, 2,
+4 and 8 units, each shorted by an nfet_01v8 switch (MN1, 2 um / 0.15 um) when its bit is 0. Code
+15 is 27 units (about 67 kohm) and code 0 is the base alone. Poly keeps the gate area of the legs
+off the p-well and tracks the injector's poly over process.
+
+MN2 is four MNR units (16 um / 1 um lvt) on the p-well tap and pulls OUTA low. At rest it carries
+about 1/30 of the hold current, which a 9 um / 4 um lvt pmos mirror of MPR (nine I_R) sources into
+OUTA. MN2 flips the latch when its current passes the hold, that is when the p-well has risen
+n (kT/q) ln(I_hold W_R / (I_R W_2)) plus its drain-induced offset above PWREF: about 0.1 V at
+-40 C and 0.15 V at 85 C. The drain of MN2 sits near VDD and that of MNR at PWREF, which makes MN2
+rest at about 1.7 times its share of I_R at 1 um length (0.15 um would give about six times).
+
+n-well trigger
+--------------
+
+The n-well legs are pfet_01v8 devices from NWTAP to VDD, a base of eight units in one device and
+binary legs of 1, 2, 4 and 8 units (0.42 um / 1.8 um), on when their TRIM bit is 0. MP2 is four
+4 um / 1 um lvt pmos units on the n-well tap and pulls OUTB high against the n-side hold. That hold
+has two parts. Four nfet units on HOLDR copy the current of MPRN, one MP2 unit whose gate sits two
+master segments below VDD (about 0.28 V at tt), so the n-well trips near that drop and the ratio
+of hold to rest current stays above 20 from sf and -40 C to fs and 105 C. One master unit on HOLDN
+is a floor that keeps the n side fast at ss and -40 C, where the replica's current is small.
+
+Latch, reset and outputs
+------------------------
+
+OUTA and OUTB carry only the trigger drains, the hold mirrors, the reset devices and the
+minimum-size feedback pair. The feedback is lvt and 0.5 um long (MNA 0.42 um, MPB 2 um wide), so
+regeneration starts after about 0.4 V of swing. MP3 and MN3 force the latch to no alarm while RST
+or POR is high (sky130_fd_sc_hd nor2 and inverter). FLAG is OUTA through an inverter and ALARM is
+an or2 of FLAG and ALARM_IN.
+
+Power-up hold
+-------------
+
+gw_porhold compares half of VDD (res_high_po divider) with an nfet threshold against a long lvt
+pmos load, so DETB follows VDD from about 0.4 V and falls once VDD passes about 1.05 V (ff and
+85 C) to 1.2 V. A standard pmos on DETB then lets two series I_R mirror units charge a 22 um
+square mim capacitor, and POR falls about 11 us later at tt, twice the time PWREF needs to
+settle from zero. A dip of VDD below the trip point clears the capacitor at once.
+
+Injector
 --------
 
-MN1 (nfet_01v8, gate at VDD) ties PWTAP to VSS and MP1 (pfet_01v8, gate at VSS) ties NWTAP to
-VDD. Each is a base leg plus binary legs of 1, 2, 4 and 8 unit devices. The base leg is one
-device with the conductance of eight units, so code 15 (base only) is the most sensitive code
-and code 0 (all 23 units) the least sensitive. One code serves both wells.
+gw_injector switches twelve res_high_po units (0.69 um / 37.5 um, about 18.2 kohm) from VDD to
+PWTAP and two units from NWTAP to VSS, for reference currents near 6.4 uA and 40 uA at tt. The
+ratio of six is near the ratio of the two wells' upset thresholds at tt.
 
-MN2 (nfet_01v8_lvt, W 60 um) senses PWTAP and pulls OUTA low. MP2 (pfet_01v8_lvt, W 2 um,
-L 0.35 um) senses NWTAP and pulls OUTB high. They work against a cross-coupled latch whose
-no-alarm state (OUTA high, OUTB low) is held only by long devices: a 2 x 20 um pfet on OUTA
-(about 0.3 uA) and a 20 um nfet on OUTB (about 3 uA). The alarm state is held by minimum
-devices, so the latch resolves towards alarm whenever it is left unreset at power-up.
+Figures
+-------
 
-MP3 and MN3 force the latch to no alarm while RST or POR is high (sky130_fd_sc_hd nor2 and
-inverter). FLAG is OUTA through an inverter and ALARM is an or2 of FLAG and ALARM_IN.
+The figures are from the schematic, in the runs named. The hit bench runs were
+``signoff sim signoff/grey-well.toml hit --corner C`` on the tree of the revision B commit, the
+sensor figures come from ``signoff sim signoff/grey-well.toml sensor --samples 30`` (worst of
+150 samples over the five corners).
 
-gw_porhold compares half of VDD (res_high_po divider) with an nfet threshold, which trips near
-1.1 V at tt and tracks the threshold of the bias legs. Once tripped, a 0.5 uA long pfet charges a
-mim capacitor for about 300 ns before POR falls. A dip of VDD below the trip point clears the
-capacitor at once and asserts POR again.
-
-gw_injector switches one unit res_high_po (w 0.69 um, l 37.5 um, about 18.2 kohm) from NWTAP to
-VSS and five units in series from VDD to PWTAP, so R_inj,p / R_inj,n is 5.
-
-Sizing
-------
-
-.. list-table::
+.. list-table:: hit bench, one run a corner
    :header-rows: 1
 
-   * - device
-     - size
-     - reason
-   * - MN1 unit
-     - 2 x (0.42 / 17)
-     - about 345 kohm, so that code 8 gives about 23 kohm and a 50 ns threshold near 16 uA with 1.3 pF
-   * - MN1 base
-     - 0.42 / 4.2
-     - eight units in one device, which keeps steps under 6 % at code 15
-   * - MP1 unit, base
-     - 0.42 / 1.8, 0.42 / 0.22
-     - about 66 kohm a unit and 4.4 kohm at code 8, for an n-well threshold near 5 times the p-well's
-   * - MN2
-     - 60 / 0.15 lvt
-     - about 0.3 uA at 0.28 V, against the 0.3 uA hold of the OUTA pfet
-   * - MP2
-     - 2 / 0.35 lvt
-     - about 3 uA at 0.36 V, against the 3 uA hold of the OUTB nfet
-   * - injector units
-     - 0.69 / 37.5 res_high_po
-     - I_ref,p = (VDD - V_trig) / 91 kohm, about 16.7 uA at tt
+   * - corner
+     - held code
+     - C_pw code 15 (pF)
+     - R_leg, Z_ref (kohm)
+     - p-well ratio
+     - p-well flag delay (ns)
+     - n-well ratio
+     - n-well flag delay (ns)
+   * - tt
+     - 13
+     - 1.06
+     - 61.8, 10.4
+     - 0.134
+     - 8.9
+     - 0.128
+     - 3.8
+   * - ss_cold
+     - 14
+     - 1.20
+     - 72.1, 9.6
+     - 0.226
+     - 15.1
+     - 0.134
+     - 6.7
+   * - ff_hot
+     - 11
+     - 0.91
+     - 37.2, 11.3
+     - 0.142
+     - 7.5
+     - 0.194
+     - 3.2
+   * - sf_cold
+     - 14
+     - 0.87
+     - 65.5, 10.4
+     - 0.267
+     - 15.0
+     - 0.102
+     - 4.9
+   * - fs_hot
+     - 11
+     - 1.22
+     - 26.4, 10.5
+     - 0.365
+     - 18.2
+     - 0.145
+     - 4.0
 
-Note that the kit bins stop at L = 20 um, so longer devices are series stacks.
+R_leg is read at 1 kHz as the voltage across the legs per ampere into PWTAP, so at 85 C it
+includes the array junctions that the pre-biased well forward-biases (26 kohm at fs_hot against
+about 57 kohm of poly at code 11). The same junctions take part of the hit current at hot
+corners: the tap share at the detection threshold is 0.29 at fs_hot and 0.43 at ff_hot, against
+0.65 at tt, and they set the p-well flag delay at fs_hot, where the tap stops rising at 0.43 V.
 
-Measured figures
-----------------
-
-All figures are from the schematic.
-
-.. list-table::
+.. list-table:: sensor bench, 30 samples at each corner
    :header-rows: 1
 
-   * - quantity
-     - value
-     - corner
-     - command
-   * - read_snm_mv, wells through the sensor at code 8
-     - 416.9 mV
-     - tt, no mismatch
-     - ``signoff sim signoff/grey-well.toml snm --corner tt --samples 0``
-   * - p-well trigger voltage (current ramp into PWTAP over 20 us)
-     - 0.275 V
-     - tt, 27 C, 1.8 V
-     - scratch deck, plain ngspice with the lumped well loads
-   * - n-well trigger drop (current ramp out of NWTAP)
-     - 0.357 V
-     - tt, 27 C, 1.8 V
-     - same scratch deck
-
-The read SNM agrees with a largest-square search on the two read transfer curves of the bare
-cell (416.6 mV at tt).
+   * - figure
+     - worst
+     - range
+   * - p-well trip margin, slow ramp, code 15
+     - 92.2 mV (ss_cold)
+     - 92.2 to 154.1 mV
+   * - n-well drop at the trip, slow ramp, code 15
+     - 379 mV (tt) and 675 mV (sf_cold)
+     - 230 to 675 mV
+   * - PWREF
+     - 381 mV (ss_cold)
+     - 202 to 381 mV
+   * - p-side hold over rest, 85 C and 105 C
+     - 23.9 and 23.5 (ff_hot)
+     -
+   * - n-side hold over rest, 85 C and 105 C
+     - 31.4 and 23.4 (fs_hot)
+     -
 
 Open items
 ----------
 
-What the later runs show, and what is still open (schematic figures):
-
-* The powerup bench runs at every corner with its 30 samples. In the signoff runs of ``.ci/run``
-  on a clean clone (2026-12-23) the latch comes up without alarm after both ramps at tt, ss_cold
-  and sf_cold, but in alarm after the 1 ms ramp at ff_hot and fs_hot (85 C): the reset is
-  released near 1.1 V, long before the slow ramp ends, and the weak latch then loses to the
-  low-Vt trigger's leakage. powerup_quiet stands in ``signoff/pending``; the revision B hold
-  currents are meant to clear it.
-* The p-well junction loads no longer stop the solver: the kit's pw2dn and ps2dn diodes were
-  replaced by their capacitances at 1.8 V reverse bias (design notes, "The kit's isolated p-well
-  resistor and well diodes stop ngspice"), and the 50 ns hit runs at every corner.
-* The 50 ns detection threshold against code is measured by the hit bench at the held code and
-  at code 8 at every corner (doc/hit_bench.rst). The trigger voltages at 85 C have no bench of
-  their own yet; revision B's sensor bench prints the slow-ramp trip margins.
+* The read upset threshold of the p-well is 12.4 uA at sf_cold and 17.2 uA at ss_cold; the cell
+  has not been hardened. The sensor rows hold 25 % margin at sf_cold, and at ss_cold all but the
+  p-well flag delay (15.1 ns against 20 ns, 24.6 %).
+* C_pw at the held code at ss_cold is about 1.2 pF against the 1.14 pF budget, and the tap share
+  at 85 C is below the 0.9 budget.
+* The sensor is not drawn yet, so every figure is from the schematic with estimated loads.

@@ -1,4 +1,4 @@
-.subckt gw_bbics NWTAP PWTAP TRIM0 TRIM1 TRIM2 TRIM3 RST POR ALARM_IN FLAG ALARM VDD VSS
+.subckt gw_bbics NWTAP PWTAP PWREF HOLDP HOLDN HOLDR TRIM0 TRIM1 TRIM2 TRIM3 RST POR ALARM_IN FLAG ALARM VDD VSS
 
 * trim decode, a leg is on when its bit is 0
 XIT0 TRIM0 VSS VSS VDD VDD TRIMB0 sky130_fd_sc_hd__inv_1
@@ -6,38 +6,39 @@ XIT1 TRIM1 VSS VSS VDD VDD TRIMB1 sky130_fd_sc_hd__inv_1
 XIT2 TRIM2 VSS VSS VDD VDD TRIMB2 sky130_fd_sc_hd__inv_1
 XIT3 TRIM3 VSS VSS VDD VDD TRIMB3 sky130_fd_sc_hd__inv_1
 
-* mn1 p-well bias legs
-XMN1B PWTAP VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ base leg, 8 units of conductance in one device
-XMN1L0U0A PWTAP TRIMB0 PL0U0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit leg, about 345k at 0.1 v
-XMN1L0U0B PL0U0 TRIMB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L1U0A PWTAP TRIMB1 PL1U0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L1U0B PL1U0 TRIMB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L1U1A PWTAP TRIMB1 PL1U1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L1U1B PL1U1 TRIMB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U0A PWTAP TRIMB2 PL2U0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U0B PL2U0 TRIMB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U1A PWTAP TRIMB2 PL2U1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U1B PL2U1 TRIMB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U2A PWTAP TRIMB2 PL2U2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U2B PL2U2 TRIMB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U3A PWTAP TRIMB2 PL2U3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L2U3B PL2U3 TRIMB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U0A PWTAP TRIMB3 PL3U0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U0B PL3U0 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U1A PWTAP TRIMB3 PL3U1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U1B PL3U1 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U2A PWTAP TRIMB3 PL3U2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U2B PL3U2 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U3A PWTAP TRIMB3 PL3U3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U3B PL3U3 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U4A PWTAP TRIMB3 PL3U4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U4B PL3U4 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U5A PWTAP TRIMB3 PL3U5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U5B PL3U5 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U6A PWTAP TRIMB3 PL3U6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U6B PL3U6 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U7A PWTAP TRIMB3 PL3U7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1L3U7B PL3U7 TRIMB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* p-well legs to pwref, a series chain of 2.5k poly units; an on leg is shorted by its mn1 switch
+* poly keeps the gate area off the p-well and tracks the injector's poly over process
+XRB0 PWTAP PB1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6 $ base, 12 units
+XRB1 PB1 PB2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB2 PB2 PB3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB3 PB3 PB4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB4 PB4 PB5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB5 PB5 PB6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB6 PB6 PB7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB7 PB7 PB8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB8 PB8 PB9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB9 PB9 PB10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB10 PB10 PB11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRB11 PB11 PL3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U0 PL3 P3U1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U1 P3U1 P3U2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U2 P3U2 P3U3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U3 P3U3 P3U4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U4 P3U4 P3U5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U5 P3U5 P3U6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U6 P3U6 P3U7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL3U7 P3U7 PL2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XMN1L3 PL3 TRIMB3 PL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 250 ohm on
+XRL2U0 PL2 P2U1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL2U1 P2U1 P2U2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL2U2 P2U2 P2U3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL2U3 P2U3 PL1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XMN1L2 PL2 TRIMB2 PL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRL1U0 PL1 P1U1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XRL1U1 P1U1 PL0 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XMN1L1 PL1 TRIMB1 PL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRL0U0 PL0 PWREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
+XMN1L0 PL0 TRIMB0 PWREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mp1 n-well bias legs
 XMP1B NWTAP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ base leg, 8 units
@@ -57,20 +58,26 @@ XMP1L3U5 NWTAP TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0
 XMP1L3U6 NWTAP TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1L3U7 NWTAP TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* triggers
-XMN2 OUTA PWTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMP2 OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* triggers, mn2 is two units of the replica mnr
+XMN2 OUTA PWTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ 4 of mnr's 4 um units, two fingers a drain; rests near 1/30 of the hold current
+XMP2A OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units of the n-well replica, tripping where their current passes the hold
+XMP2B OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2C OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2D OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* weak latch, outa high and outb low is no alarm
-* 20 um devices are split in two, because the kit's 20 um bin has a negative pclm at ss and -40 c
-XMPA1 OUTA OUTB HA1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPA2 HA1 OUTB HA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPA3 HA OUTB HA2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPA4 HA2 OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNA OUTA OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB1 OUTB OUTA HB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB2 HB OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold currents; outa high and outb low is no alarm
+XMPH OUTA HOLDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=1.305 as=2.61 pd=5.08 ps=13.58 $ nine i_r against four mnr units; the 4 um mirror sets the trip margin between 0.09 v at -40 c and 0.16 v at 85 c
+XMNH OUTB HOLDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one master unit, the floor that keeps the n side fast at ss and -40 c
+XMNHR0 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four replica units, as many as mp2 has
+XMNHR1 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNHR2 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNHR3 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* latch feedback
+* lvt, so that regeneration starts after about half a volt of swing on the sense node, and 0.5 um
+* long, since the 0.35 um lvt pmos leaks tens of na per um at 85 c
+XMNA OUTA OUTB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the n-well hold (up to 8 ua at ff and 85 c) after about 0.4 v of swing
 
 * reset
 XRN RST POR VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nor2_1

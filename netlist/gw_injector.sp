@@ -1,15 +1,24 @@
 .subckt gw_injector NWTAP PWTAP INJ_P INJ_N VDD VSS
 
-* p-leg, vdd to the p-well tap
+* p-leg, vdd to the p-well tap, 12 units for about 6.2 ua at 1.8 v and tt
 XIP INJ_P VSS VSS VDD VDD INJPB sky130_fd_sc_hd__inv_1
-XMP PL INJPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of r_inj,p
+XMP PL INJPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1% of r_inj,p
 XRP1 PL P1 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5 $ unit, 18.2k
 XRP2 P1 P2 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 XRP3 P2 P3 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 XRP4 P3 P4 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-XRP5 P4 PWTAP VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP5 P4 P5 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP6 P5 P6 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP7 P6 P7 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP8 P7 P8 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP9 P8 P9 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP10 P9 P10 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP11 P10 P11 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRP12 P11 PWTAP VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 
-* n-leg, n-well tap to vss
-XRN1 NWTAP NL VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+* n-leg, n-well tap to vss, two units for about 40 ua: a sixth of the p-leg, near the ratio of
+* the two wells' upset thresholds at tt
+XRN1 NWTAP NL1 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN2 NL1 NL VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 XMN NL INJ_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2% of r_inj,n
 .ends gw_injector

@@ -33,7 +33,7 @@ def deck(header, netlist):
         f".include {netlist}",
         f".include {ROOT}/netlist/gw_slice.sp",
         f".include {ROOT}/netlist/gw_sensor.sp",
-        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2",
+        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0",
         "VDD vdd 0 {vdd}",
         "",
         "* array side: bit lines held at VDD through the precharge devices' resistance, word lines low",
@@ -62,6 +62,10 @@ def deck(header, netlist):
         "RAIN alarmin 0 1k",
         "XSEN nwtap pwtap trim0 trim1 trim2 trim3 rst injp injn alarmin flag alarm vdd 0 gw_sensor",
         "CFLAG flag 0 10f",
+        "",
+        "* small-signal probes of the p-well tap and of pwref",
+        "IACP 0 pwtap DC 0 AC {acp}",
+        "IACR 0 xsen.pwref DC 0 AC {acr}",
         "CALARM alarm 0 10f",
         "",
         "* photocurrent: 50 ns at half height with 1 ns edges, from the '1' node into the p-well or from the n-well into the '0' node",
@@ -85,10 +89,13 @@ class Bench:
     def conditions(self, vdd, temp):
         self.vdd, self.temp = vdd, temp
 
-    def run(self, stop, **params):
-        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9, "trst2": 2.0}
+    def values(self, **params):
+        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0}
         values |= dict(zip(("tb0", "tb1", "tb2", "tb3"), trim_bits(self.code)))
-        values |= params
+        return values | params
+
+    def run(self, stop, **params):
+        values = self.values(**params)
         saves = ["v(flag)", "v(xs.xr8.xc1.q)", "i(vdd)"] + [f"@r.xs.rpt{k}[i]" for k in range(5)] + [f"@r.xs.rnt{k}[i]" for k in range(5)]
         return self.spice.transient(0.5e-9, stop, values, self.temp, saves)
 
@@ -129,12 +136,34 @@ class Bench:
             return math.nan
 
     def reference(self, well):
-        """Charge that the reference pulse draws from VDD beyond the quiet run's, over its 50 ns."""
+        """Mean current of the injector leg over its 50 ns pulse.
+
+        The leg's own switch current is integrated, because the supply also carries the latch's
+        hold currents once the pulse has set the alarm (at ff_hot they doubled the old figure).
+        """
         window = (25e-9, 350e-9)
-        time, base = self.run(350e-9, trst=1.0)
-        quiet = charge(time, -base["i(vdd)"], *window)
-        time, wave = self.run(350e-9, **({"ip": 1} if well == "pwell" else {"in": 1}), trst=1.0)
-        return (charge(time, -wave["i(vdd)"], *window) - quiet) / HIT_WIDTH
+        leg = ("@m.xsen.xinjector.xmp.msky130_fd_pr__pfet_01v8[id]" if well == "pwell"
+               else "@m.xsen.xinjector.xmn.msky130_fd_pr__nfet_01v8[id]")
+        time, wave = self.spice.transient(0.5e-9, 350e-9, self.values(trst=1.0, **({"ip": 1} if well == "pwell" else {"in": 1})),
+                                          self.temp, [leg])
+        return abs(charge(time, wave[leg], *window)) / HIT_WIDTH
+
+    def well_capacitance(self):
+        """Small-signal capacitance at the p-well tap.
+
+        At 1 MHz the leg's path through pwref's capacitor reads as capacitance too (3.1 pF at code 0
+        against 1.1 pF at 30 MHz, tt); at 100 MHz the well's own resistance starts to hide the far cells.
+        """
+        frequency = 30e6
+        node = self.spice.ac(frequency, self.values(acp=1), self.temp, ["v(pwtap)"])
+        return (1 / node["v(pwtap)"]).imag / (2 * math.pi * frequency)
+
+    def leg_and_reference(self):
+        """R_leg at 1 kHz, and the magnitude of pwref's impedance at 1 / (2 pi 50 ns)."""
+        nodes = self.spice.ac(1e3, self.values(acp=1), self.temp, ["v(pwtap)", "v(xsen.pwref)"])
+        leg = (nodes["v(pwtap)"] - nodes["v(xsen.pwref)"]).real
+        reference = self.spice.ac(1 / (2 * math.pi * HIT_WIDTH), self.values(acr=1), self.temp, ["v(xsen.pwref)"])
+        return leg, abs(reference["v(xsen.pwref)"])
 
     def tap_share(self, well, amplitude):
         flagged, upset, time, wave = self.hit(well, amplitude)
@@ -161,6 +190,13 @@ def main():
     # thresholds at the corner
     bench.conditions(vdd, temp)
     figures = {}
+    for code in (0, 15):
+        bench.code = code
+        figures[f"c_pw_code{code}_pf"] = bench.well_capacitance() * 1e12
+    if held is not None:
+        bench.code = held
+        leg, reference = bench.leg_and_reference()
+        figures["r_leg_kohm"], figures["z_ref_kohm"] = leg * 1e-3, reference * 1e-3
     for well in ("pwell", "nwell"):
         low, high = UPSET_RANGE[well]
         idle = bench.threshold(well, "upset", low, high)

@@ -77,13 +77,35 @@ class Spice:
             raise SimulationError(f"no vector {name}")
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
+    def complex_vector(self, name):
+        info = self._library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 1:
+            raise SimulationError(f"no vector {name}")
+        if not info.contents.complex:
+            return self.vector(name).astype(complex)
+        pairs = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
+        values = np.ctypeslib.as_array(pairs, shape=(2 * info.contents.length,)).copy()
+        return values[0::2] + 1j * values[1::2]
+
+    def ac(self, frequency, params=None, temperature=None, saves=()):
+        """Reset with the given parameters and run a small-signal analysis at one frequency."""
+        for name, value in (params or {}).items():
+            self.command(f"alterparam {name}={value:.12g}")
+        self.command("reset")
+        if temperature is not None:
+            self.command(f"option temp={temperature:g}")
+        self.command("save " + " ".join(saves))
+        self.command(f"ac lin 1 {frequency:g} {frequency:g}")
+        return {name: complex(self.complex_vector(name)[0]) for name in saves}
+
     def transient(self, step, stop, params=None, temperature=None, saves=()):
         """Reset with the given parameters and run one transient. Returns time and the saved vectors."""
         for name, value in (params or {}).items():
             self.command(f"alterparam {name}={value:.12g}")
+        # the temperature must follow the reset, which restores the deck's own .temp
+        self.command("reset")
         if temperature is not None:
             self.command(f"option temp={temperature:g}")
-        self.command("reset")
         self.command("save time " + " ".join(saves))
         self.command(f"tran {step:g} {stop:g}")
         return self.vector("time"), {name: self.vector(name) for name in saves}
