@@ -1,5 +1,5 @@
 .subckt gw_ctrl CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RBL SENSE0 SENSE1 SENSE2 SENSE3 SENSEB0 SENSEB1 SENSEB2 SENSEB3
-+ PCHB WLEN SAE WEN SEL0 SEL1 SEL2 SEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
++ PCHB WLEN SAE WEN SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
 
 * clock
 XCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4 $ eleven flop clock pins
@@ -20,10 +20,16 @@ XFD3 CK D3 VSS VSS VDD VDD DATA3 sky130_fd_sc_hd__dfxtp_1
 * column select, all off until SELENB falls
 * The selects open only late in the high phase, so that a write driver can never see the previous
 * cycle's column while the address registers settle.
-XS0 COL0 COL1 SELENB VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor3_2 $ eight pass gates and 50 um of wire
-XS1 COL0B COL1 SELENB VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__nor3_2
-XS2 COL0 COL1B SELENB VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__nor3_2
-XS3 COL0B COL1B SELENB VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__nor3_2
+XS0 COL0 COL1 SELENB VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__or3_2 $ eight read pass gates and 50 um of wire
+XS1 COL0B COL1 SELENB VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__or3_2
+XS2 COL0 COL1B SELENB VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__or3_2
+XS3 COL0B COL1B SELENB VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__or3_2
+
+* write select, the same decode gated by the registered write enable
+XW0 COL0 COL1 WSELENB VSS VSS VDD VDD WSEL0 sky130_fd_sc_hd__nor3_4 $ eight write pass gates, eight bit-line loads (about 45 fF of gate) and 50 um of wire
+XW1 COL0B COL1 WSELENB VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__nor3_4
+XW2 COL0 COL1B WSELENB VSS VSS VDD VDD WSEL2 sky130_fd_sc_hd__nor3_4
+XW3 COL0B COL1B WSELENB VSS VSS VDD VDD WSEL3 sky130_fd_sc_hd__nor3_4
 
 * phase delays
 XDL1 CLK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__clkdlybuf4s25_1
@@ -33,7 +39,8 @@ XDL4 CKD3 VSS VSS VDD VDD CKD4 sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * select enable and write enable, after the registers and the column decode have settled
 * (CKD3 is three delay cells after CLK against about two for clock to q and the decode)
-XSE CKD3 CLK VSS VSS VDD VDD SELENB sky130_fd_sc_hd__nand2_2 $ four nor3 inputs
+XSE CKD3 CLK VSS VSS VDD VDD SELENB sky130_fd_sc_hd__nand2_2 $ four or3 inputs
+XWSE WEQ CKD3 CLK VSS VSS VDD VDD WSELENB sky130_fd_sc_hd__nand3_2 $ four nor3_4 inputs
 XWEN WEQ CKD3 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2 $ four write drivers
 
 * word-line enable, closed by the replica bit line
@@ -52,10 +59,10 @@ XRWL WLEN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2 $ four replica pass gates
 * clock edge is still on its way through the and2
 XPC CLK CKA VSS VSS VDD VDD PCHB sky130_fd_sc_hd__or2_4 $ 21 precharge blocks and 50 um of wire, about 110 ff
 
-* sense enable, reads only; two buffers let the bit line pass the column mux threshold
-XSD1 RBL VSS VSS VDD VDD RBLD1 sky130_fd_sc_hd__buf_1
-XSD2 RBLD1 VSS VSS VDD VDD RBLD2 sky130_fd_sc_hd__buf_1
-XSN RBLD2 WEQ VSS VSS VDD VDD SAEI sky130_fd_sc_hd__nor2_1
+* sense enable, reads only
+* SAE comes from RBL through two gates against four on the word-line stop path, because the
+* bit-line loads restore the split within about 0.1 ns of the word line closing.
+XSN RBL WEQ VSS VSS VDD VDD SAEI sky130_fd_sc_hd__nor2_1
 XSB SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4 $ four sense amplifiers and 40 um of wire
 
 * output latches
