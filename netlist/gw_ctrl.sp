@@ -1,5 +1,5 @@
 .subckt gw_ctrl CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RBL SENSE0 SENSE1 SENSE2 SENSE3 SENSEB0 SENSEB1 SENSEB2 SENSEB3
-+ PCHB WLEN SAE WEN SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
++ PCHB WLEN SAE WEN SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 WCOL0 WCOL1 WCOL2 WCOL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS
 
 * clock
 XCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4 $ eleven flop clock pins
@@ -26,10 +26,21 @@ XS2 COL0 COL1B SELENB VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__or3_2
 XS3 COL0B COL1B SELENB VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__or3_2
 
 * write select, the same decode gated by the registered write enable
-XW0 COL0 COL1 WSELENB VSS VSS VDD VDD WSEL0 sky130_fd_sc_hd__nor3_4 $ eight write pass gates, eight bit-line loads (about 45 fF of gate) and 50 um of wire
-XW1 COL0B COL1 WSELENB VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__nor3_4
-XW2 COL0 COL1B WSELENB VSS VSS VDD VDD WSEL2 sky130_fd_sc_hd__nor3_4
-XW3 COL0B COL1B WSELENB VSS VSS VDD VDD WSEL3 sky130_fd_sc_hd__nor3_4
+XW0 COL0 COL1 WSELENB VSS VSS VDD VDD WSEL0 sky130_fd_sc_hd__nor3_2 $ eight write pass gates and 50 um of wire
+XW1 COL0B COL1 WSELENB VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__nor3_2
+XW2 COL0 COL1B WSELENB VSS VSS VDD VDD WSEL2 sky130_fd_sc_hd__nor3_2
+XW3 COL0B COL1B WSELENB VSS VSS VDD VDD WSEL3 sky130_fd_sc_hd__nor3_2
+
+* written column, bit-line loads off
+* WCOL is not gated by the clock. With the loads on the clock-gated write select, the select rose
+* too late at sf_cold and the written cell did not flip. The nor3_2 rises over about 1 ns, so the
+* loads are still partly on while the word line is open, which holds up the undriven bit line of
+* the written column without stopping the write driver.
+XWQB WEQ VSS VSS VDD VDD WEQB sky130_fd_sc_hd__inv_1
+XL0 COL0 COL1 WEQB VSS VSS VDD VDD WCOL0 sky130_fd_sc_hd__nor3_2 $ eight bit-line loads, about 35 ff of gate, and 50 um of wire
+XL1 COL0B COL1 WEQB VSS VSS VDD VDD WCOL1 sky130_fd_sc_hd__nor3_2
+XL2 COL0 COL1B WEQB VSS VSS VDD VDD WCOL2 sky130_fd_sc_hd__nor3_2
+XL3 COL0B COL1B WEQB VSS VSS VDD VDD WCOL3 sky130_fd_sc_hd__nor3_2
 
 * phase delays
 XDL1 CLK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__clkdlybuf4s25_1
@@ -40,7 +51,7 @@ XDL4 CKD3 VSS VSS VDD VDD CKD4 sky130_fd_sc_hd__clkdlybuf4s25_1
 * select enable and write enable, after the registers and the column decode have settled
 * (CKD3 is three delay cells after CLK against about two for clock to q and the decode)
 XSE CKD3 CLK VSS VSS VDD VDD SELENB sky130_fd_sc_hd__nand2_2 $ four or3 inputs
-XWSE WEQ CKD3 CLK VSS VSS VDD VDD WSELENB sky130_fd_sc_hd__nand3_2 $ four nor3_4 inputs
+XWSE WEQ CKD3 CLK VSS VSS VDD VDD WSELENB sky130_fd_sc_hd__nand3_2 $ four nor3 inputs
 XWEN WEQ CKD3 CLK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_2 $ four write drivers
 
 * word-line enable, closed by the replica bit line

@@ -10,7 +10,7 @@ XSENSOR NWTAP PWTAP TRIM0 TRIM1 TRIM2 TRIM3 RST INJ_P INJ_N ALARM_IN FLAG ALARM 
 
 * control and row decoder
 XCTRL CLK A0 A1 A2 A3 A4 A5 WE D0 D1 D2 D3 RBL SENSE0 SENSE1 SENSE2 SENSE3 SENSEB0 SENSEB1 SENSEB2 SENSEB3
-+ PCHB WLEN SAE WEN SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS gw_ctrl
++ PCHB WLEN SAE WEN SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 WCOL0 WCOL1 WCOL2 WCOL3 RWL ROW0 ROW1 ROW2 ROW3 DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDD VSS gw_ctrl
 XROWDEC ROW0 ROW1 ROW2 ROW3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS gw_rowdec
 
 * bit-line precharge, and the replica bit line's own
@@ -33,25 +33,25 @@ XPRE15 PCHB BL15 BLB15 VDD VSS gw_precharge
 XPRER PCHB RBL RBL VDD VSS gw_precharge
 
 * data bit 0: columns 0 to 3
-XMUX0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 DL0 DLB0 VDD VSS gw_colmux
+XMUX0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 WCOL0 WCOL1 WCOL2 WCOL3 DL0 DLB0 VDD VSS gw_colmux
 XPDL0 PCHB DL0 DLB0 VDD VSS gw_precharge
 XWD0 DATA0 WEN DL0 DLB0 VDD VSS gw_write_driver
 XSA0 DL0 DLB0 SAE SENSE0 SENSEB0 VDD VSS gw_sense_amp
 
 * data bit 1: columns 4 to 7
-XMUX1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 DL1 DLB1 VDD VSS gw_colmux
+XMUX1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 WCOL0 WCOL1 WCOL2 WCOL3 DL1 DLB1 VDD VSS gw_colmux
 XPDL1 PCHB DL1 DLB1 VDD VSS gw_precharge
 XWD1 DATA1 WEN DL1 DLB1 VDD VSS gw_write_driver
 XSA1 DL1 DLB1 SAE SENSE1 SENSEB1 VDD VSS gw_sense_amp
 
 * data bit 2: columns 8 to 11
-XMUX2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 DL2 DLB2 VDD VSS gw_colmux
+XMUX2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 WCOL0 WCOL1 WCOL2 WCOL3 DL2 DLB2 VDD VSS gw_colmux
 XPDL2 PCHB DL2 DLB2 VDD VSS gw_precharge
 XWD2 DATA2 WEN DL2 DLB2 VDD VSS gw_write_driver
 XSA2 DL2 DLB2 SAE SENSE2 SENSEB2 VDD VSS gw_sense_amp
 
 * data bit 3: columns 12 to 15
-XMUX3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 DL3 DLB3 VDD VSS gw_colmux
+XMUX3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 SELB0 SELB1 SELB2 SELB3 WSEL0 WSEL1 WSEL2 WSEL3 WCOL0 WCOL1 WCOL2 WCOL3 DL3 DLB3 VDD VSS gw_colmux
 XPDL3 PCHB DL3 DLB3 VDD VSS gw_precharge
 XWD3 DATA3 WEN DL3 DLB3 VDD VSS gw_write_driver
 XSA3 DL3 DLB3 SAE SENSE3 SENSEB3 VDD VSS gw_sense_amp
@@ -128,6 +128,10 @@ CWSEL0 WSEL0 VSS 8.5f
 CWSEL1 WSEL1 VSS 8.5f
 CWSEL2 WSEL2 VSS 8.5f
 CWSEL3 WSEL3 VSS 8.5f
+CWCOL0 WCOL0 VSS 8.5f
+CWCOL1 WCOL1 VSS 8.5f
+CWCOL2 WCOL2 VSS 8.5f
+CWCOL3 WCOL3 VSS 8.5f
 CWLEN WLEN VSS 6.8f
 CSAE SAE VSS 6.8f
 CWEN WEN VSS 6.8f
