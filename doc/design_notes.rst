@@ -109,9 +109,8 @@ pattern run at ff_hot moved the p-well by 100.6 mV against the 100 mV limit, whi
 moved 93.2 and 96.1 mV in the two halves against 66.9 and 70.5 mV at the tap. The largest step comes at the first access after the start. Cause: each access
 swings every bit line of the open row by about 1.3 V (access bench: 1.14 to 1.49 V over the
 corners), and the strap spans add their resistance between the coupled charge and the tap.
-Fix: not made yet. Holding the bit-line swing to the architecture's budget is finding B3 of the
-design review and an item of the revision B issue; pwell_bounce_inverse stands in
-``signoff/pending`` with its figure.
+Fix: bit-line loads in gw_colmux (finding B3 of the design review), in the note "Every access
+swung the bit lines of the open row".
 
 Every bitcell metastable at the operating point at ff_hot
 ---------------------------------------------------------
@@ -130,3 +129,108 @@ first access flipped them all at once.
 
 Fix: the memory benches give each cell's Q and QB, and each output latch, by ``.ic``, which
 holds them through the operating point.
+
+Every access swung the bit lines of the open row
+------------------------------------------------
+
+The p-well bounce of the previous note came from the bit lines. A six-cycle probe at tt
+(``signoff sim`` of a scratch deck, schematic: F written to address 0 and 0 to address 5, both
+read, 0 written to address 0 and read) showed word line 0 above VDD/2 from 1.24 to 1.54 ns
+after CLK in every access. In that time the read bit line fell to 0.49 V, and every
+half-selected bit line on the '0' side of its cell fell to about 0.05 V, in reads and writes
+alike. The p-well tap fell by 70 mV at the first access and the centre of the first strap span
+of row 0 by 96 mV, and both returned only when the precharge restored the bit lines. A bit line
+falls at about 6 V/ns there, and the stop path from RBL to the word line takes 0.3 ns, so a
+shorter replica loop alone could not hold 0.3 V.
+
+Fix: every bit line has a PMOS load of 3.36/0.15 um to VDD in gw_colmux. While the word line is
+open, a reading cell pulls its bit line down only to the level where its read current equals the
+load current, and this level does not depend on the word-line length. A DC run of one cell's
+read path against one load (scratch deck, schematic) put it 157 mV below VDD at tt, 137 mV at
+ss_cold, 185 mV at ff_hot, 236 mV at sf_cold and 94 mV at fs_hot. The column mux now reads
+through PMOS pass gates on SELB and writes through NMOS pass gates on WSEL. SAE comes from RBL
+through a nor2 and a buf_4, because the loads restore the bit lines within about 0.1 ns once the
+word line closes, so the sense amplifiers must latch while it is still open. The loads of the
+written column are turned off by WCOL.
+
+A first version turned the loads off with the clock-gated write select itself, driven by a
+nor3_4. It read every bit right at tt, ff_hot and fs_hot but 144 bits wrong in the inverse half
+at sf_cold. The same probe at sf_cold showed why: the write select reached VDD/2 only 2.0 ns
+after CLK, while word line 0 was open from 1.81 to 2.24 ns, so the written BLB0 got low only as
+the word line closed.
+The undriven BL0 of that column, with its load already off, fell to 0.24 V through the cell's
+'0' node, and the cell kept its value. WCOL is therefore a separate nor3_2 of the column bits
+and the registered write enable without a clock term, and the write select is a nor3_2 on the
+pass gates alone, as before. In the same probe WCOL rises over about 1 ns, so the loads are
+still partly on while the word line is open. The write driver overcomes them, and they hold the
+undriven bit line at 1.27 V at sf_cold and 1.52 V at tt.
+
+With the loads, the probe at tt showed every read and half-selected bit line within 0.16 V of
+VDD, the read bit line at 0.15 V below VDD and the data-line split at about 0.1 V when SAE rose.
+The read excursions that remain at the span centres follow the word-line edges (+36 mV on the
+rise and -38 mV on the fall, settled within 0.3 ns) while the tap moves by under 2 mV. The
+largest excursion now comes in the writes, from the four written bit lines that swing fully.
+
+The runs below are ``signoff sim signoff/grey-well.toml`` of the committed decks at commit
+f10d366 (schematic, trim code 15, one corner each). The figures before the fix are from the
+clean-clone signoff run at commit 1189831.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - errors, false_flags
+     - pwell_bounce_mv (before)
+     - pwell_tap_bounce_mv (before)
+     - nwell_bounce_mv (before)
+     - nwell_tap_bounce_mv (before)
+     - supply_current_ua (before)
+   * - pattern, tt
+     - 0, 0
+     - 56.3 (93.2)
+     - 23.8 (66.9)
+     - 17.6 (27.3)
+     - 7.5 (22.6)
+     - 96.3 (84.3)
+   * - pattern_inverse, tt
+     - 0, 0
+     - 55.4 (96.1)
+     - 23.1 (70.5)
+     - 17.6 (28.5)
+     - 7.9 (23.7)
+     - 97.1 (85.0)
+   * - pattern, ff_hot
+     - 0, 0
+     - 64.0 (96.5)
+     - 24.6 (67.7)
+     - 16.7 (24.1)
+     - 6.6 (20.4)
+     - 114.8 (99.6)
+   * - pattern_inverse, ff_hot
+     - 0, 0
+     - 64.0 (100.6)
+     - 24.6 (71.4)
+     - 17.3 (25.2)
+     - 7.1 (21.6)
+     - 115.6 (100.5)
+   * - pattern_inverse, sf_cold
+     - 0, 0
+     - 50.7 (81.3)
+     - 21.3 (62.8)
+     - 11.2 (19.9)
+     - 6.0 (17.2)
+     - 91.0 (69.9)
+   * - pattern_inverse, fs_hot
+     - 0, 0
+     - 48.5 (83.0)
+     - 23.2 (60.4)
+     - 16.5 (29.3)
+     - 8.1 (23.2)
+     - 84.1 (76.8)
+
+The access bench at ss_cold gave read_access_ns 3.03 (3.14 before) and bitline_swing_v 0.140
+(1.26 before). The p-well now moves by at most 64.0 mV anywhere and 24.6 mV at the tap, 36.6 mV
+and 46.8 mV below the old worst figures at ff_hot. The supply current rises by 7 to
+21 uA, because each open cell draws its read current through its load for the whole word-line
+pulse. ngspice took 722 to 909 s a run, against 825 to 1043 s for the same halves before
+(CI cost, section "Pattern"), so the pattern bench costs no more than before.

@@ -57,7 +57,8 @@ so and the item stands in ``signoff/pending``.
      - pattern and pattern_inverse ``pwell_bounce_mv`` at every corner, code 15, over the tap
        and every strap-span centre. The case holds: the swing stayed at about 1.3 V, and in the
        clean-clone signoff run at commit 1189831 the inverse half moved the p-well by 100.6 mV
-       at ff_hot (pending ``grey-well:spec:pwell_bounce_inverse``; revision B, finding B3).
+       at ff_hot. Revision B (finding B3) holds the bit lines with PMOS loads; the runs are in
+       the design notes ("Every access swung the bit lines of the open row").
    * - R6
      - Equal injector legs cannot serve both wells, since I_up,n / I_up,p is 3 to 10.
      - medium

@@ -24,7 +24,8 @@ Blocks
    * - gw_precharge
      - two PMOS pull-ups and a PMOS equaliser, n-well at VDD
    * - gw_colmux
-     - four NMOS pass pairs onto one data-line pair
+     - four PMOS read pass pairs and four NMOS write pass pairs onto one data-line pair, and a
+       PMOS load on each bit line
    * - gw_write_driver
      - data inverter and two NMOS stacks, one pulling DL and one pulling DLB
    * - gw_sense_amp
@@ -76,9 +77,16 @@ following ports, in this order.
    * - WEN
      - out
      - write enable to the write drivers
-   * - SEL0 to SEL3
+   * - SELB0 to SELB3
      - out
-     - column select, one-hot on the registered A1:A0
+     - column select, active low, one-hot on the registered A1:A0, to the read pass gates
+   * - WSEL0 to WSEL3
+     - out
+     - write select, the column select of a write, to the write pass gates
+   * - WCOL0 to WCOL3
+     - out
+     - written column, high from the registers' output in a write, turns that column's
+       bit-line loads off
    * - RWL
      - out
      - replica word line
@@ -103,10 +111,14 @@ Timing
 ------
 
 The clock edge reaches the registers through a clkbuf_4. Four clkdlybuf4s25 cells give the
-phases CKD1 to CKD4, about 0.19 ns apart at tt. Every column select is a nor3 of the two
-registered column bits and SELENB, a nand2 of CKD3 and CLK, so all selects are off while CLK is
-low and stay off until CKD3, when the registers (0.31 to 0.33 ns at tt) and the decode have
-settled. WEN is an and3 of the registered write enable, CKD3 and CLK. The word line opens at
+phases CKD1 to CKD4, about 0.19 ns apart at tt. Every active-low column select SELB is an
+or3 of the two registered column bits and SELENB, a nand2 of CKD3 and CLK, so all selects are off
+while CLK is low and stay off until CKD3, when the registers (0.31 to 0.33 ns at tt) and the
+decode have settled. The write select WSEL is a nor3 of the same column bits and a nand3 of the
+registered write enable, CKD3 and CLK, so it opens with the select in a write and never in a
+read. WEN is an and3 of the registered write enable, CKD3 and CLK. WCOL is a nor3 of the
+column bits and the inverted registered write enable with no clock term, so the loads of the
+written column start to turn off as soon as the registers settle. The word line opens at
 CKD4, one delay cell later, so that in a write the selected bit line is already low when the
 cell is connected. In an eight-cycle probe at tt (``signoff sim`` of a scratch deck,
 schematic) the select rose 0.9 ns after CLK, WEN 0.8 ns, and word line 0 was above VDD/2 from
@@ -114,9 +126,9 @@ schematic) the select rose 0.9 ns after CLK, WEN 0.8 ns, and word line 0 was abo
 
 WLEN is a nand2 of CKD4 (and CLK) and RBL followed by an inv_8. RWL is a buf_2 after WLEN, so the replica
 cells start before the word lines, which pass through the decoder's nand3 and inv_4. When RBL
-falls through the nand2's threshold WLEN drops and the word line closes. SAE is RBL through two
-buffers and a nor2 with the registered write enable, so it fires only on reads, after the word
-line has closed. The sense amplifier's outputs set or clear a nor latch in gw_ctrl whose
+falls through the nand2's threshold WLEN drops and the word line closes. SAE is a nor2 of RBL and
+the registered write enable followed by a buf_4, so it fires only on reads, and before the word
+line has closed, because the bit-line loads remove the split once the cells are off. The sense amplifier's outputs set or clear a nor latch in gw_ctrl whose
 inverter drives Q.
 
 PCHB is an or2 of CLK and the internal CKD4-and-CLK term. Precharge therefore starts only once
@@ -128,19 +140,21 @@ falling clock edge.
 Bit-line swing
 ^^^^^^^^^^^^^^
 
-The replica column cannot hold the bit-line swing to the architecture's 0.2 to 0.3 V in this
-design, for two reasons.
+Every bit line carries a PMOS load to VDD in gw_colmux, and only the two loads of the column
+being written are turned off (gate on WCOL). While a word line is open, each cell of the row that reads
+a '0' onto a bit line pulls it down to a static level set by its read current against the load,
+0.1 to 0.25 V below VDD over the corners. The read swing therefore does not depend on how soon
+the replica closes the word line. A bit line carries about 14 fF and a cell reads with about
+145 uA at tt, so without the loads a bit line falls at 6 to 10 V/ns, and the stop path from RBL
+to the word line (nand2, inv_8, the decoder's nand3 and inv_4) of about 300 ps would let it fall
+by more than 1 V.
 
-* A bit line carries about 14 fF and a cell reads with about 145 uA at tt, so the bit line
-  falls at 6 to 10 V/ns. The stop path from RBL to the word line (nand2, inv_8, the decoder's
-  nand3 and inv_4) takes about 300 ps at tt, and a shorter word-line pulse does not reach VDD
-  through the decoder. A swing of 0.3 V would need a word line of about 50 ps.
-* gw_colmux is an NMOS pass pair with its gate at VDD. It passes nothing to the data line until
-  the bit line has fallen a threshold with body effect below VDD, which is about 0.9 V at tt and
-  more at low temperature. A read through it needs a swing of at least 1 V.
-
-The timing is therefore set for a swing of about 1.3 V on the read bit line. Every bit line of
-the open row swings by about as much, and this sets the p-well bounce (see the figures below).
+The read column passes its level to the data line through the PMOS read pass gate, and the
+sense amplifier fires on that split while the word line is still open. The written bit line
+swings fully. WCOL rises slowly (about 1 ns from its nor3_2), so the loads of the written
+column are still partly on while the word line is open. The write driver overcomes them, and
+they hold up the undriven bit line of that column while the cell has not yet flipped. Each open cell draws its read current through its load for the whole
+word-line pulse, which raises the supply current.
 
 Sizing
 ------
@@ -157,9 +171,15 @@ Sizing
    * - equaliser
      - 0.42 / 0.15
      - minimum, the pull-ups do the work
-   * - column mux pass gates
-     - 0.84 / 0.15
+   * - column mux write pass gates
+     - 0.84 / 0.15 NMOS
      - with the write driver, a bit line from VDD to 0.3 V within 0.25 ns at tt
+   * - column mux read pass gates
+     - 0.84 / 0.15 PMOS
+     - the data line follows the held bit line, and a write's low side gains a second path
+   * - bit-line loads
+     - 3.36 / 0.15 PMOS
+     - one cell's read current pulls the bit line 0.16 V below VDD at tt and 0.24 V at sf_cold
    * - write driver stacks
      - 1.68 / 0.15, two in series
      - twice the pass gate, so the stack takes less than half the drop
@@ -188,7 +208,7 @@ Estimated wire loads
 gw_array carries the wire over the cells (7 fF on each bit line and word line). gw_macro adds
 the periphery side at 0.17 fF/um: 1.7 fF on each bit line and on RBL (10 um through precharge
 and mux), 1 fF on each word line and on RWL (6 um), 3.4 fF on each data line (20 um), 8.5 fF on
-PCHB and each select (50 um), and 6.8 fF on WLEN, SAE and WEN (40 um).
+PCHB and on each SELB, WSEL and WCOL line (50 um), and 6.8 fF on WLEN, SAE and WEN (40 um).
 
 Testbenches
 -----------
@@ -314,8 +334,9 @@ above the tap's. It meets the specification's 100 mV in the checkerboard half at
 architecture's budget of 50 mV, because every bit line of the open row swings by about 1.3 V
 (see "Bit-line swing"). The largest excursion is the first access after the start, when the
 well moves from its resting value by the full step of one access; later accesses alternate
-about the resting value. Holding the bit-line swing is the revision B item that answers this
-(finding B3 of the design review); pwell_bounce_inverse stands in ``signoff/pending``.
+about the resting value. These tables are of the circuit before the bit-line loads. The
+runs with the loads are listed in the design notes ("Every access swung the bit lines of the
+open row").
 
 At ff_hot and 105 C (the stretch row false_flags_105c) the checkerboard half raised one false
 flag; it read every bit right.
