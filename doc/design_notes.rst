@@ -169,7 +169,8 @@ With the loads, the probe at tt showed every read and half-selected bit line wit
 VDD, the read bit line at 0.15 V below VDD and the data-line split at about 0.1 V when SAE rose.
 The read excursions that remain at the span centres follow the word-line edges (+36 mV on the
 rise and -38 mV on the fall, settled within 0.3 ns) while the tap moves by under 2 mV. The
-largest excursion now comes in the writes, from the four written bit lines that swing fully.
+largest excursion now comes in the writes, from the four written bit lines that swing fully. The same probe at ff_hot held the read and half-selected bit
+lines within 0.19 V of VDD and the undriven bit line of the written column within 0.34 V.
 
 The runs below are ``signoff sim signoff/grey-well.toml`` of the committed decks at commit
 f10d366 (schematic, trim code 15, one corner each). The figures before the fix are from the
