@@ -7,8 +7,9 @@ run's core-minutes are its wall time. The table of the last CI run below is writ
 ``python3 tools/ci_cost.py build/signoff/grey-well TITLE`` from that run's output folder (each
 run's time from the creation of its run.log to its last change).
 
-Status: the last CI run summed 252.8 core-minutes, over the budget of 240 (pending
-``ci/budget``), in 38.8 minutes of wall time. The cuts below took powerup from about 165
+Status: the last CI run summed 285.7 core-minutes, over the budget of 240 (pending
+``ci/budget``), in about 45 minutes of wall time. The run before revision B summed 252.8
+core-minutes in 38.8 minutes. The cuts below took powerup from about 165
 core-minutes to 33 and cut the hit and access benches, but the pattern runs had to go back to
 the default tolerance (see "Pattern" below), and their eleven runs take 154 core-minutes in CI.
 Cutting the pattern's cost per cycle further is the next item of the revision B issue.
@@ -192,11 +193,14 @@ and 280 s against 335 s at ff_hot (schematic, up to eight runs at once).
 Last CI run
 -----------
 
-The clean-clone run of ``.ci/run`` on 2026-12-23 at commit 1189831 (empty HOME, 8 cores) ended in
-SIGNOFF OPEN after 2325 s of wall time (38.8 minutes of the 120-minute limit). Its runs, from
-``python3 tools/ci_cost.py build/signoff/grey-well TITLE`` on that run's folder (schematic):
+The clean-clone run of ``.ci/run`` on 2026-12-23 at commit 0998af3 (empty HOME, 8 cores) took
+about 45 minutes of wall time (14:57 to 15:42 by the clock; 2469 s for the spec runs) and ended
+in SIGNOFF FAIL: its planted fault no longer applied to the revision B gw_bbics (fixed after the
+run and checked with ``signoff sim`` on a patched copy, where reset_quiet fails), and one powerup
+sample came up in alarm (listed). Its runs, from ``python3 tools/ci_cost.py build/signoff/grey-well
+TITLE`` on that run's folder (schematic):
 
-.. list-table:: Core-minutes of the clean-clone run of .ci/run on 2026-12-23 at commit 1189831 (schematic)
+.. list-table:: Last CI run
    :header-rows: 1
 
    * - bench
@@ -209,86 +213,89 @@ SIGNOFF OPEN after 2325 s of wall time (38.8 minutes of the 120-minute limit). I
      - sum
    * - access
      - 5
-     - 1.2
-     - 2.1
-     - 1.1
-     - 1.4
-     - 1.3
-     - 7.2
+     - 3.3
+     - 1.8
+     - 1.5
+     - 1.8
+     - 2.3
+     - 10.6
    * - hit
      - 5
-     - 6.3
-     - 4.9
-     - 4.8
-     - 6.1
-     - 6.2
-     - 28.4
+     - 6.7
+     - 6.7
+     - 7.0
+     - 6.6
+     - 6.6
+     - 33.6
    * - pattern
      - 5
-     - 13.7
-     - 15.4
-     - 13.0
-     - 15.2
-     - 12.4
-     - 69.6
+     - 17.0
+     - 18.3
+     - 15.6
+     - 17.8
+     - 14.1
+     - 82.8
    * - pattern (temp 105)
      - 1
      - 
      - 
-     - 11.7
+     - 14.6
      - 
      - 
-     - 11.7
+     - 14.6
    * - pattern_inverse
      - 5
-     - 13.8
-     - 15.4
-     - 13.4
-     - 16.9
-     - 13.1
-     - 72.5
+     - 15.9
+     - 18.0
+     - 15.1
+     - 18.6
+     - 14.4
+     - 82.0
    * - powerup
      - 5
-     - 0.2
      - 0.1
      - 0.1
      - 0.1
      - 0.1
-     - 0.5
+     - 0.1
+     - 0.6
    * - powerup (samples)
      - 150
-     - 8.2
-     - 2.2
-     - 9.1
-     - 2.1
-     - 10.9
-     - 32.6
+     - 3.6
+     - 3.6
+     - 3.6
+     - 3.7
+     - 3.6
+     - 18.0
+   * - sensor (samples)
+     - 150
+     - 1.0
+     - 0.9
+     - 1.0
+     - 1.0
+     - 1.1
+     - 5.0
    * - snm (samples)
      - 150
-     - 4.0
-     - 5.3
-     - 6.0
-     - 4.4
-     - 5.1
-     - 24.9
+     - 7.6
+     - 6.1
+     - 5.6
+     - 8.4
+     - 4.1
+     - 31.9
    * - trim
      - 1
-     - 5.3
+     - 6.6
      - 
      - 
      - 
      - 
-     - 5.3
+     - 6.6
    * - all
-     - 327
+     - 477
      - 
      - 
      - 
      - 
      - 
-     - 252.8
-
-
-The sum, 252.8 core-minutes, is 12.8 over the budget of 240. The pattern halves and the 105 C
-run take 153.8 of it. A clean-clone run one commit earlier (1 us powerup steps, cells by
-``.nodeset``) summed 228.7 core-minutes, with 27.5 for the powerup samples against 32.6 now.
+     - 285.7

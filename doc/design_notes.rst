@@ -317,3 +317,15 @@ and 46.8 mV below the old worst figures at ff_hot. The supply current rises by 7
 21 uA, because each open cell draws its read current through its load for the whole word-line
 pulse. ngspice took 722 to 909 s a run, against 825 to 1043 s for the same halves before
 (CI cost, section "Pattern"), so the pattern bench costs no more than before.
+
+Revision B: one power-up sample in alarm at ff_hot
+--------------------------------------------------
+
+The clean-clone run of ``.ci/run`` at 0998af3 (schematic) brought ff_hot sample 16 up in alarm
+after the 1 ms ramp, one of 150 samples. Its deck, rerun with the internal nodes saved, showed
+DETB falling at VDD = 1.02 V, POR falling between 1.01 and 1.09 V, and OUTA going to 5 mV within
+the same 40 us of ramp, while PWREF sat at 0.167 V. At that supply the master current, and so the
+replica-set n-side hold and I_R, are less than half their 1.98 V values. A detector divider at
+0.42 of VDD (release near 1.2 V) cleared sample 16 but brought samples 3 and one more at ff_hot
+up in alarm (``signoff sim ... powerup --samples 30``, 2 of 150), so it was not kept. The row
+stays listed with one recorded attempt.

@@ -58,7 +58,7 @@ XMP1L3U5 NWTAP TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0
 XMP1L3U6 NWTAP TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1L3U7 NWTAP TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* triggers, mn2 is two units of the replica mnr
+* triggers, mn2 is four units of the replica mnr
 XMN2 OUTA PWTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ 4 of mnr's 4 um units, two fingers a drain; rests near 1/30 of the hold current
 XMP2A OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units of the n-well replica, tripping where their current passes the hold
 XMP2B OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,7 +4,9 @@ grey-well is a 16 x 16 6T SRAM macro (64 words of 4 bits) on SKY130 for a secure
 microcontroller. Its array wells are biased only through a double-access bulk built-in current
 sensor, after "Experimental validation of a Bulk Built-In Current Sensor for detecting
 laser-induced currents" (section III), so a laser photocurrent in either well that is large
-enough to upset a bitcell sets an alarm latch. A 4-bit trim bank sets the sensor's threshold, a
+enough to upset a bitcell sets an alarm latch. The p-well rests just below its trigger, biased
+from a replica of the trigger transistor, after "On the influence of triple-well technology on
+laser fault injection and laser sensor efficiency" (section IV). A 4-bit trim bank sets the sensor's threshold, a
 test injector fires a reference current into each well tap, and a SystemVerilog control finds
 the trim code in production test. Supply is 1.62 to 1.98 V and temperature -40 to 85 C.
 
@@ -14,12 +16,14 @@ the trim code in production test. Supply is 1.62 to 1.98 V and temperature -40 t
  gw_ctrl (sc_hd flops, clock phases)            |         gw_porhold -> power-up reset
    | A[5:2]      | PCHB WLEN SAE WEN SEL[3:0]   v           |
  gw_rowdec (sc_hd 4:16 and WL drivers)    +-----------------------------+
-   | WL[15:0]                              | gw_bbics: MP1/MN1 trim legs,|--> FLAG
- +------------------------------+  NWTAP   | MP2/MN2 triggers, weak      |--> ALARM = FLAG | ALARM_IN
- | gw_array: 16 x 16 gw_bitcell |----------| latch, MP3/MN3 reset        |
+   | WL[15:0]                              | gw_bbics: MP1 legs to VDD,  |--> FLAG
+ +------------------------------+  NWTAP   | poly MN1 legs to PWREF,     |--> ALARM = FLAG | ALARM_IN
+ | gw_array: 16 x 16 gw_bitcell |----------| MP2/MN2, current-held latch |
  | replica column, well straps  |  PWTAP   +-----------------------------+
- | every 4 columns, DNW p-well  |----------  gw_injector: res_high_po legs
- +------------------------------+            VDD -> PWTAP (INJ_P), NWTAP -> VSS (INJ_N)
+ | every 4 columns, DNW p-well  |----------    ^ PWREF HOLDP HOLDN HOLDR
+ +------------------------------+            gw_wellbias: I_R, MNR replica of MN2, mirrors
+                                             gw_injector: res_high_po legs
+                                             VDD -> PWTAP (INJ_P), NWTAP -> VSS (INJ_N)
    | BL/BLB[15:0]
  gw_precharge x16, gw_colmux 4:1 x4, gw_write_driver x4, gw_sense_amp x4 -> Q[3:0]
 ```
@@ -32,36 +36,35 @@ is the least sensitive and code 15 the most, and the untrimmed code after reset 
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
 ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each binding row, from the
-schematic, in the signoff run of `.ci/run` on a clean clone on 2026-12-23 at commit 1189831
-(its `build/signoff/grey-well/spec/` logs). The verdict of that run is SIGNOFF OPEN: every miss
-stands in `signoff/pending`, so the macro is not signed off.
+schematic, in the signoff run of `.ci/run` on a clean clone on 2026-12-23 at commit 0998af3
+(revision B sensor and bit-line loads). That run ended in SIGNOFF FAIL because its planted fault
+no longer applied to the new gw_bbics; the patch was regenerated after the run and checked on a
+patched copy (reset_quiet fails there). Every other miss stands in `signoff/pending`. The
+macro is not signed off.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| detection over upset threshold, p-well | at most 0.5 | 1.23 (sf_cold); none at ss_cold; 0.461 at tt | missed |
-| detection over upset threshold, n-well | at most 0.5 | 0.155 (ff_hot); none at ss_cold | missed at ss_cold |
-| flag delay, p-well | at most 20 ns | 27.5 ns (fs_hot); 21.3 ns at tt; none at sf_cold and ss_cold | missed |
-| flag delay, n-well | at most 20 ns | 7.4 ns (sf_cold); none at ss_cold | missed at ss_cold |
-| reference over upset threshold, p-well | at most 1 | 1.23 (sf_cold); none at ss_cold | missed |
-| reference over upset threshold, n-well | at most 1 | 0.339 (ff_hot); none at ss_cold | missed at ss_cold |
-| bits read wrong, checkerboard, tt (function_tt) | 0 | 0 | met |
-| bits read wrong, checkerboard | 0 | 0 at every corner | met |
-| bits read wrong, inverse half (project rows) | 0 | 0 at every corner | met |
-| false flags, both halves | 0 | 0 | met |
-| p-well bounce, any well node, checkerboard | at most 100 mV | 96.5 mV (ff_hot); tap alone 67.7 mV | met |
-| p-well bounce, any well node, inverse half (project row) | at most 100 mV | 100.6 mV (ff_hot); tap alone 71.4 mV | missed |
-| n-well bounce, any well node, both halves | at most 100 mV | 29.3 mV (fs_hot) | met |
-| supply current at tt | at most 300 uA | 84.3 uA (85.0 uA inverse half) | met |
-| read SNM, 30 samples a corner | at least 120 mV | 285 mV (sf_cold) | met |
-| read access | at most 5 ns | 3.14 ns (ss_cold); 1.84 ns at tt | met |
-| alarm after power-up, 30 samples a corner | 0 | 1 in 60 of the 150 samples, all at ff_hot and fs_hot (1 ms ramp) | missed |
+| detection over upset threshold, p-well | at most 0.5 | 0.365 (fs_hot); 0.134 at tt | met |
+| detection over upset threshold, n-well | at most 0.5 | 0.194 (ff_hot) | met |
+| flag delay, p-well | at most 20 ns | 18.2 ns (fs_hot); 8.9 ns at tt | met |
+| flag delay, n-well | at most 20 ns | 6.7 ns (ss_cold) | met |
+| reference over upset threshold, p-well | at most 1 | 0.44 (sf_cold) | met |
+| reference over upset threshold, n-well | at most 1 | 0.17 (fs_hot) | met |
+| bits read wrong, both halves, every corner | 0 | 0 | met |
+| false flags, both halves, and at 105 C (stretch) | 0 | 0 | met |
+| p-well bounce, any well node, both halves | at most 100 mV | 63.0 mV (ff_hot, inverse half) | met |
+| n-well bounce, any well node, both halves | at most 100 mV | 18.4 mV (tt, inverse half) | met |
+| supply current at tt | at most 300 uA | 103.3 uA (104.3 uA inverse half) | met |
+| read SNM, 30 samples a corner | at least 120 mV | 256 mV (sf_cold sample 29) | met |
+| read access | at most 5 ns | 3.03 ns (ss_cold) | met |
+| alarm after power-up, 30 samples a corner | 0 | 1 of 150 (ff_hot sample 16, 1 ms ramp) | missed, listed |
 | alarm after reset | 0 | 0 | met |
-| trim search at tt | 1 | 1 | met |
-| stretch: false flags at 105 C, ff_hot | 0 | 1 | printed, not binding |
+| trim search at tt | 1 | no value: the run read code 13 and search_ok 1, but ngspice printed a d_cosim time-reversal error where the deck pauses | missed, listed |
+| sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | p-well trip margin 92.2 to 154.1 mV; hold over rest at least 23.4 | met |
+| stretch: detection over upset threshold, p-well | at most 0.3 | 0.365 (fs_hot) | printed, not binding |
 
-The error model, the logic bench and the flow rows are
-listed in `signoff/pending`. The hit bench's figures for every corner are in
-`doc/hit_bench.rst`.
+The error model, the logic bench and the flow rows, the drawn sensor and the later faults are
+listed in `signoff/pending`. The sensor's figures for every corner are in `doc/sensor.rst`.
 
 ## Setting up and running
 
@@ -82,7 +85,7 @@ its table whether or not every row is met; a run that writes no table fails. Its
 are the two pattern halves, which took 17 to 20 minutes each at tt with eight runs at once on 8
 cores in the runs of this change, so `make` takes about 20 to 25 minutes on 8 cores (an estimate
 from those bench times; `make` itself was not timed). `make test` runs every corner and sample
-and takes about as long as CI: 38.8 minutes on 8 cores in the last clean-clone run (doc/ci_cost.rst).
+and takes about as long as CI: about 45 minutes on 8 cores in the last clean-clone run (doc/ci_cost.rst).
 
 `.ci/run` installs the Python packages (and the simulators from Debian where the machine lacks
 them) and calls `make test`.
@@ -93,7 +96,7 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator and the hit bench, which runs ngspice as a shared library |
+| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator and the CI cost table |
 | rtl/ | gw_trimctl, the production-test control |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, tests/cases for own inputs, tests/faults for planted faults |
