@@ -329,3 +329,13 @@ replica-set n-side hold and I_R, are less than half their 1.98 V values. A detec
 0.42 of VDD (release near 1.2 V) cleared sample 16 but brought samples 3 and one more at ff_hot
 up in alarm (``signoff sim ... powerup --samples 30``, 2 of 150), so it was not kept. The row
 stays listed with one recorded attempt.
+
+The trim deck's co-simulation reported a time reversal
+------------------------------------------------------
+
+With the revision B sensor, the trim bench at tt (``signoff sim ... trim --corner tt``,
+schematic) still read code 13 and search_ok 1, but ngspice printed "Error: time reversal
+(7.12578e-07->7.125735505e-07) in Icarus Shim VPI!" after "XSPICE time is behind vtime" at
+712.6 ns, and the run counts as failed. A run without the deck's stop on DONE gave the same
+message at the same time, so it follows a rejected analog step at a digital event. The row is
+listed until the deck's stepping is changed and checked.
