@@ -146,10 +146,9 @@ ratio of six is near the ratio of the two wells' upset thresholds at tt.
 Figures
 -------
 
-The figures are from the schematic, in the runs named. The hit bench runs were
-``signoff sim signoff/grey-well.toml hit --corner C`` on the tree of the revision B commit, the
-sensor figures come from ``signoff sim signoff/grey-well.toml sensor --samples 30`` (worst of
-150 samples over the five corners).
+The figures are from the schematic, in the clean-clone signoff run of ``.ci/run`` at commit
+0998af3 (hit bench, one run a corner; sensor bench, worst of 150 samples over the five corners).
+The earlier ``signoff sim`` runs of the same netlists gave the same hit figures.
 
 .. list-table:: hit bench, one run a corner
    :header-rows: 1

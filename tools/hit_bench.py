@@ -96,7 +96,7 @@ class Bench:
 
     def run(self, stop, **params):
         values = self.values(**params)
-        saves = ["v(flag)", "v(xs.xr8.xc1.q)", "i(vdd)"] + [f"@r.xs.rpt{k}[i]" for k in range(5)] + [f"@r.xs.rnt{k}[i]" for k in range(5)]
+        saves = ["v(flag)", "v(xs.xr8.xc1.q)"] + [f"@r.xs.rpt{k}[i]" for k in range(5)] + [f"@r.xs.rnt{k}[i]" for k in range(5)]
         return self.spice.transient(0.5e-9, stop, values, self.temp, saves)
 
     def hit(self, well, amplitude, read=False):

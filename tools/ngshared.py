@@ -87,25 +87,24 @@ class Spice:
         values = np.ctypeslib.as_array(pairs, shape=(2 * info.contents.length,)).copy()
         return values[0::2] + 1j * values[1::2]
 
-    def ac(self, frequency, params=None, temperature=None, saves=()):
-        """Reset with the given parameters and run a small-signal analysis at one frequency."""
-        for name, value in (params or {}).items():
-            self.command(f"alterparam {name}={value:.12g}")
-        self.command("reset")
-        if temperature is not None:
-            self.command(f"option temp={temperature:g}")
-        self.command("save " + " ".join(saves))
-        self.command(f"ac lin 1 {frequency:g} {frequency:g}")
-        return {name: complex(self.complex_vector(name)[0]) for name in saves}
-
-    def transient(self, step, stop, params=None, temperature=None, saves=()):
-        """Reset with the given parameters and run one transient. Returns time and the saved vectors."""
+    def _reset(self, params, temperature):
         for name, value in (params or {}).items():
             self.command(f"alterparam {name}={value:.12g}")
         # the temperature must follow the reset, which restores the deck's own .temp
         self.command("reset")
         if temperature is not None:
             self.command(f"option temp={temperature:g}")
+
+    def ac(self, frequency, params=None, temperature=None, saves=()):
+        """Reset with the given parameters and run a small-signal analysis at one frequency."""
+        self._reset(params, temperature)
+        self.command("save " + " ".join(saves))
+        self.command(f"ac lin 1 {frequency:g} {frequency:g}")
+        return {name: complex(self.complex_vector(name)[0]) for name in saves}
+
+    def transient(self, step, stop, params=None, temperature=None, saves=()):
+        """Reset with the given parameters and run one transient. Returns time and the saved vectors."""
+        self._reset(params, temperature)
         self.command("save time " + " ".join(saves))
         self.command(f"tran {step:g} {stop:g}")
         return self.vector("time"), {name: self.vector(name) for name in saves}
