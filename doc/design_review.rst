@@ -123,7 +123,7 @@ so and the item stands in ``signoff/pending``.
      - Revision B: the p-well legs return to PWREF from a replica of MN2 (gw_wellbias), the
        latch is held by mirrored currents with small lvt feedback, the legs are poly.
      - hit bench at every corner with C_pw at codes 0 and 15, and the sensor bench's trip
-       margins. Met at all five corners in this session's runs: worst ratio_pwell 0.365 and
+       margins. Met at all five corners in the clean-clone run at 0998af3: worst ratio_pwell 0.365 and
        flag delay 18.2 ns at fs_hot (schematic). The cell was not hardened; ss_cold holds
        24.6 % of margin on the flag delay (listed).
    * - B2
