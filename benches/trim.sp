@@ -28,13 +28,16 @@ Crst rst_n 0 2f
 Ctest test 0 2f
 
 * logic model: Icarus through d_cosim, bridges with explicit delays
+* the control's outputs leave 300 ps after their clock edge, near a flop's clock-to-output delay;
+* at 10 ps nearly every output fell behind the analog step already taken, and once such a cut step
+* was rejected ngspice went back behind the Icarus time ("time reversal"), which voids the run
 Aif [clk rst_n test flag_rx] [clk_d rst_n_d test_d flag_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 Actl [clk_d rst_n_d test_d flag_d]
 + [trim3_d trim2_d trim1_d trim0_d inj_p_d inj_n_d sensor_rst_d
 + code3_d code2_d code1_d code0_d done_d fail_d] trimctl
-.model trimctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gw_trimctl.vvp"] delay=10p
+.model trimctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gw_trimctl.vvp"] delay=300p
 
 Aof [trim3_d trim2_d trim1_d trim0_d inj_p_d inj_n_d sensor_rst_d
 + code3_d code2_d code1_d code0_d done_d fail_d]

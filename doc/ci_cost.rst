@@ -190,6 +190,18 @@ The hit bench's deck now uses KLU. ``signoff sim signoff/grey-well.toml hit`` at
 with and without it printed the same figures to the last digit; it took 429 s against 509 s at tt
 and 280 s against 335 s at ff_hot (schematic, up to eight runs at once).
 
+Read SNM
+--------
+
+Each sample sweeps the rotated butterfly twice over plus and minus VDD over root 2. Most of a
+sample's time is the two sweeps, because every sweep point solves the sensor that biases the
+well as well as the cell (about 19 Newton iterations a point with signoff's start-up file). The
+sweep step went from 2 mV to 5 mV. On a copy of the run deck of sample 1 at tt under signoff's
+start-up file, the read SNM moved from 354.172 to 354.166 mV and the run from 10.2 s to 4.6 s.
+``signoff sim signoff/grey-well.toml snm --corner sf_cold --samples 30`` with the 5 mV deck gave
+a worst of 256.08 mV at sample 29, as in the last CI run, in 3 minutes 21 seconds for the 30
+samples (6.7 s a sample against 12.8 s in that run, schematic).
+
 Last CI run
 -----------
 

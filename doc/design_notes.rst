@@ -337,5 +337,15 @@ With the revision B sensor, the trim bench at tt (``signoff sim ... trim --corne
 schematic) still read code 13 and search_ok 1, but ngspice printed "Error: time reversal
 (7.12578e-07->7.125735505e-07) in Icarus Shim VPI!" after "XSPICE time is behind vtime" at
 712.6 ns, and the run counts as failed. A run without the deck's stop on DONE gave the same
-message at the same time, so it follows a rejected analog step at a digital event. The row is
-listed until the deck's stepping is changed and checked.
+message at the same time, so it follows a rejected analog step at a digital event.
+
+The co-simulation cannot take back a step. The control's outputs were given 10 ps of delay, so
+nearly every output change came more than 10 ps behind the analog time point already reached,
+and d_cosim cut that step back to the output time plus a third of the delay. When the cut step
+was itself rejected, ngspice retreated 5.4 ps behind the Icarus time, more than its 1 ps tick,
+and the shim reported the reversal. A copy of the run deck stopped at 1 us showed the reversal at
+the same 712.6 ns with 10 ps and none with 300 ps. The deck now gives the control's outputs
+300 ps, close to a flop's clock-to-output delay in the standard cells, so most outputs reach the
+analog side directly. ``signoff sim signoff/grey-well.toml trim --corner tt`` (schematic) then ran
+the whole search without the message: code 13 (the bench's own search also 13), DONE at 13.06 us,
+search_ok 1, in 7.2 minutes.
