@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl benches pytest typical test clean
+.PHONY: all tables rtl gds benches pytest typical test clean
 
 all: typical
 
@@ -18,6 +18,9 @@ rtl: build/rtl/gw_trimctl.vvp
 build/rtl/gw_trimctl.vvp: rtl/gw_trimctl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+gds:
+	$(PYTHON) tools/draw_sensor.py --out build/gds
 
 benches:
 	$(PYTHON) tools/write_memory_benches.py half 0 > benches/pattern.sp
@@ -38,7 +41,7 @@ typical: tables rtl
 	cat "$$table"; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: the rows above marked as missed are not met"; fi
 
-test: tables rtl pytest
+test: tables rtl gds pytest
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

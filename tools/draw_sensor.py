@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+import argparse
+import os
+from pathlib import Path
+
+import gdstk
+
+# device sizes, one row per schematic device or unit (um)
+SIZES = {
+    # gw_injector
+    "inj.mp": dict(w=1, l=0.15),
+    "inj.mn": dict(w=2, l=0.15),
+    "inj.unit": dict(w=0.69, l=37.5),
+    "inj.p_units": 12,
+    "inj.n_units": 2,
+    # gw_porhold
+    "por.divider": dict(w=0.35, l=400, segments=16),
+    "por.md": dict(w=1, l=1),
+    "por.ml": dict(w=0.42, l=10),
+    "por.mc": dict(w=1, l=4),
+    "por.ms": dict(w=1, l=0.15),
+    "por.mr": dict(w=0.42, l=0.15),
+    "por.c": dict(w=22, l=22),
+    # gw_wellbias
+    "bias.rm": dict(w=0.35, l=31),
+    "bias.rm_units": 8,
+    "bias.mnd": dict(w=0.5, l=2),
+    "bias.mnd_units": 16,
+    "bias.mns": dict(w=0.5, l=4),
+    "bias.mpr": dict(w=1, l=4),
+    "bias.mprn": dict(w=4, l=1),
+    "bias.mnrn": dict(w=0.5, l=2),
+    "bias.mnr": dict(w=4, l=1),
+    "bias.mnr_units": 25,
+    "bias.cd": dict(w=45, l=45),
+    # gw_bbics
+    "bbics.leg": dict(w=0.35, l=1.6),
+    "bbics.leg_units": [12, 8, 4, 2, 1],
+    "bbics.mn1": dict(w=2, l=0.15),
+    "bbics.mp1b": dict(w=0.42, l=0.22),
+    "bbics.mp1": dict(w=0.42, l=1.8),
+    "bbics.mp1_units": [1, 2, 4, 8],
+    "bbics.mn2": dict(w=4, l=1, fingers=4),
+    "bbics.mp2": dict(w=4, l=1),
+    "bbics.mph": dict(w=9, l=4),
+    "bbics.mnh": dict(w=0.5, l=2),
+    "bbics.mna": dict(w=0.42, l=0.5),
+    "bbics.mpb": dict(w=2, l=0.5),
+    "bbics.mp3": dict(w=1, l=0.15),
+    "bbics.mn3": dict(w=1, l=0.15),
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "met3.label": (70, 5), "met3.pin": (70, 16),
+}
+
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+ROW_HEIGHT = 2.72
+
+# std cell pins: name -> (x, y) of the 0.17 um li1 pin square centre
+CELL_PINS = {
+    "inv_1": {"A": (0.445, 1.19), "Y": (0.905, 1.19)},
+    "buf_1": {"A": (0.23, 1.19), "X": (1.14, 1.87)},
+    "nor2_1": {"A": (1.15, 1.19), "B": (0.23, 1.19), "Y": (0.235, 2.21)},
+    "or2_1": {"A": (1.15, 1.19), "B": (0.23, 1.19), "X": (2.07, 1.87)},
+}
+# nor2_1 has B right below Y, so B leaves on first metal to a column of its own
+CELL_JOGS = {("nor2_1", "B"): 0.69}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Block:
+    def __init__(self, name, library):
+        self.cell = gdstk.Cell(name)
+        self.library = library
+        self.pins = []
+        self.x = 0.0
+        self.top = 0.0
+        self.bottom = 0.0
+        self.well_start = None
+        self.well_shapes = []
+        self.caps = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
+        self.top = max(self.top, y1)
+        self.bottom = min(self.bottom, y0)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    # a pin on li1 (mcon, first metal pad, via1) or on first metal (via1 alone)
+    def pin(self, x, y, net, on="li"):
+        if on == "li":
+            self.square("mcon", x, y, 0.17)
+            self.rect("met1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+        self.square("via1", x, y, 0.15)
+        self.pins.append((snap(x), snap(y), net))
+
+    # transistors
+    def mos(self, kind, w, l, strips, gate, fingers=None, lvt=False, x=None, y=1.0):
+        fingers = fingers or len(strips) - 1
+        assert len(strips) == fingers + 1
+        x0 = self.x + 0.8 if x is None else x
+        pitch = l + 0.31
+        width = 0.6 + fingers * l + (fingers - 1) * 0.31
+        self.rect("diff", x0, y, x0 + width, y + w)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.rect(implant, x0 - 0.125, y - 0.125, x0 + width + 0.125, y + w + 0.125)
+        if lvt:
+            self.rect("lvtn", x0 - 0.18, y - 0.18, x0 + width + 0.18, y + w + 0.18)
+
+        # gates joined by a poly bar below the diffusion, contacted at its left end
+        gate_x = x0 - 0.4
+        bar = (y - 0.55, y - 0.2)
+        for finger in range(fingers):
+            left = x0 + 0.3 + finger * pitch
+            self.rect("poly", left, bar[0], left + l, y + w + 0.13)
+        self.rect("poly", gate_x - 0.165, bar[0], x0 + 0.3 + (fingers - 1) * pitch + l, bar[1])
+        gate_y = (bar[0] + bar[1]) / 2
+        self.square("licon", gate_x, gate_y, 0.17)
+        self.square("npc", gate_x, gate_y, 0.37)
+        self.rect("li", gate_x - 0.085, gate_y - 0.165, gate_x + 0.085, gate_y + 0.165)
+        self.pin(gate_x, gate_y, gate)
+
+        # source and drain strips
+        contacts = max(1, int((w - 0.25) / 0.34) + 1)
+        span = contacts * 0.17 + (contacts - 1) * 0.17
+        first = y + (w - span) / 2 + 0.085
+        for index, net in enumerate(strips):
+            sx = x0 + 0.145 + index * pitch
+            for row in range(contacts):
+                self.square("licon", sx, first + row * 0.34, 0.17)
+            low = min(first - 0.165, y + w / 2 - 0.2)
+            high = max(first + (contacts - 1) * 0.34 + 0.165, y + w / 2 + 0.2)
+            self.rect("li", sx - 0.085, low, sx + 0.085, high)
+            if net:
+                self.pin(sx, first + (contacts - 1) * 0.34, net)
+        self.x = x0 + width
+        return x0, x0 + width
+
+    # body taps, a column of contacts in tap diffusion
+    def tap(self, kind, net, height=1.0, y=1.0):
+        x0 = self.x + 0.6
+        self.rect("tap", x0, y, x0 + 0.41, y + height)
+        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x0 + 0.535, y + height + 0.125)
+        contacts = max(1, int((height - 0.24 - 0.17) / 0.34) + 1)
+        for row in range(contacts):
+            self.square("licon", x0 + 0.205, y + 0.205 + row * 0.34, 0.17)
+        self.rect("li", x0 + 0.12, y + 0.04, x0 + 0.29, y + height - 0.04)
+        self.pin(x0 + 0.205, y + 0.205 + (contacts - 1) * 0.34, net)
+        self.x = x0 + 0.41
+
+    def well(self):
+        self.well_start = self.x
+
+    def end_well(self, low, high):
+        self.rect("nwell", self.well_start + 0.2, low, self.x + 0.4, high)
+        self.x += 0.6
+
+    # poly resistors: a row of bars, joined into chains by li1 bridges at their heads;
+    # chains list (units, nets at the nodes, numbered from the start of the chain)
+    def resistors(self, w, l, chains, dummies=1, y=0.0):
+        pitch = 1.0 if w < 0.5 else 1.4
+        x0 = self.x + 1.2
+        bars = dummies + sum(units for units, _ in chains) + dummies
+        heads = {}
+
+        def bar(index):
+            xc = x0 + index * pitch
+            self.rect("poly", xc - w / 2, y, xc + w / 2, y + l + 4.16)
+            self.rect("polyres", xc - w / 2, y + 2.08, xc + w / 2, y + 2.08 + l)
+            for low in (y + 0.08, y + l + 2.08):
+                self.rect("licon", xc - 0.095, low, xc + 0.095, low + 2.0)
+            self.rect("li", xc - w / 2, y, xc + w / 2, y + 2.16)
+            self.rect("li", xc - w / 2, y + l + 2.0, xc + w / 2, y + l + 4.16)
+            return xc
+
+        index = 0
+        for side in range(dummies):
+            xc = bar(index)
+            self.pin(xc, y + l + 3.1, "VSS")
+            outer = xc - pitch / 2
+            self.rect("li", outer - 0.085, y + 0.7, xc, y + 1.4)
+            self.pin(outer, y + 1.05, "VSS")
+            index += 1
+        for units, nets in chains:
+            for unit in range(units):
+                xc = bar(index)
+                top = unit % 2 == 0
+                if unit + 1 < units:
+                    level = y + l + 2.7 if top else y + 0.7
+                    self.rect("li", xc, level, xc + pitch, level + 0.7)
+                start, end = (y + 1.05, y + l + 3.1) if top else (y + l + 3.1, y + 1.05)
+                if unit == 0 and nets.get(0):
+                    self.pin(xc, start, nets[0])
+                if nets.get(unit + 1):
+                    self.pin(xc, end, nets[unit + 1])
+                index += 1
+        for side in range(dummies):
+            xc = bar(index)
+            self.pin(xc, y + l + 3.1, "VSS")
+            outer = xc + pitch / 2
+            self.rect("li", xc, y + 0.7, outer + 0.085, y + 1.4)
+            self.pin(outer, y + 1.05, "VSS")
+            index += 1
+        last = x0 + (index - 1) * pitch
+        self.rect("rpm", x0 - w / 2 - 0.46, y - 0.2, last + w / 2 + 0.46, y + l + 4.36)
+        self.rect("psdm", x0 - w / 2 - 0.11, y - 0.11, last + w / 2 + 0.11, y + l + 4.27)
+        self.rect("npc", x0 - w / 2 - 0.095, y - 0.095, last + w / 2 + 0.095, y + l + 4.255)
+        self.x = last + w / 2 + 0.46 + 0.6
+
+    # kit cells between two taps, VSS riser on the left tap and VDD riser on the right one
+    def cells(self, entries, y=1.0):
+        x = self.x + 1.2
+        tap = self.library["sky130_fd_sc_hd__tapvpwrvgnd_1"]
+        self.cell.add(gdstk.Reference(tap, (snap(x), snap(y))))
+        self.pin(x + 0.23, y, "VSS", on="met1")
+        x += 0.46
+        for name, nets in entries:
+            kit = self.library[f"sky130_fd_sc_hd__{name}"]
+            self.cell.add(gdstk.Reference(kit, (snap(x), snap(y))))
+            for port, net in nets.items():
+                px, py = CELL_PINS[name][port]
+                jog = CELL_JOGS.get((name, port))
+                column = px if jog is None else jog
+                self.square("mcon", x + px, y + py, 0.17)
+                self.rect("met1", x + px - 0.16, y + py - 0.13, x + column + 0.16, y + py + 0.13)
+                self.pin(x + column, y + py, net, on="met1")
+            x += kit.bounding_box()[1][0] - 0.19
+        self.cell.add(gdstk.Reference(tap, (snap(x), snap(y))))
+        self.pin(x + 0.23, y + ROW_HEIGHT, "VDD", on="met1")
+        self.top = max(self.top, y + ROW_HEIGHT + 0.24)
+        self.x = x + 0.46 + 1.5
+
+    def mim(self, w, l, net, ground="VSS"):
+        self.caps.append((w, l, net, ground))
+
+    # every pin rises on second metal to its net's third-metal track above the devices
+    def route(self, ports, order=None):
+        risers = sorted(self.pins)
+        for a in range(len(risers)):
+            for b in range(a + 1, len(risers)):
+                if risers[b][0] - risers[a][0] >= 0.42:
+                    break
+                assert risers[a][2] == risers[b][2] and risers[a][0] == risers[b][0], (risers[a], risers[b])
+        nets = sorted({net for _, _, net in self.pins} | {net for *_, net, ground in self.caps})
+        nets.sort(key=lambda net: (net == "VSS", order.index(net) if order and net in order else -1, net))
+        base = self.top + 1.0
+        tracks = {net: base + index * 0.7 for index, net in enumerate(nets)}
+        left = min(x for x, _, _ in self.pins) - 0.6
+        right = max(x for x, _, _ in self.pins) + 0.6
+        for net, ty in tracks.items():
+            self.rect("met3", left, ty - 0.17, right, ty + 0.17)
+        seen = set()
+        for x, y, net in risers:
+            self.rect("met2", x - 0.14, y - 0.16, x + 0.14, tracks[net] + 0.185)
+            if (x, net) not in seen:
+                self.square("via2", x, tracks[net], 0.2)
+                seen.add((x, net))
+        for net in ports:
+            ty = tracks[net]
+            self.rect("met3.pin", left, ty - 0.17, left + 1.0, ty + 0.17)
+            self.cell.add(gdstk.Label(net, (snap(left + 0.5), snap(ty)), layer=70, texttype=5))
+
+        # capacitors above the tracks, bottom plate on the VSS track, top plate down to its net
+        cx = left + 2.0
+        ground_top = tracks["VSS"] + 0.17
+        for w, l, net, ground in self.caps:
+            y0 = ground_top + 1.0
+            self.rect("met3", cx - 0.2, ground_top - 0.1, cx + w + 0.2, y0 + l + 0.2)
+            self.rect("capm", cx, y0, cx + w, y0 + l)
+            self.rect("met4", cx + 0.195, y0 + 0.195, cx + w - 0.195, y0 + l - 0.195)
+            count = int((w - 0.8 - 0.2) / 0.4) + 1
+            rows = int((l - 0.8 - 0.2) / 0.4) + 1
+            for i in range(count):
+                for j in range(rows):
+                    self.square("via3", cx + 0.5 + i * 0.4, y0 + 0.5 + j * 0.4, 0.2)
+            strap = cx - 1.0
+            self.rect("met4", strap - 0.2, tracks[net] - 0.2, cx + 1.0, y0 + 1.0)
+            self.square("via3", strap, tracks[net], 0.2)
+            self.rect("met3", strap - 0.3, tracks[net] - 0.17, strap + 0.3, tracks[net] + 0.17)
+            cx += w + 3.0
+        return tracks
+
+
+def injector(block):
+    size = SIZES
+    block.cells([("inv_1", {"A": "INJ_P", "Y": "INJPB"})])
+    block.well()
+    block.tap("n", "VDD", height=size["inj.mp"]["w"])
+    block.mos("p", size["inj.mp"]["w"], size["inj.mp"]["l"], ["PL", "VDD"], "INJPB")
+    block.end_well(0.3, 1.0 + size["inj.mp"]["w"] + 0.45)
+    unit = size["inj.unit"]
+    p_units, n_units = size["inj.p_units"], size["inj.n_units"]
+    block.resistors(unit["w"], unit["l"], [
+        (p_units, {0: "PL", p_units: "PWTAP"}),
+        (n_units, {0: "NWTAP", n_units: "NL"}),
+    ])
+    block.tap("p", "VSS", height=size["inj.mn"]["w"])
+    block.mos("n", size["inj.mn"]["w"], size["inj.mn"]["l"], ["NL", "VSS"], "INJ_N")
+    block.route(["NWTAP", "PWTAP", "INJ_P", "INJ_N", "VDD", "VSS"])
+
+
+BLOCKS = {"gw_injector": injector}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--png", default=None)
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
+    args = parser.parse_args()
+    kit = gdstk.read_gds(Path(os.environ["PDK_ROOT"]) / CELL_LIBRARY)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.blocks:
+        kit_cells = {cell.name: cell for cell in kit.cells}
+        block = Block(name, kit_cells)
+        BLOCKS[name](block)
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(block.cell, *block.cell.dependencies(True))
+        library.write_gds(out / f"{name}.gds")
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
