@@ -110,7 +110,7 @@ class Block:
     def mos(self, kind, w, l, strips, gate, fingers=None, lvt=False, x=None, y=1.0):
         fingers = fingers or len(strips) - 1
         assert len(strips) == fingers + 1
-        x0 = self.x + 0.8 if x is None else x
+        x0 = self.x + 1.3 if x is None else x
         pitch = l + 0.31
         width = 0.6 + fingers * l + (fingers - 1) * 0.31
         self.rect("diff", x0, y, x0 + width, y + w)
@@ -145,26 +145,26 @@ class Block:
             self.rect("li", sx - 0.085, low, sx + 0.085, high)
             if net:
                 self.pin(sx, first + (contacts - 1) * 0.34, net)
+
+        # body tap along the bottom, against latch-up
+        tap_low, tap_high = y - 1.26, y - 0.85
+        self.rect("tap", x0 - 1.06, tap_low, x0 + width - 0.13, tap_high)
+        self.rect("psdm" if kind == "n" else "nsdm", x0 - 1.3, tap_low - 0.125, x0 + width, tap_high + 0.125)
+        tap_y = (tap_low + tap_high) / 2
+        contacts = int((width + 0.93 - 0.24 - 0.17) / 0.34) + 1
+        for index in range(contacts):
+            self.square("licon", x0 - 0.935 + index * 0.34, tap_y, 0.17)
+        self.rect("li", x0 - 1.1, tap_y - 0.085, x0 - 0.85 + (contacts - 1) * 0.34 + 0.085, tap_y + 0.085)
+        self.pin(x0 - 0.935, tap_y, "VSS" if kind == "n" else "VDD")
         self.x = x0 + width
         return x0, x0 + width
 
-    # body taps, a column of contacts in tap diffusion
-    def tap(self, kind, net, height=1.0, y=1.0):
-        x0 = self.x + 0.6
-        self.rect("tap", x0, y, x0 + 0.41, y + height)
-        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x0 + 0.535, y + height + 0.125)
-        contacts = max(1, int((height - 0.24 - 0.17) / 0.34) + 1)
-        for row in range(contacts):
-            self.square("licon", x0 + 0.205, y + 0.205 + row * 0.34, 0.17)
-        self.rect("li", x0 + 0.12, y + 0.04, x0 + 0.29, y + height - 0.04)
-        self.pin(x0 + 0.205, y + 0.205 + (contacts - 1) * 0.34, net)
-        self.x = x0 + 0.41
-
     def well(self):
+        self.x += 0.6
         self.well_start = self.x
 
     def end_well(self, low, high):
-        self.rect("nwell", self.well_start + 0.2, low, self.x + 0.4, high)
+        self.rect("nwell", self.well_start, low, self.x + 0.4, high)
         self.x += 0.6
 
     # poly resistors: a row of bars, joined into chains by li1 bridges at their heads;
@@ -221,7 +221,7 @@ class Block:
 
     # kit cells between two taps, VSS riser on the left tap and VDD riser on the right one
     def cells(self, entries, y=1.0):
-        x = self.x + 1.2
+        x = self.x + 1.5
         tap = self.library["sky130_fd_sc_hd__tapvpwrvgnd_1"]
         self.cell.add(gdstk.Reference(tap, (snap(x), snap(y))))
         self.pin(x + 0.23, y, "VSS", on="met1")
@@ -256,7 +256,7 @@ class Block:
         nets = sorted({net for _, _, net in self.pins} | {net for *_, net, ground in self.caps})
         nets.sort(key=lambda net: (net == "VSS", order.index(net) if order and net in order else -1, net))
         base = self.top + 1.0
-        tracks = {net: base + index * 0.7 for index, net in enumerate(nets)}
+        tracks = {net: base + index * 0.75 for index, net in enumerate(nets)}
         left = min(x for x, _, _ in self.pins) - 0.6
         right = max(x for x, _, _ in self.pins) + 0.6
         for net, ty in tracks.items():
@@ -297,21 +297,118 @@ def injector(block):
     size = SIZES
     block.cells([("inv_1", {"A": "INJ_P", "Y": "INJPB"})])
     block.well()
-    block.tap("n", "VDD", height=size["inj.mp"]["w"])
     block.mos("p", size["inj.mp"]["w"], size["inj.mp"]["l"], ["PL", "VDD"], "INJPB")
-    block.end_well(0.3, 1.0 + size["inj.mp"]["w"] + 0.45)
+    block.end_well(-0.5, 1.0 + size["inj.mp"]["w"] + 0.45)
     unit = size["inj.unit"]
     p_units, n_units = size["inj.p_units"], size["inj.n_units"]
     block.resistors(unit["w"], unit["l"], [
         (p_units, {0: "PL", p_units: "PWTAP"}),
         (n_units, {0: "NWTAP", n_units: "NL"}),
     ])
-    block.tap("p", "VSS", height=size["inj.mn"]["w"])
     block.mos("n", size["inj.mn"]["w"], size["inj.mn"]["l"], ["NL", "VSS"], "INJ_N")
     block.route(["NWTAP", "PWTAP", "INJ_P", "INJ_N", "VDD", "VSS"])
 
 
-BLOCKS = {"gw_injector": injector}
+def alternate(count, first, second):
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+def porhold(block):
+    size = SIZES
+    divider = size["por.divider"]
+    segments = divider["segments"]
+    block.resistors(divider["w"], divider["l"] / segments, [
+        (2 * segments, {0: "VDD", segments: "SENSE", 2 * segments: "VSS"}),
+    ])
+    block.mos("n", size["por.md"]["w"], size["por.md"]["l"], ["DETB", "VSS"], "SENSE")
+    block.mos("n", size["por.mr"]["w"], size["por.mr"]["l"], ["DLY", "VSS"], "DETB", lvt=True)
+    block.well()
+    block.mos("p", size["por.ml"]["w"], size["por.ml"]["l"], ["DETB", None, "VDD"], "VSS", lvt=True)
+    block.mos("p", size["por.mc"]["w"], size["por.mc"]["l"], ["DLY", None, "HC2"], "HOLDP", lvt=True)
+    block.mos("p", size["por.ms"]["w"], size["por.ms"]["l"], ["HC2", "VDD"], "DETB")
+    block.end_well(-0.5, 1.0 + size["por.mc"]["w"] + 0.45)
+    block.cells([("inv_1", {"A": "DLY", "Y": "PORI"}), ("buf_1", {"A": "PORI", "X": "POR"})])
+    block.mim(size["por.c"]["w"], size["por.c"]["l"], "DLY")
+    block.route(["VDD", "VSS", "HOLDP", "POR"])
+
+
+def wellbias(block):
+    size = SIZES
+    rm = size["bias.rm"]
+    units = size["bias.rm_units"]
+    block.resistors(rm["w"], rm["l"], [(units, {0: "VDD", 2: "RM2", units: "HOLDN"})])
+    mnd = size["bias.mnd"]
+    block.mos("n", mnd["w"], mnd["l"], ["VSS", "VSS"], "VSS")
+    block.mos("n", mnd["w"], mnd["l"], alternate(size["bias.mnd_units"], "VSS", "HOLDN"), "HOLDN")
+    block.mos("n", mnd["w"], mnd["l"], ["VSS", "VSS"], "VSS")
+    block.mos("n", size["bias.mns"]["w"], size["bias.mns"]["l"], ["HOLDP", "VSS"], "HOLDN")
+    block.mos("n", size["bias.mnrn"]["w"], size["bias.mnrn"]["l"], ["HOLDR", "VSS"], "HOLDR")
+
+    # mnr, the replica of mn2: unit fingers between dummies
+    mnr = size["bias.mnr"]
+    block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
+    block.mos("n", mnr["w"], mnr["l"], alternate(size["bias.mnr_units"], "VSS", "PWREF"), "PWREF", lvt=True)
+    block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
+
+    block.well()
+    block.mos("p", size["bias.mpr"]["w"], size["bias.mpr"]["l"], ["HOLDP", "VDD", "PWREF"], "HOLDP", lvt=True)
+    block.mos("p", size["bias.mprn"]["w"], size["bias.mprn"]["l"], ["HOLDR", "VDD"], "RM2", lvt=True)
+    block.end_well(-0.5, 1.0 + size["bias.mprn"]["w"] + 0.45)
+    block.mim(size["bias.cd"]["w"], size["bias.cd"]["l"], "PWREF")
+    block.route(["VDD", "VSS", "PWREF", "HOLDP", "HOLDN", "HOLDR"])
+
+
+def bbics(block):
+    size = SIZES
+    bits = range(4)
+    block.cells([("inv_1", {"A": f"TRIM{bit}", "Y": f"TRIMB{bit}"}) for bit in bits] + [
+        ("nor2_1", {"A": "RST", "B": "POR", "Y": "RSTB"}),
+        ("inv_1", {"A": "RSTB", "Y": "RSTI"}),
+        ("inv_1", {"A": "OUTA", "Y": "FLAG"}),
+        ("or2_1", {"A": "FLAG", "B": "ALARM_IN", "X": "ALARM"}),
+    ])
+
+    # p-well legs: base, then legs 3 to 0, each shorted by its switch
+    leg = size["bbics.leg"]
+    units = size["bbics.leg_units"]
+    nodes = ["PWTAP", "PL3", "PL2", "PL1", "PL0", "PWREF"]
+    ends = {sum(units[:index]): node for index, node in enumerate(nodes)}
+    block.resistors(leg["w"], leg["l"], [(sum(units), ends)])
+    mn1 = size["bbics.mn1"]
+    block.mos("n", mn1["w"], mn1["l"], ["VSS", "VSS"], "VSS")
+    for bit in reversed(bits):
+        block.mos("n", mn1["w"], mn1["l"], [nodes[4 - bit], nodes[5 - bit]], f"TRIMB{bit}")
+    block.mos("n", mn1["w"], mn1["l"], ["VSS", "VSS"], "VSS")
+
+    # mn2, four units of mnr between dummies
+    mn2 = size["bbics.mn2"]
+    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
+    block.mos("n", mn2["w"], mn2["l"], alternate(mn2["fingers"], "VSS", "OUTA"), "PWTAP", lvt=True)
+    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
+    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], ["OUTB", "VSS"], "HOLDN")
+    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], alternate(4, "VSS", "OUTB"), "HOLDR")
+    block.mos("n", size["bbics.mna"]["w"], size["bbics.mna"]["l"], ["OUTA", "VSS"], "OUTB", lvt=True)
+    block.mos("n", size["bbics.mn3"]["w"], size["bbics.mn3"]["l"], ["OUTB", "VSS"], "RSTI")
+
+    # n-well legs, one unit device each between dummies
+    block.well()
+    mp1 = size["bbics.mp1"]
+    block.mos("p", size["bbics.mp1b"]["w"], size["bbics.mp1b"]["l"], ["NWTAP", "VDD"], "VSS")
+    block.mos("p", mp1["w"], mp1["l"], ["VDD", "VDD"], "VDD")
+    for bit, count in enumerate(size["bbics.mp1_units"]):
+        for unit in range(count):
+            block.mos("p", mp1["w"], mp1["l"], ["NWTAP", "VDD"], f"TRIM{bit}")
+    block.mos("p", mp1["w"], mp1["l"], ["VDD", "VDD"], "VDD")
+    block.mos("p", size["bbics.mp2"]["w"], size["bbics.mp2"]["l"], alternate(4, "VDD", "OUTB"), "NWTAP", lvt=True)
+    block.mos("p", size["bbics.mph"]["w"], size["bbics.mph"]["l"], ["OUTA", "VDD"], "HOLDP", lvt=True)
+    block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
+    block.mos("p", size["bbics.mp3"]["w"], size["bbics.mp3"]["l"], ["OUTA", "VDD"], "RSTB")
+    block.end_well(-0.5, 1.0 + size["bbics.mph"]["w"] + 0.45)
+    block.route(["NWTAP", "PWTAP", "PWREF", "HOLDP", "HOLDN", "HOLDR"] + [f"TRIM{bit}" for bit in bits]
+                + ["RST", "POR", "ALARM_IN", "FLAG", "ALARM", "VDD", "VSS"])
+
+
+BLOCKS = {"gw_injector": injector, "gw_porhold": porhold, "gw_wellbias": wellbias, "gw_bbics": bbics}
 
 
 def main():
