@@ -1,10 +1,12 @@
 PYTHON ?= python3
+# a python with the klayout module, for the layout picture
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl gds benches pytest typical test clean
+.PHONY: all tables rtl gds picture benches pytest typical test clean
 
 all: typical
 
@@ -21,6 +23,9 @@ build/rtl/gw_trimctl.vvp: rtl/gw_trimctl.sv
 
 gds:
 	$(PYTHON) tools/draw_sensor.py --out build/gds
+
+picture: gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds doc/sensor_layout.png
 
 benches:
 	$(PYTHON) tools/write_memory_benches.py half 0 > benches/pattern.sp

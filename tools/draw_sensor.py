@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import datetime
 import os
 from pathlib import Path
 
@@ -85,15 +86,13 @@ class Block:
         self.pins = []
         self.x = 0.0
         self.top = 0.0
-        self.bottom = 0.0
         self.well_start = None
-        self.well_shapes = []
+        self.well_top = 0.0
         self.caps = []
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
         self.top = max(self.top, y1)
-        self.bottom = min(self.bottom, y0)
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -107,15 +106,16 @@ class Block:
         self.pins.append((snap(x), snap(y), net))
 
     # transistors
-    def mos(self, kind, w, l, strips, gate, fingers=None, lvt=False, x=None, y=1.0):
-        fingers = fingers or len(strips) - 1
-        assert len(strips) == fingers + 1
-        x0 = self.x + 1.3 if x is None else x
+    def mos(self, kind, w, l, strips, gate, lvt=False, y=1.0):
+        fingers = len(strips) - 1
+        x0 = self.x + 1.3
         pitch = l + 0.31
         width = 0.6 + fingers * l + (fingers - 1) * 0.31
         self.rect("diff", x0, y, x0 + width, y + w)
         implant = "nsdm" if kind == "n" else "psdm"
         self.rect(implant, x0 - 0.125, y - 0.125, x0 + width + 0.125, y + w + 0.125)
+        if kind == "p":
+            self.well_top = max(self.well_top, y + w)
         if lvt:
             self.rect("lvtn", x0 - 0.18, y - 0.18, x0 + width + 0.18, y + w + 0.18)
 
@@ -134,7 +134,7 @@ class Block:
 
         # source and drain strips
         contacts = max(1, int((w - 0.25) / 0.34) + 1)
-        span = contacts * 0.17 + (contacts - 1) * 0.17
+        span = 0.17 + (contacts - 1) * 0.34
         first = y + (w - span) / 2 + 0.085
         for index, net in enumerate(strips):
             sx = x0 + 0.145 + index * pitch
@@ -157,14 +157,14 @@ class Block:
         self.rect("li", x0 - 1.1, tap_y - 0.085, x0 - 0.85 + (contacts - 1) * 0.34 + 0.085, tap_y + 0.085)
         self.pin(x0 - 0.935, tap_y, "VSS" if kind == "n" else "VDD")
         self.x = x0 + width
-        return x0, x0 + width
 
     def well(self):
         self.x += 0.6
         self.well_start = self.x
+        self.well_top = 0.0
 
-    def end_well(self, low, high):
-        self.rect("nwell", self.well_start, low, self.x + 0.4, high)
+    def end_well(self):
+        self.rect("nwell", self.well_start, -0.5, self.x + 0.4, self.well_top + 0.45)
         self.x += 0.6
 
     # poly resistors: a row of bars, joined into chains by li1 bridges at their heads;
@@ -172,8 +172,6 @@ class Block:
     def resistors(self, w, l, chains, dummies=1, y=0.0):
         pitch = 1.0 if w < 0.5 else 1.4
         x0 = self.x + 1.2
-        bars = dummies + sum(units for units, _ in chains) + dummies
-        heads = {}
 
         def bar(index):
             xc = x0 + index * pitch
@@ -242,19 +240,19 @@ class Block:
         self.top = max(self.top, y + ROW_HEIGHT + 0.24)
         self.x = x + 0.46 + 1.5
 
-    def mim(self, w, l, net, ground="VSS"):
-        self.caps.append((w, l, net, ground))
+    def mim(self, w, l, net):
+        self.caps.append((w, l, net))
 
     # every pin rises on second metal to its net's third-metal track above the devices
-    def route(self, ports, order=None):
+    def route(self, ports):
         risers = sorted(self.pins)
         for a in range(len(risers)):
             for b in range(a + 1, len(risers)):
                 if risers[b][0] - risers[a][0] >= 0.42:
                     break
                 assert risers[a][2] == risers[b][2] and risers[a][0] == risers[b][0], (risers[a], risers[b])
-        nets = sorted({net for _, _, net in self.pins} | {net for *_, net, ground in self.caps})
-        nets.sort(key=lambda net: (net == "VSS", order.index(net) if order and net in order else -1, net))
+        nets = sorted({net for _, _, net in self.pins} | {net for *_, net in self.caps})
+        nets.sort(key=lambda net: net == "VSS")
         base = self.top + 1.0
         tracks = {net: base + index * 0.75 for index, net in enumerate(nets)}
         left = min(x for x, _, _ in self.pins) - 0.6
@@ -275,7 +273,7 @@ class Block:
         # capacitors above the tracks, bottom plate on the VSS track, top plate down to its net
         cx = left + 2.0
         ground_top = tracks["VSS"] + 0.17
-        for w, l, net, ground in self.caps:
+        for w, l, net in self.caps:
             y0 = ground_top + 1.0
             self.rect("met3", cx - 0.2, ground_top - 0.1, cx + w + 0.2, y0 + l + 0.2)
             self.rect("capm", cx, y0, cx + w, y0 + l)
@@ -298,7 +296,7 @@ def injector(block):
     block.cells([("inv_1", {"A": "INJ_P", "Y": "INJPB"})])
     block.well()
     block.mos("p", size["inj.mp"]["w"], size["inj.mp"]["l"], ["PL", "VDD"], "INJPB")
-    block.end_well(-0.5, 1.0 + size["inj.mp"]["w"] + 0.45)
+    block.end_well()
     unit = size["inj.unit"]
     p_units, n_units = size["inj.p_units"], size["inj.n_units"]
     block.resistors(unit["w"], unit["l"], [
@@ -326,7 +324,7 @@ def porhold(block):
     block.mos("p", size["por.ml"]["w"], size["por.ml"]["l"], ["DETB", None, "VDD"], "VSS", lvt=True)
     block.mos("p", size["por.mc"]["w"], size["por.mc"]["l"], ["DLY", None, "HC2"], "HOLDP", lvt=True)
     block.mos("p", size["por.ms"]["w"], size["por.ms"]["l"], ["HC2", "VDD"], "DETB")
-    block.end_well(-0.5, 1.0 + size["por.mc"]["w"] + 0.45)
+    block.end_well()
     block.cells([("inv_1", {"A": "DLY", "Y": "PORI"}), ("buf_1", {"A": "PORI", "X": "POR"})])
     block.mim(size["por.c"]["w"], size["por.c"]["l"], "DLY")
     block.route(["VDD", "VSS", "HOLDP", "POR"])
@@ -353,7 +351,7 @@ def wellbias(block):
     block.well()
     block.mos("p", size["bias.mpr"]["w"], size["bias.mpr"]["l"], ["HOLDP", "VDD", "PWREF"], "HOLDP", lvt=True)
     block.mos("p", size["bias.mprn"]["w"], size["bias.mprn"]["l"], ["HOLDR", "VDD"], "RM2", lvt=True)
-    block.end_well(-0.5, 1.0 + size["bias.mprn"]["w"] + 0.45)
+    block.end_well()
     block.mim(size["bias.cd"]["w"], size["bias.cd"]["l"], "PWREF")
     block.route(["VDD", "VSS", "PWREF", "HOLDP", "HOLDN", "HOLDR"])
 
@@ -403,7 +401,7 @@ def bbics(block):
     block.mos("p", size["bbics.mph"]["w"], size["bbics.mph"]["l"], ["OUTA", "VDD"], "HOLDP", lvt=True)
     block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
     block.mos("p", size["bbics.mp3"]["w"], size["bbics.mp3"]["l"], ["OUTA", "VDD"], "RSTB")
-    block.end_well(-0.5, 1.0 + size["bbics.mph"]["w"] + 0.45)
+    block.end_well()
     block.route(["NWTAP", "PWTAP", "PWREF", "HOLDP", "HOLDN", "HOLDR"] + [f"TRIM{bit}" for bit in bits]
                 + ["RST", "POR", "ALARM_IN", "FLAG", "ALARM", "VDD", "VSS"])
 
@@ -414,7 +412,6 @@ BLOCKS = {"gw_injector": injector, "gw_porhold": porhold, "gw_wellbias": wellbia
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--png", default=None)
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args()
     kit = gdstk.read_gds(Path(os.environ["PDK_ROOT"]) / CELL_LIBRARY)
@@ -426,7 +423,8 @@ def main():
         BLOCKS[name](block)
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(block.cell, *block.cell.dependencies(True))
-        library.write_gds(out / f"{name}.gds")
+        # a fixed date keeps the files equal from one run to the next
+        library.write_gds(out / f"{name}.gds", timestamp=datetime.datetime(2026, 1, 1))
         (x0, y0), (x1, y1) = block.cell.bounding_box()
         print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
