@@ -243,22 +243,36 @@ class Block:
     def mim(self, w, l, net):
         self.caps.append((w, l, net))
 
-    # every pin rises on second metal to its net's third-metal track above the devices
-    def route(self, ports):
+    # every pin rises on second metal to its net's third-metal track above the devices; a track
+    # spans only its own pins, and the nets in first get the lowest tracks
+    def route(self, ports, first=()):
         risers = sorted(self.pins)
         for a in range(len(risers)):
             for b in range(a + 1, len(risers)):
                 if risers[b][0] - risers[a][0] >= 0.42:
                     break
                 assert risers[a][2] == risers[b][2] and risers[a][0] == risers[b][0], (risers[a], risers[b])
-        nets = sorted({net for _, _, net in self.pins} | {net for *_, net in self.caps})
-        nets.sort(key=lambda net: net == "VSS")
+        spans = {}
+        for x, _, net in risers:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        left = min(low for low, _ in spans.values()) - 0.6
+
+        # capacitor plates start right of their top-plate strap
+        straps = []
+        cx = left + 2.0
+        for w, l, net in self.caps:
+            straps.append((cx, w, l, net))
+            low, high = spans.get(net, (cx - 1.0, cx - 1.0))
+            spans[net] = (min(low, cx - 1.0), max(high, cx - 1.0))
+            cx += w + 3.0
+
+        nets = sorted(spans, key=lambda net: (net == "VSS", net not in first, net))
         base = self.top + 1.0
         tracks = {net: base + index * 0.75 for index, net in enumerate(nets)}
-        left = min(x for x, _, _ in self.pins) - 0.6
-        right = max(x for x, _, _ in self.pins) + 0.6
         for net, ty in tracks.items():
-            self.rect("met3", left, ty - 0.17, right, ty + 0.17)
+            low, high = spans[net]
+            self.rect("met3", low - 0.3, ty - 0.17, max(high + 0.3, low + 0.7), ty + 0.17)
         seen = set()
         for x, y, net in risers:
             self.rect("met2", x - 0.14, y - 0.16, x + 0.14, tracks[net] + 0.185)
@@ -267,13 +281,13 @@ class Block:
                 seen.add((x, net))
         for net in ports:
             ty = tracks[net]
-            self.rect("met3.pin", left, ty - 0.17, left + 1.0, ty + 0.17)
-            self.cell.add(gdstk.Label(net, (snap(left + 0.5), snap(ty)), layer=70, texttype=5))
+            low = spans[net][0] - 0.3
+            self.rect("met3.pin", low, ty - 0.17, low + 1.0, ty + 0.17)
+            self.cell.add(gdstk.Label(net, (snap(low + 0.5), snap(ty)), layer=70, texttype=5))
 
         # capacitors above the tracks, bottom plate on the VSS track, top plate down to its net
-        cx = left + 2.0
         ground_top = tracks["VSS"] + 0.17
-        for w, l, net in self.caps:
+        for cx, w, l, net in straps:
             y0 = ground_top + 1.0
             self.rect("met3", cx - 0.2, ground_top - 0.1, cx + w + 0.2, y0 + l + 0.2)
             self.rect("capm", cx, y0, cx + w, y0 + l)
@@ -286,9 +300,6 @@ class Block:
             strap = cx - 1.0
             self.rect("met4", strap - 0.2, tracks[net] - 0.2, cx + 1.0, y0 + 1.0)
             self.square("via3", strap, tracks[net], 0.2)
-            self.rect("met3", strap - 0.3, tracks[net] - 0.17, strap + 0.3, tracks[net] + 0.17)
-            cx += w + 3.0
-        return tracks
 
 
 def injector(block):
@@ -359,12 +370,6 @@ def wellbias(block):
 def bbics(block):
     size = SIZES
     bits = range(4)
-    block.cells([("inv_1", {"A": f"TRIM{bit}", "Y": f"TRIMB{bit}"}) for bit in bits] + [
-        ("nor2_1", {"A": "RST", "B": "POR", "Y": "RSTB"}),
-        ("inv_1", {"A": "RSTB", "Y": "RSTI"}),
-        ("inv_1", {"A": "OUTA", "Y": "FLAG"}),
-        ("or2_1", {"A": "FLAG", "B": "ALARM_IN", "X": "ALARM"}),
-    ])
 
     # p-well legs: base, then legs 3 to 0, each shorted by its switch
     leg = size["bbics.leg"]
@@ -378,16 +383,6 @@ def bbics(block):
         block.mos("n", mn1["w"], mn1["l"], [nodes[4 - bit], nodes[5 - bit]], f"TRIMB{bit}")
     block.mos("n", mn1["w"], mn1["l"], ["VSS", "VSS"], "VSS")
 
-    # mn2, four units of mnr between dummies
-    mn2 = size["bbics.mn2"]
-    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
-    block.mos("n", mn2["w"], mn2["l"], alternate(mn2["fingers"], "VSS", "OUTA"), "PWTAP", lvt=True)
-    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
-    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], ["OUTB", "VSS"], "HOLDN")
-    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], alternate(4, "VSS", "OUTB"), "HOLDR")
-    block.mos("n", size["bbics.mna"]["w"], size["bbics.mna"]["l"], ["OUTA", "VSS"], "OUTB", lvt=True)
-    block.mos("n", size["bbics.mn3"]["w"], size["bbics.mn3"]["l"], ["OUTB", "VSS"], "RSTI")
-
     # n-well legs, one unit device each between dummies
     block.well()
     mp1 = size["bbics.mp1"]
@@ -397,13 +392,34 @@ def bbics(block):
         for unit in range(count):
             block.mos("p", mp1["w"], mp1["l"], ["NWTAP", "VDD"], f"TRIM{bit}")
     block.mos("p", mp1["w"], mp1["l"], ["VDD", "VDD"], "VDD")
-    block.mos("p", size["bbics.mp2"]["w"], size["bbics.mp2"]["l"], alternate(4, "VDD", "OUTB"), "NWTAP", lvt=True)
-    block.mos("p", size["bbics.mph"]["w"], size["bbics.mph"]["l"], ["OUTA", "VDD"], "HOLDP", lvt=True)
-    block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
-    block.mos("p", size["bbics.mp3"]["w"], size["bbics.mp3"]["l"], ["OUTA", "VDD"], "RSTB")
     block.end_well()
+
+    block.cells([("inv_1", {"A": f"TRIM{bit}", "Y": f"TRIMB{bit}"}) for bit in bits] + [
+        ("nor2_1", {"A": "RST", "B": "POR", "Y": "RSTB"}),
+        ("inv_1", {"A": "RSTB", "Y": "RSTI"}),
+        ("or2_1", {"A": "FLAG", "B": "ALARM_IN", "X": "ALARM"}),
+        ("inv_1", {"A": "OUTA", "Y": "FLAG"}),
+    ])
+
+    # latch: triggers, hold currents, feedback and reset
+    block.well()
+    block.mos("p", size["bbics.mp3"]["w"], size["bbics.mp3"]["l"], ["OUTA", "VDD"], "RSTB")
+    block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
+    block.mos("p", size["bbics.mph"]["w"], size["bbics.mph"]["l"], ["OUTA", "VDD"], "HOLDP", lvt=True)
+    block.mos("p", size["bbics.mp2"]["w"], size["bbics.mp2"]["l"], alternate(4, "VDD", "OUTB"), "NWTAP", lvt=True)
+    block.end_well()
+    block.mos("n", size["bbics.mna"]["w"], size["bbics.mna"]["l"], ["OUTA", "VSS"], "OUTB", lvt=True)
+    block.mos("n", size["bbics.mn3"]["w"], size["bbics.mn3"]["l"], ["OUTB", "VSS"], "RSTI")
+    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], ["OUTB", "VSS"], "HOLDN")
+    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], alternate(4, "VSS", "OUTB"), "HOLDR")
+
+    # mn2, four units of mnr between dummies
+    mn2 = size["bbics.mn2"]
+    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
+    block.mos("n", mn2["w"], mn2["l"], alternate(mn2["fingers"], "VSS", "OUTA"), "PWTAP", lvt=True)
+    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
     block.route(["NWTAP", "PWTAP", "PWREF", "HOLDP", "HOLDN", "HOLDR"] + [f"TRIM{bit}" for bit in bits]
-                + ["RST", "POR", "ALARM_IN", "FLAG", "ALARM", "VDD", "VSS"])
+                + ["RST", "POR", "ALARM_IN", "FLAG", "ALARM", "VDD", "VSS"], first=["OUTA", "OUTB"])
 
 
 BLOCKS = {"gw_injector": injector, "gw_porhold": porhold, "gw_wellbias": wellbias, "gw_bbics": bbics}
