@@ -143,6 +143,103 @@ gw_injector switches twelve res_high_po units (0.69 um / 37.5 um, about 18.2 koh
 PWTAP and two units from NWTAP to VSS, for reference currents near 6.4 uA and 40 uA at tt. The
 ratio of six is near the ratio of the two wells' upset thresholds at tt.
 
+Layout
+------
+
+``tools/draw_sensor.py`` draws the four blocks with gdstk into ``build/gds`` (``make gds``), and
+every device size of the schematics is one entry of its table ``SIZES``. Each block is one row of
+devices under a routing channel. Every terminal rises on metal 2 to a metal 3 track of its net,
+and a track spans only the terminals of its net. The mim capacitors sit above the channel with
+their bottom plate on the VSS track and their top plate strapped down on metal 4. Every transistor
+has a body tap along its lower edge, the pmos of a group share one n-well tied to VDD, and the kit
+cells sit between two ``tapvpwrvgnd_1`` cells. Every port is labelled on its metal 3 track.
+
+.. image:: sensor_layout.png
+
+The matched parts are drawn from one unit each, in rows with a dummy at both ends:
+
+* MNR is one device of 25 unit fingers (4 um / 1 um lvt), and MN2 is one device of four of the
+  same fingers, two to a drain. The dummies are shorted units of the same size.
+* The p-well legs are one chain of 27 res_high_po units, the four leg switches one row, and the
+  fifteen n-well leg units one row of single pmos devices.
+* The fourteen injector units are one row.
+
+MN2 and MNR sit in different blocks, so they share the unit, its orientation and its
+surroundings but are not interdigitated.
+
+.. list-table:: drawn blocks (``signoff run signoff/sensor.toml``)
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um2)
+     - wiring (fF)
+   * - gw_injector
+     - 33.05 x 49.55
+     - 1637.5
+     - 71.4
+   * - gw_porhold
+     - 81.03 x 60.23
+     - 4880.1
+     - 182.6
+   * - gw_wellbias
+     - 121.44 x 87.73
+     - 10653
+     - 414.6
+   * - gw_bbics
+     - 174.81 x 33.13
+     - 5792.2
+     - 459.9
+
+``signoff/sensor.toml`` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS of
+the four blocks, and holds the p-well trip margin of the extracted sensor (90 to 160 mV, 30
+samples at each corner). Its deck ``benches/sensor_trip.sp`` is the p-well half of the sensor
+bench without the rest-current probes, which name schematic devices that the extracted netlists
+renumber.
+
+The trip margin is read on a ramp, so it includes the latch delay, and wiring on OUTA and OUTB
+adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold. Magic extracts the
+poly resistors as the fixed-width models res_high_po_0p35 and res_high_po_0p69, which leave the
+trip margin unchanged.
+
+.. list-table:: p-well trip margin (mV), 30 samples a corner, extracted layout against schematic
+   :header-rows: 1
+
+   * - corner
+     - layout, least to greatest
+     - layout, mean
+     - schematic, least to greatest
+     - schematic, mean
+   * - tt
+     - 117.1 to 127.7
+     - 123.6
+     - 115.6 to 122.7
+     - 119.4
+   * - ss_cold
+     - 99.9 to 111.8
+     - 107.1
+     - 92.2 to 102.3
+     - 97.0
+   * - ff_hot
+     - 130.1 to 141.2
+     - 136.4
+     - 132.5 to 142.2
+     - 137.1
+   * - sf_cold
+     - 98.2 to 110.4
+     - 105.6
+     - 93.5 to 103.7
+     - 98.2
+   * - fs_hot
+     - 143.4 to 153.9
+     - 149.3
+     - 144.1 to 154.1
+     - 148.7
+
+The layout column is from ``signoff run signoff/sensor.toml -j 2`` at d6a937a, the schematic
+column from ``signoff sim signoff/sensor.toml sensor_trip --schematic -j 2`` on the same
+netlists.
+
 Figures
 -------
 
@@ -238,4 +335,6 @@ Open items
   p-well flag delay (15.1 ns against 20 ns, 24.6 %).
 * C_pw at the held code at ss_cold is about 1.2 pF against the 1.14 pF budget, and the tap share
   at 85 C is below the 0.9 budget.
-* The sensor is not drawn yet, so every figure is from the schematic with estimated loads.
+* The sensor is drawn, but grey-well.toml has no layout keys yet, so every bench there still
+  simulates the schematics with estimated loads. The sensor bench probes schematic device names
+  and can't run on the extracted blocks as it stands.
