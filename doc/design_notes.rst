@@ -349,3 +349,26 @@ the same 712.6 ns with 10 ps and none with 300 ps. The deck now gives the contro
 analog side directly. ``signoff sim signoff/grey-well.toml trim --corner tt`` (schematic) then ran
 the whole search without the message: code 13 (the bench's own search also 13), DONE at 13.06 us,
 search_ok 1, in 7.2 minutes.
+
+The drawn latch's sense nodes carried the full-width wiring tracks
+------------------------------------------------------------------
+
+In the first drawn gw_bbics every metal 3 track ran the whole width of the block, which put
+58 fF on OUTA and 59 fF on OUTB against a budget of 25 fF. ``signoff run signoff/sensor.toml``
+(extracted layout, 30 samples a corner) doubled the spread of the p-well trip margin (standard
+deviation 4.5 mV at tt against 2.2 mV on the schematic), and the worst sample came to 156.6 mV
+(fs_hot sample 9), 3.4 mV under the limit. The cause was found by trip levels, not waveforms:
+runs at ss_cold without mismatch with the extracted gw_bbics gave 115.7 mV, 102.3 mV with its
+wiring capacitors removed, and 98.1 mV on the schematic. The margin is read on a ramp, so it
+includes the latch's delay, which grows with the load on the sense nodes. Each track now spans
+only its own net's terminals and OUTA and OUTB take the lowest tracks, which brought them to
+20.4 and 18.8 fF and the spread back to 2.4 to 2.8 mV. No device size was changed. The drawn
+sensor still trips about 10 mV later than the schematic at ss_cold, about 6.6 mV of it from the
+remaining wiring and about 3 mV from MN2 being four units rather than one 16 um device (schematic
+runs of both).
+
+Magic extracts the poly resistors as the kit's fixed-width devices (res_high_po_0p35 and
+res_high_po_0p69, with their own contact resistance, sheet value and temperature coefficients),
+which LVS accepts as the schematic's res_high_po. The trip margin is the same to 0.1 mV at tt and
+ss_cold with either model (schematic runs), but the leg resistance and the injector current will
+move, so the hit bench must be rerun once it simulates the drawn blocks.

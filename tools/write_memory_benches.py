@@ -82,13 +82,17 @@ CALARM alarm 0 10f
     if written:
         lines[-3:-1] = ["* start from the written checkerboard; the output latches hold 0, since a symmetric latch would",
                         "* otherwise settle at its metastable point in the operating point"]
-    # .ic holds these nodes through the operating point; a .nodeset is dropped when the operating
-    # point needs gmin stepping, as it did at ff_hot, and every cell then sat metastable at 0.85 V
+    # switches tie these nodes to a rail through the operating point and open at 1 ns. A .nodeset
+    # is dropped when the operating point needs gmin stepping, as it did at ff_hot, and every cell
+    # then sat metastable at 0.85 V; an .ic on the same nodes held them but made each Newton
+    # iteration of the operating point about twenty times slower (CI cost, "Pattern")
     bit = lambda r, c: int(written and (r + c) % 2 == 1)
-    level = lambda r, c, node: VDD if bit(r, c) == (node == "q") else "0"
-    lines += [f".ic v(xmacro.xarray.xr{r}.xc{c}.q)={level(r, c, 'q')} v(xmacro.xarray.xr{r}.xc{c}.qb)={level(r, c, 'qb')}"
-              for r in range(16) for c in range(16)]
-    lines += [f".ic v(xmacro.xctrl.ql{k})=0" for k in range(4)]
+    rail = lambda r, c, node: "vdd" if bit(r, c) == (node == "q") else "0"
+    lines += ["VPRESET preset 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
+              ".model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12"]
+    lines += [f"SP{r}x{c}{node} xmacro.xarray.xr{r}.xc{c}.{node} {rail(r, c, node)} preset 0 preset_switch"
+              for r in range(16) for c in range(16) for node in ("q", "qb")]
+    lines += [f"SPQ{k} xmacro.xctrl.ql{k} 0 preset 0 preset_switch" for k in range(4)]
     lines += [""]
     return lines
 
