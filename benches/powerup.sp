@@ -34,6 +34,11 @@ CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/
 * has let the latch go
 IHIT vss pwtap pwl(0 0 42u 0 42.001u 60u 42.05u 60u 42.051u 0)
 
+* the latch's release takes about 15 ns and moves a few fC a node, under the default charge
+* tolerance, so at default tolerances the 1 ms ramp stepped over it in one step of 100 to 300 ns and
+* the latch could land in either state. At reltol 1e-5 the release is taken in steps under 1 ns.
+.option reltol=1e-5
+
 .control
 save v(flag) v(alarm) v(x1.xbbics.outa) v(x1.xbbics.outb) v(vdd)
 tran 5n 47u
@@ -52,8 +57,7 @@ set after = $&alarm_reset
 
 alterparam tramp=1m
 reset
-* the 1 ms ramp steps at up to 300 ns, the supply 0.54 mV a step: at 1 us a sample at tt whose latch
-* decision is marginal came up in alarm, at 300 ns it agrees with 10 ns steps (CI cost, "Powerup")
+* the 1 ms ramp steps at up to 300 ns, the supply 0.54 mV a step
 tran 300n 1.003m
 meas tran flag_ramp_slow find v(flag) at=1.002m
 meas tran alarm_ramp_slow find v(alarm) at=1.002m
