@@ -35,9 +35,11 @@ sample 11 and sf_cold sample 19 (62 of 150 against 60). ``signoff sim ... poweru
 --samples 11`` reproduced it: sample 11 ended with the latch at -1.799999 V (alarm) at 1 us
 steps and at +1.796787 V with the old 10 ns steps. The deck now steps at up to 300 ns: sample
 11 ended at +1.796789 V (100 ns steps: +1.796788 V), and all eleven tt samples and all
-nineteen sf_cold samples up to sample 19 came up without alarm, as with 10 ns steps. A sample
-whose latch decides within a few microvolts of its balance is still sensitive to the step;
-the step was chosen by these runs and not by an error bound.
+nineteen sf_cold samples up to sample 19 came up without alarm, as with 10 ns steps. The latch's
+release at the end of the power-up hold lasted less than one step, so its outcome depended on
+the step (design notes, "Revision B: one power-up sample in alarm at ff_hot"). The deck now also
+sets reltol 1e-5, which takes the release in sub-nanosecond steps. On 30 ff_hot samples, one
+thread each, the runs took 257 s in all against 236 s before, 9 % more.
 
 Pattern
 -------

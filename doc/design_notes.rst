@@ -327,8 +327,28 @@ DETB falling at VDD = 1.02 V, POR falling between 1.01 and 1.09 V, and OUTA goin
 the same 40 us of ramp, while PWREF sat at 0.167 V. At that supply the master current, and so the
 replica-set n-side hold and I_R, are less than half their 1.98 V values. A detector divider at
 0.42 of VDD (release near 1.2 V) cleared sample 16 but brought samples 3 and one more at ff_hot
-up in alarm (``signoff sim ... powerup --samples 30``, 2 of 150), so it was not kept. The row
-stays listed with one recorded attempt.
+up in alarm (``signoff sim ... powerup --samples 30``, 2 of 150), so it was not kept.
+
+Sample 16's deck was then rerun with the inner currents saved. At the release the holds
+dominated both sense nodes: MN2 drew 17.6 nA against a HOLDP mirror of 9 x 83 nA, and 86 nA of
+leakage flowed into OUTB against about 370 nA of n-side hold. But ngspice had taken POR, the
+reset gates and the latch through their whole swing in one accepted step of 122.9 ns, with no
+point in between, and the outcome followed the print step: alarm at 300 and 30 ns, none at 200,
+100, 50 and 10 ns. The release lasts about 15 ns and moves a few fC on each small node, under the
+default charge tolerance, so the step's error check never rejected it. The divider of attempt 1
+had the same cause: rerun at the default tolerance it released at 1.40 V (not 1.2 V), and its
+sample 28 came up in alarm with a 122.7 ns step over the release.
+
+Attempt 2 changed the bench, not the circuit: the powerup deck sets reltol 1e-5, which takes the
+release in steps of 0.2 to 0.8 ns. OUTA then kicks to 1.085 V and OUTB to -16 mV from the reset
+devices' gate feedthrough and settle at 1.079 V and 12 mV, far from the latch's decision point.
+``signoff sim signoff/grey-well.toml powerup --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples
+30`` (schematic) brought all 150 samples up without alarm, with reset_quiet met, and a rerun of
+the 150 decks with the release nodes saved put 5 to 7 points on RSTI's swing at every corner,
+OUTA within 3 mV of VDD and OUTB at most 20 mV in the 20 us after release. POR released at
+1.05 to 1.10 V at ff_hot, 1.18 to 1.24 V at tt, 1.17 to 1.22 V at sf_cold, 1.21 to 1.26 V at
+fs_hot and 1.36 to 1.41 V at ss_cold. The sensor bench at ff_hot (30 samples) and the hit bench
+at tt gave the same figures as before. No size in gw_porhold changed.
 
 The trim deck's co-simulation reported a time reversal
 ------------------------------------------------------
