@@ -32,266 +32,524 @@ CALARM alarm 0 10f
 * power-up state: every cell and output latch holds 0, since a symmetric latch would otherwise
 * settle at its metastable point in the operating point
 
-.ic v(xmacro.xarray.xr0.xc0.q)=0 v(xmacro.xarray.xr0.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc1.q)=0 v(xmacro.xarray.xr0.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc2.q)=0 v(xmacro.xarray.xr0.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc3.q)=0 v(xmacro.xarray.xr0.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc4.q)=0 v(xmacro.xarray.xr0.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc5.q)=0 v(xmacro.xarray.xr0.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc6.q)=0 v(xmacro.xarray.xr0.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc7.q)=0 v(xmacro.xarray.xr0.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc8.q)=0 v(xmacro.xarray.xr0.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc9.q)=0 v(xmacro.xarray.xr0.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc10.q)=0 v(xmacro.xarray.xr0.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc11.q)=0 v(xmacro.xarray.xr0.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc12.q)=0 v(xmacro.xarray.xr0.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc13.q)=0 v(xmacro.xarray.xr0.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc14.q)=0 v(xmacro.xarray.xr0.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr0.xc15.q)=0 v(xmacro.xarray.xr0.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc0.q)=0 v(xmacro.xarray.xr1.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc1.q)=0 v(xmacro.xarray.xr1.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc2.q)=0 v(xmacro.xarray.xr1.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc3.q)=0 v(xmacro.xarray.xr1.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc4.q)=0 v(xmacro.xarray.xr1.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc5.q)=0 v(xmacro.xarray.xr1.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc6.q)=0 v(xmacro.xarray.xr1.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc7.q)=0 v(xmacro.xarray.xr1.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc8.q)=0 v(xmacro.xarray.xr1.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc9.q)=0 v(xmacro.xarray.xr1.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc10.q)=0 v(xmacro.xarray.xr1.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc11.q)=0 v(xmacro.xarray.xr1.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc12.q)=0 v(xmacro.xarray.xr1.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc13.q)=0 v(xmacro.xarray.xr1.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc14.q)=0 v(xmacro.xarray.xr1.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr1.xc15.q)=0 v(xmacro.xarray.xr1.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc0.q)=0 v(xmacro.xarray.xr2.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc1.q)=0 v(xmacro.xarray.xr2.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc2.q)=0 v(xmacro.xarray.xr2.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc3.q)=0 v(xmacro.xarray.xr2.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc4.q)=0 v(xmacro.xarray.xr2.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc5.q)=0 v(xmacro.xarray.xr2.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc6.q)=0 v(xmacro.xarray.xr2.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc7.q)=0 v(xmacro.xarray.xr2.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc8.q)=0 v(xmacro.xarray.xr2.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc9.q)=0 v(xmacro.xarray.xr2.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc10.q)=0 v(xmacro.xarray.xr2.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc11.q)=0 v(xmacro.xarray.xr2.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc12.q)=0 v(xmacro.xarray.xr2.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc13.q)=0 v(xmacro.xarray.xr2.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc14.q)=0 v(xmacro.xarray.xr2.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr2.xc15.q)=0 v(xmacro.xarray.xr2.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc0.q)=0 v(xmacro.xarray.xr3.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc1.q)=0 v(xmacro.xarray.xr3.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc2.q)=0 v(xmacro.xarray.xr3.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc3.q)=0 v(xmacro.xarray.xr3.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc4.q)=0 v(xmacro.xarray.xr3.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc5.q)=0 v(xmacro.xarray.xr3.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc6.q)=0 v(xmacro.xarray.xr3.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc7.q)=0 v(xmacro.xarray.xr3.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc8.q)=0 v(xmacro.xarray.xr3.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc9.q)=0 v(xmacro.xarray.xr3.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc10.q)=0 v(xmacro.xarray.xr3.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc11.q)=0 v(xmacro.xarray.xr3.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc12.q)=0 v(xmacro.xarray.xr3.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc13.q)=0 v(xmacro.xarray.xr3.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc14.q)=0 v(xmacro.xarray.xr3.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr3.xc15.q)=0 v(xmacro.xarray.xr3.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc0.q)=0 v(xmacro.xarray.xr4.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc1.q)=0 v(xmacro.xarray.xr4.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc2.q)=0 v(xmacro.xarray.xr4.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc3.q)=0 v(xmacro.xarray.xr4.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc4.q)=0 v(xmacro.xarray.xr4.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc5.q)=0 v(xmacro.xarray.xr4.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc6.q)=0 v(xmacro.xarray.xr4.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc7.q)=0 v(xmacro.xarray.xr4.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc8.q)=0 v(xmacro.xarray.xr4.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc9.q)=0 v(xmacro.xarray.xr4.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc10.q)=0 v(xmacro.xarray.xr4.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc11.q)=0 v(xmacro.xarray.xr4.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc12.q)=0 v(xmacro.xarray.xr4.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc13.q)=0 v(xmacro.xarray.xr4.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc14.q)=0 v(xmacro.xarray.xr4.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr4.xc15.q)=0 v(xmacro.xarray.xr4.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc0.q)=0 v(xmacro.xarray.xr5.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc1.q)=0 v(xmacro.xarray.xr5.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc2.q)=0 v(xmacro.xarray.xr5.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc3.q)=0 v(xmacro.xarray.xr5.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc4.q)=0 v(xmacro.xarray.xr5.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc5.q)=0 v(xmacro.xarray.xr5.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc6.q)=0 v(xmacro.xarray.xr5.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc7.q)=0 v(xmacro.xarray.xr5.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc8.q)=0 v(xmacro.xarray.xr5.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc9.q)=0 v(xmacro.xarray.xr5.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc10.q)=0 v(xmacro.xarray.xr5.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc11.q)=0 v(xmacro.xarray.xr5.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc12.q)=0 v(xmacro.xarray.xr5.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc13.q)=0 v(xmacro.xarray.xr5.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc14.q)=0 v(xmacro.xarray.xr5.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr5.xc15.q)=0 v(xmacro.xarray.xr5.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc0.q)=0 v(xmacro.xarray.xr6.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc1.q)=0 v(xmacro.xarray.xr6.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc2.q)=0 v(xmacro.xarray.xr6.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc3.q)=0 v(xmacro.xarray.xr6.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc4.q)=0 v(xmacro.xarray.xr6.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc5.q)=0 v(xmacro.xarray.xr6.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc6.q)=0 v(xmacro.xarray.xr6.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc7.q)=0 v(xmacro.xarray.xr6.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc8.q)=0 v(xmacro.xarray.xr6.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc9.q)=0 v(xmacro.xarray.xr6.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc10.q)=0 v(xmacro.xarray.xr6.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc11.q)=0 v(xmacro.xarray.xr6.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc12.q)=0 v(xmacro.xarray.xr6.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc13.q)=0 v(xmacro.xarray.xr6.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc14.q)=0 v(xmacro.xarray.xr6.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr6.xc15.q)=0 v(xmacro.xarray.xr6.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc0.q)=0 v(xmacro.xarray.xr7.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc1.q)=0 v(xmacro.xarray.xr7.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc2.q)=0 v(xmacro.xarray.xr7.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc3.q)=0 v(xmacro.xarray.xr7.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc4.q)=0 v(xmacro.xarray.xr7.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc5.q)=0 v(xmacro.xarray.xr7.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc6.q)=0 v(xmacro.xarray.xr7.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc7.q)=0 v(xmacro.xarray.xr7.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc8.q)=0 v(xmacro.xarray.xr7.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc9.q)=0 v(xmacro.xarray.xr7.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc10.q)=0 v(xmacro.xarray.xr7.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc11.q)=0 v(xmacro.xarray.xr7.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc12.q)=0 v(xmacro.xarray.xr7.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc13.q)=0 v(xmacro.xarray.xr7.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc14.q)=0 v(xmacro.xarray.xr7.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr7.xc15.q)=0 v(xmacro.xarray.xr7.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc0.q)=0 v(xmacro.xarray.xr8.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc1.q)=0 v(xmacro.xarray.xr8.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc2.q)=0 v(xmacro.xarray.xr8.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc3.q)=0 v(xmacro.xarray.xr8.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc4.q)=0 v(xmacro.xarray.xr8.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc5.q)=0 v(xmacro.xarray.xr8.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc6.q)=0 v(xmacro.xarray.xr8.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc7.q)=0 v(xmacro.xarray.xr8.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc8.q)=0 v(xmacro.xarray.xr8.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc9.q)=0 v(xmacro.xarray.xr8.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc10.q)=0 v(xmacro.xarray.xr8.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc11.q)=0 v(xmacro.xarray.xr8.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc12.q)=0 v(xmacro.xarray.xr8.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc13.q)=0 v(xmacro.xarray.xr8.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc14.q)=0 v(xmacro.xarray.xr8.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr8.xc15.q)=0 v(xmacro.xarray.xr8.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc0.q)=0 v(xmacro.xarray.xr9.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc1.q)=0 v(xmacro.xarray.xr9.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc2.q)=0 v(xmacro.xarray.xr9.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc3.q)=0 v(xmacro.xarray.xr9.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc4.q)=0 v(xmacro.xarray.xr9.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc5.q)=0 v(xmacro.xarray.xr9.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc6.q)=0 v(xmacro.xarray.xr9.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc7.q)=0 v(xmacro.xarray.xr9.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc8.q)=0 v(xmacro.xarray.xr9.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc9.q)=0 v(xmacro.xarray.xr9.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc10.q)=0 v(xmacro.xarray.xr9.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc11.q)=0 v(xmacro.xarray.xr9.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc12.q)=0 v(xmacro.xarray.xr9.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc13.q)=0 v(xmacro.xarray.xr9.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc14.q)=0 v(xmacro.xarray.xr9.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr9.xc15.q)=0 v(xmacro.xarray.xr9.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc0.q)=0 v(xmacro.xarray.xr10.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc1.q)=0 v(xmacro.xarray.xr10.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc2.q)=0 v(xmacro.xarray.xr10.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc3.q)=0 v(xmacro.xarray.xr10.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc4.q)=0 v(xmacro.xarray.xr10.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc5.q)=0 v(xmacro.xarray.xr10.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc6.q)=0 v(xmacro.xarray.xr10.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc7.q)=0 v(xmacro.xarray.xr10.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc8.q)=0 v(xmacro.xarray.xr10.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc9.q)=0 v(xmacro.xarray.xr10.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc10.q)=0 v(xmacro.xarray.xr10.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc11.q)=0 v(xmacro.xarray.xr10.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc12.q)=0 v(xmacro.xarray.xr10.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc13.q)=0 v(xmacro.xarray.xr10.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc14.q)=0 v(xmacro.xarray.xr10.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr10.xc15.q)=0 v(xmacro.xarray.xr10.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc0.q)=0 v(xmacro.xarray.xr11.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc1.q)=0 v(xmacro.xarray.xr11.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc2.q)=0 v(xmacro.xarray.xr11.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc3.q)=0 v(xmacro.xarray.xr11.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc4.q)=0 v(xmacro.xarray.xr11.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc5.q)=0 v(xmacro.xarray.xr11.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc6.q)=0 v(xmacro.xarray.xr11.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc7.q)=0 v(xmacro.xarray.xr11.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc8.q)=0 v(xmacro.xarray.xr11.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc9.q)=0 v(xmacro.xarray.xr11.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc10.q)=0 v(xmacro.xarray.xr11.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc11.q)=0 v(xmacro.xarray.xr11.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc12.q)=0 v(xmacro.xarray.xr11.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc13.q)=0 v(xmacro.xarray.xr11.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc14.q)=0 v(xmacro.xarray.xr11.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr11.xc15.q)=0 v(xmacro.xarray.xr11.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc0.q)=0 v(xmacro.xarray.xr12.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc1.q)=0 v(xmacro.xarray.xr12.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc2.q)=0 v(xmacro.xarray.xr12.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc3.q)=0 v(xmacro.xarray.xr12.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc4.q)=0 v(xmacro.xarray.xr12.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc5.q)=0 v(xmacro.xarray.xr12.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc6.q)=0 v(xmacro.xarray.xr12.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc7.q)=0 v(xmacro.xarray.xr12.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc8.q)=0 v(xmacro.xarray.xr12.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc9.q)=0 v(xmacro.xarray.xr12.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc10.q)=0 v(xmacro.xarray.xr12.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc11.q)=0 v(xmacro.xarray.xr12.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc12.q)=0 v(xmacro.xarray.xr12.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc13.q)=0 v(xmacro.xarray.xr12.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc14.q)=0 v(xmacro.xarray.xr12.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr12.xc15.q)=0 v(xmacro.xarray.xr12.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc0.q)=0 v(xmacro.xarray.xr13.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc1.q)=0 v(xmacro.xarray.xr13.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc2.q)=0 v(xmacro.xarray.xr13.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc3.q)=0 v(xmacro.xarray.xr13.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc4.q)=0 v(xmacro.xarray.xr13.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc5.q)=0 v(xmacro.xarray.xr13.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc6.q)=0 v(xmacro.xarray.xr13.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc7.q)=0 v(xmacro.xarray.xr13.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc8.q)=0 v(xmacro.xarray.xr13.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc9.q)=0 v(xmacro.xarray.xr13.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc10.q)=0 v(xmacro.xarray.xr13.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc11.q)=0 v(xmacro.xarray.xr13.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc12.q)=0 v(xmacro.xarray.xr13.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc13.q)=0 v(xmacro.xarray.xr13.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc14.q)=0 v(xmacro.xarray.xr13.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr13.xc15.q)=0 v(xmacro.xarray.xr13.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc0.q)=0 v(xmacro.xarray.xr14.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc1.q)=0 v(xmacro.xarray.xr14.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc2.q)=0 v(xmacro.xarray.xr14.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc3.q)=0 v(xmacro.xarray.xr14.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc4.q)=0 v(xmacro.xarray.xr14.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc5.q)=0 v(xmacro.xarray.xr14.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc6.q)=0 v(xmacro.xarray.xr14.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc7.q)=0 v(xmacro.xarray.xr14.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc8.q)=0 v(xmacro.xarray.xr14.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc9.q)=0 v(xmacro.xarray.xr14.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc10.q)=0 v(xmacro.xarray.xr14.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc11.q)=0 v(xmacro.xarray.xr14.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc12.q)=0 v(xmacro.xarray.xr14.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc13.q)=0 v(xmacro.xarray.xr14.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc14.q)=0 v(xmacro.xarray.xr14.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr14.xc15.q)=0 v(xmacro.xarray.xr14.xc15.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc0.q)=0 v(xmacro.xarray.xr15.xc0.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc1.q)=0 v(xmacro.xarray.xr15.xc1.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc2.q)=0 v(xmacro.xarray.xr15.xc2.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc3.q)=0 v(xmacro.xarray.xr15.xc3.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc4.q)=0 v(xmacro.xarray.xr15.xc4.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc5.q)=0 v(xmacro.xarray.xr15.xc5.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc6.q)=0 v(xmacro.xarray.xr15.xc6.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc7.q)=0 v(xmacro.xarray.xr15.xc7.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc8.q)=0 v(xmacro.xarray.xr15.xc8.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc9.q)=0 v(xmacro.xarray.xr15.xc9.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc10.q)=0 v(xmacro.xarray.xr15.xc10.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc11.q)=0 v(xmacro.xarray.xr15.xc11.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc12.q)=0 v(xmacro.xarray.xr15.xc12.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc13.q)=0 v(xmacro.xarray.xr15.xc13.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc14.q)=0 v(xmacro.xarray.xr15.xc14.qb)={vdd}
-.ic v(xmacro.xarray.xr15.xc15.q)=0 v(xmacro.xarray.xr15.xc15.qb)={vdd}
-.ic v(xmacro.xctrl.ql0)=0
-.ic v(xmacro.xctrl.ql1)=0
-.ic v(xmacro.xctrl.ql2)=0
-.ic v(xmacro.xctrl.ql3)=0
+VPRESET preset 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+.model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
+SP0x0q xmacro.xarray.xr0.xc0.q 0 preset 0 preset_switch
+SP0x0qb xmacro.xarray.xr0.xc0.qb vdd preset 0 preset_switch
+SP0x1q xmacro.xarray.xr0.xc1.q 0 preset 0 preset_switch
+SP0x1qb xmacro.xarray.xr0.xc1.qb vdd preset 0 preset_switch
+SP0x2q xmacro.xarray.xr0.xc2.q 0 preset 0 preset_switch
+SP0x2qb xmacro.xarray.xr0.xc2.qb vdd preset 0 preset_switch
+SP0x3q xmacro.xarray.xr0.xc3.q 0 preset 0 preset_switch
+SP0x3qb xmacro.xarray.xr0.xc3.qb vdd preset 0 preset_switch
+SP0x4q xmacro.xarray.xr0.xc4.q 0 preset 0 preset_switch
+SP0x4qb xmacro.xarray.xr0.xc4.qb vdd preset 0 preset_switch
+SP0x5q xmacro.xarray.xr0.xc5.q 0 preset 0 preset_switch
+SP0x5qb xmacro.xarray.xr0.xc5.qb vdd preset 0 preset_switch
+SP0x6q xmacro.xarray.xr0.xc6.q 0 preset 0 preset_switch
+SP0x6qb xmacro.xarray.xr0.xc6.qb vdd preset 0 preset_switch
+SP0x7q xmacro.xarray.xr0.xc7.q 0 preset 0 preset_switch
+SP0x7qb xmacro.xarray.xr0.xc7.qb vdd preset 0 preset_switch
+SP0x8q xmacro.xarray.xr0.xc8.q 0 preset 0 preset_switch
+SP0x8qb xmacro.xarray.xr0.xc8.qb vdd preset 0 preset_switch
+SP0x9q xmacro.xarray.xr0.xc9.q 0 preset 0 preset_switch
+SP0x9qb xmacro.xarray.xr0.xc9.qb vdd preset 0 preset_switch
+SP0x10q xmacro.xarray.xr0.xc10.q 0 preset 0 preset_switch
+SP0x10qb xmacro.xarray.xr0.xc10.qb vdd preset 0 preset_switch
+SP0x11q xmacro.xarray.xr0.xc11.q 0 preset 0 preset_switch
+SP0x11qb xmacro.xarray.xr0.xc11.qb vdd preset 0 preset_switch
+SP0x12q xmacro.xarray.xr0.xc12.q 0 preset 0 preset_switch
+SP0x12qb xmacro.xarray.xr0.xc12.qb vdd preset 0 preset_switch
+SP0x13q xmacro.xarray.xr0.xc13.q 0 preset 0 preset_switch
+SP0x13qb xmacro.xarray.xr0.xc13.qb vdd preset 0 preset_switch
+SP0x14q xmacro.xarray.xr0.xc14.q 0 preset 0 preset_switch
+SP0x14qb xmacro.xarray.xr0.xc14.qb vdd preset 0 preset_switch
+SP0x15q xmacro.xarray.xr0.xc15.q 0 preset 0 preset_switch
+SP0x15qb xmacro.xarray.xr0.xc15.qb vdd preset 0 preset_switch
+SP1x0q xmacro.xarray.xr1.xc0.q 0 preset 0 preset_switch
+SP1x0qb xmacro.xarray.xr1.xc0.qb vdd preset 0 preset_switch
+SP1x1q xmacro.xarray.xr1.xc1.q 0 preset 0 preset_switch
+SP1x1qb xmacro.xarray.xr1.xc1.qb vdd preset 0 preset_switch
+SP1x2q xmacro.xarray.xr1.xc2.q 0 preset 0 preset_switch
+SP1x2qb xmacro.xarray.xr1.xc2.qb vdd preset 0 preset_switch
+SP1x3q xmacro.xarray.xr1.xc3.q 0 preset 0 preset_switch
+SP1x3qb xmacro.xarray.xr1.xc3.qb vdd preset 0 preset_switch
+SP1x4q xmacro.xarray.xr1.xc4.q 0 preset 0 preset_switch
+SP1x4qb xmacro.xarray.xr1.xc4.qb vdd preset 0 preset_switch
+SP1x5q xmacro.xarray.xr1.xc5.q 0 preset 0 preset_switch
+SP1x5qb xmacro.xarray.xr1.xc5.qb vdd preset 0 preset_switch
+SP1x6q xmacro.xarray.xr1.xc6.q 0 preset 0 preset_switch
+SP1x6qb xmacro.xarray.xr1.xc6.qb vdd preset 0 preset_switch
+SP1x7q xmacro.xarray.xr1.xc7.q 0 preset 0 preset_switch
+SP1x7qb xmacro.xarray.xr1.xc7.qb vdd preset 0 preset_switch
+SP1x8q xmacro.xarray.xr1.xc8.q 0 preset 0 preset_switch
+SP1x8qb xmacro.xarray.xr1.xc8.qb vdd preset 0 preset_switch
+SP1x9q xmacro.xarray.xr1.xc9.q 0 preset 0 preset_switch
+SP1x9qb xmacro.xarray.xr1.xc9.qb vdd preset 0 preset_switch
+SP1x10q xmacro.xarray.xr1.xc10.q 0 preset 0 preset_switch
+SP1x10qb xmacro.xarray.xr1.xc10.qb vdd preset 0 preset_switch
+SP1x11q xmacro.xarray.xr1.xc11.q 0 preset 0 preset_switch
+SP1x11qb xmacro.xarray.xr1.xc11.qb vdd preset 0 preset_switch
+SP1x12q xmacro.xarray.xr1.xc12.q 0 preset 0 preset_switch
+SP1x12qb xmacro.xarray.xr1.xc12.qb vdd preset 0 preset_switch
+SP1x13q xmacro.xarray.xr1.xc13.q 0 preset 0 preset_switch
+SP1x13qb xmacro.xarray.xr1.xc13.qb vdd preset 0 preset_switch
+SP1x14q xmacro.xarray.xr1.xc14.q 0 preset 0 preset_switch
+SP1x14qb xmacro.xarray.xr1.xc14.qb vdd preset 0 preset_switch
+SP1x15q xmacro.xarray.xr1.xc15.q 0 preset 0 preset_switch
+SP1x15qb xmacro.xarray.xr1.xc15.qb vdd preset 0 preset_switch
+SP2x0q xmacro.xarray.xr2.xc0.q 0 preset 0 preset_switch
+SP2x0qb xmacro.xarray.xr2.xc0.qb vdd preset 0 preset_switch
+SP2x1q xmacro.xarray.xr2.xc1.q 0 preset 0 preset_switch
+SP2x1qb xmacro.xarray.xr2.xc1.qb vdd preset 0 preset_switch
+SP2x2q xmacro.xarray.xr2.xc2.q 0 preset 0 preset_switch
+SP2x2qb xmacro.xarray.xr2.xc2.qb vdd preset 0 preset_switch
+SP2x3q xmacro.xarray.xr2.xc3.q 0 preset 0 preset_switch
+SP2x3qb xmacro.xarray.xr2.xc3.qb vdd preset 0 preset_switch
+SP2x4q xmacro.xarray.xr2.xc4.q 0 preset 0 preset_switch
+SP2x4qb xmacro.xarray.xr2.xc4.qb vdd preset 0 preset_switch
+SP2x5q xmacro.xarray.xr2.xc5.q 0 preset 0 preset_switch
+SP2x5qb xmacro.xarray.xr2.xc5.qb vdd preset 0 preset_switch
+SP2x6q xmacro.xarray.xr2.xc6.q 0 preset 0 preset_switch
+SP2x6qb xmacro.xarray.xr2.xc6.qb vdd preset 0 preset_switch
+SP2x7q xmacro.xarray.xr2.xc7.q 0 preset 0 preset_switch
+SP2x7qb xmacro.xarray.xr2.xc7.qb vdd preset 0 preset_switch
+SP2x8q xmacro.xarray.xr2.xc8.q 0 preset 0 preset_switch
+SP2x8qb xmacro.xarray.xr2.xc8.qb vdd preset 0 preset_switch
+SP2x9q xmacro.xarray.xr2.xc9.q 0 preset 0 preset_switch
+SP2x9qb xmacro.xarray.xr2.xc9.qb vdd preset 0 preset_switch
+SP2x10q xmacro.xarray.xr2.xc10.q 0 preset 0 preset_switch
+SP2x10qb xmacro.xarray.xr2.xc10.qb vdd preset 0 preset_switch
+SP2x11q xmacro.xarray.xr2.xc11.q 0 preset 0 preset_switch
+SP2x11qb xmacro.xarray.xr2.xc11.qb vdd preset 0 preset_switch
+SP2x12q xmacro.xarray.xr2.xc12.q 0 preset 0 preset_switch
+SP2x12qb xmacro.xarray.xr2.xc12.qb vdd preset 0 preset_switch
+SP2x13q xmacro.xarray.xr2.xc13.q 0 preset 0 preset_switch
+SP2x13qb xmacro.xarray.xr2.xc13.qb vdd preset 0 preset_switch
+SP2x14q xmacro.xarray.xr2.xc14.q 0 preset 0 preset_switch
+SP2x14qb xmacro.xarray.xr2.xc14.qb vdd preset 0 preset_switch
+SP2x15q xmacro.xarray.xr2.xc15.q 0 preset 0 preset_switch
+SP2x15qb xmacro.xarray.xr2.xc15.qb vdd preset 0 preset_switch
+SP3x0q xmacro.xarray.xr3.xc0.q 0 preset 0 preset_switch
+SP3x0qb xmacro.xarray.xr3.xc0.qb vdd preset 0 preset_switch
+SP3x1q xmacro.xarray.xr3.xc1.q 0 preset 0 preset_switch
+SP3x1qb xmacro.xarray.xr3.xc1.qb vdd preset 0 preset_switch
+SP3x2q xmacro.xarray.xr3.xc2.q 0 preset 0 preset_switch
+SP3x2qb xmacro.xarray.xr3.xc2.qb vdd preset 0 preset_switch
+SP3x3q xmacro.xarray.xr3.xc3.q 0 preset 0 preset_switch
+SP3x3qb xmacro.xarray.xr3.xc3.qb vdd preset 0 preset_switch
+SP3x4q xmacro.xarray.xr3.xc4.q 0 preset 0 preset_switch
+SP3x4qb xmacro.xarray.xr3.xc4.qb vdd preset 0 preset_switch
+SP3x5q xmacro.xarray.xr3.xc5.q 0 preset 0 preset_switch
+SP3x5qb xmacro.xarray.xr3.xc5.qb vdd preset 0 preset_switch
+SP3x6q xmacro.xarray.xr3.xc6.q 0 preset 0 preset_switch
+SP3x6qb xmacro.xarray.xr3.xc6.qb vdd preset 0 preset_switch
+SP3x7q xmacro.xarray.xr3.xc7.q 0 preset 0 preset_switch
+SP3x7qb xmacro.xarray.xr3.xc7.qb vdd preset 0 preset_switch
+SP3x8q xmacro.xarray.xr3.xc8.q 0 preset 0 preset_switch
+SP3x8qb xmacro.xarray.xr3.xc8.qb vdd preset 0 preset_switch
+SP3x9q xmacro.xarray.xr3.xc9.q 0 preset 0 preset_switch
+SP3x9qb xmacro.xarray.xr3.xc9.qb vdd preset 0 preset_switch
+SP3x10q xmacro.xarray.xr3.xc10.q 0 preset 0 preset_switch
+SP3x10qb xmacro.xarray.xr3.xc10.qb vdd preset 0 preset_switch
+SP3x11q xmacro.xarray.xr3.xc11.q 0 preset 0 preset_switch
+SP3x11qb xmacro.xarray.xr3.xc11.qb vdd preset 0 preset_switch
+SP3x12q xmacro.xarray.xr3.xc12.q 0 preset 0 preset_switch
+SP3x12qb xmacro.xarray.xr3.xc12.qb vdd preset 0 preset_switch
+SP3x13q xmacro.xarray.xr3.xc13.q 0 preset 0 preset_switch
+SP3x13qb xmacro.xarray.xr3.xc13.qb vdd preset 0 preset_switch
+SP3x14q xmacro.xarray.xr3.xc14.q 0 preset 0 preset_switch
+SP3x14qb xmacro.xarray.xr3.xc14.qb vdd preset 0 preset_switch
+SP3x15q xmacro.xarray.xr3.xc15.q 0 preset 0 preset_switch
+SP3x15qb xmacro.xarray.xr3.xc15.qb vdd preset 0 preset_switch
+SP4x0q xmacro.xarray.xr4.xc0.q 0 preset 0 preset_switch
+SP4x0qb xmacro.xarray.xr4.xc0.qb vdd preset 0 preset_switch
+SP4x1q xmacro.xarray.xr4.xc1.q 0 preset 0 preset_switch
+SP4x1qb xmacro.xarray.xr4.xc1.qb vdd preset 0 preset_switch
+SP4x2q xmacro.xarray.xr4.xc2.q 0 preset 0 preset_switch
+SP4x2qb xmacro.xarray.xr4.xc2.qb vdd preset 0 preset_switch
+SP4x3q xmacro.xarray.xr4.xc3.q 0 preset 0 preset_switch
+SP4x3qb xmacro.xarray.xr4.xc3.qb vdd preset 0 preset_switch
+SP4x4q xmacro.xarray.xr4.xc4.q 0 preset 0 preset_switch
+SP4x4qb xmacro.xarray.xr4.xc4.qb vdd preset 0 preset_switch
+SP4x5q xmacro.xarray.xr4.xc5.q 0 preset 0 preset_switch
+SP4x5qb xmacro.xarray.xr4.xc5.qb vdd preset 0 preset_switch
+SP4x6q xmacro.xarray.xr4.xc6.q 0 preset 0 preset_switch
+SP4x6qb xmacro.xarray.xr4.xc6.qb vdd preset 0 preset_switch
+SP4x7q xmacro.xarray.xr4.xc7.q 0 preset 0 preset_switch
+SP4x7qb xmacro.xarray.xr4.xc7.qb vdd preset 0 preset_switch
+SP4x8q xmacro.xarray.xr4.xc8.q 0 preset 0 preset_switch
+SP4x8qb xmacro.xarray.xr4.xc8.qb vdd preset 0 preset_switch
+SP4x9q xmacro.xarray.xr4.xc9.q 0 preset 0 preset_switch
+SP4x9qb xmacro.xarray.xr4.xc9.qb vdd preset 0 preset_switch
+SP4x10q xmacro.xarray.xr4.xc10.q 0 preset 0 preset_switch
+SP4x10qb xmacro.xarray.xr4.xc10.qb vdd preset 0 preset_switch
+SP4x11q xmacro.xarray.xr4.xc11.q 0 preset 0 preset_switch
+SP4x11qb xmacro.xarray.xr4.xc11.qb vdd preset 0 preset_switch
+SP4x12q xmacro.xarray.xr4.xc12.q 0 preset 0 preset_switch
+SP4x12qb xmacro.xarray.xr4.xc12.qb vdd preset 0 preset_switch
+SP4x13q xmacro.xarray.xr4.xc13.q 0 preset 0 preset_switch
+SP4x13qb xmacro.xarray.xr4.xc13.qb vdd preset 0 preset_switch
+SP4x14q xmacro.xarray.xr4.xc14.q 0 preset 0 preset_switch
+SP4x14qb xmacro.xarray.xr4.xc14.qb vdd preset 0 preset_switch
+SP4x15q xmacro.xarray.xr4.xc15.q 0 preset 0 preset_switch
+SP4x15qb xmacro.xarray.xr4.xc15.qb vdd preset 0 preset_switch
+SP5x0q xmacro.xarray.xr5.xc0.q 0 preset 0 preset_switch
+SP5x0qb xmacro.xarray.xr5.xc0.qb vdd preset 0 preset_switch
+SP5x1q xmacro.xarray.xr5.xc1.q 0 preset 0 preset_switch
+SP5x1qb xmacro.xarray.xr5.xc1.qb vdd preset 0 preset_switch
+SP5x2q xmacro.xarray.xr5.xc2.q 0 preset 0 preset_switch
+SP5x2qb xmacro.xarray.xr5.xc2.qb vdd preset 0 preset_switch
+SP5x3q xmacro.xarray.xr5.xc3.q 0 preset 0 preset_switch
+SP5x3qb xmacro.xarray.xr5.xc3.qb vdd preset 0 preset_switch
+SP5x4q xmacro.xarray.xr5.xc4.q 0 preset 0 preset_switch
+SP5x4qb xmacro.xarray.xr5.xc4.qb vdd preset 0 preset_switch
+SP5x5q xmacro.xarray.xr5.xc5.q 0 preset 0 preset_switch
+SP5x5qb xmacro.xarray.xr5.xc5.qb vdd preset 0 preset_switch
+SP5x6q xmacro.xarray.xr5.xc6.q 0 preset 0 preset_switch
+SP5x6qb xmacro.xarray.xr5.xc6.qb vdd preset 0 preset_switch
+SP5x7q xmacro.xarray.xr5.xc7.q 0 preset 0 preset_switch
+SP5x7qb xmacro.xarray.xr5.xc7.qb vdd preset 0 preset_switch
+SP5x8q xmacro.xarray.xr5.xc8.q 0 preset 0 preset_switch
+SP5x8qb xmacro.xarray.xr5.xc8.qb vdd preset 0 preset_switch
+SP5x9q xmacro.xarray.xr5.xc9.q 0 preset 0 preset_switch
+SP5x9qb xmacro.xarray.xr5.xc9.qb vdd preset 0 preset_switch
+SP5x10q xmacro.xarray.xr5.xc10.q 0 preset 0 preset_switch
+SP5x10qb xmacro.xarray.xr5.xc10.qb vdd preset 0 preset_switch
+SP5x11q xmacro.xarray.xr5.xc11.q 0 preset 0 preset_switch
+SP5x11qb xmacro.xarray.xr5.xc11.qb vdd preset 0 preset_switch
+SP5x12q xmacro.xarray.xr5.xc12.q 0 preset 0 preset_switch
+SP5x12qb xmacro.xarray.xr5.xc12.qb vdd preset 0 preset_switch
+SP5x13q xmacro.xarray.xr5.xc13.q 0 preset 0 preset_switch
+SP5x13qb xmacro.xarray.xr5.xc13.qb vdd preset 0 preset_switch
+SP5x14q xmacro.xarray.xr5.xc14.q 0 preset 0 preset_switch
+SP5x14qb xmacro.xarray.xr5.xc14.qb vdd preset 0 preset_switch
+SP5x15q xmacro.xarray.xr5.xc15.q 0 preset 0 preset_switch
+SP5x15qb xmacro.xarray.xr5.xc15.qb vdd preset 0 preset_switch
+SP6x0q xmacro.xarray.xr6.xc0.q 0 preset 0 preset_switch
+SP6x0qb xmacro.xarray.xr6.xc0.qb vdd preset 0 preset_switch
+SP6x1q xmacro.xarray.xr6.xc1.q 0 preset 0 preset_switch
+SP6x1qb xmacro.xarray.xr6.xc1.qb vdd preset 0 preset_switch
+SP6x2q xmacro.xarray.xr6.xc2.q 0 preset 0 preset_switch
+SP6x2qb xmacro.xarray.xr6.xc2.qb vdd preset 0 preset_switch
+SP6x3q xmacro.xarray.xr6.xc3.q 0 preset 0 preset_switch
+SP6x3qb xmacro.xarray.xr6.xc3.qb vdd preset 0 preset_switch
+SP6x4q xmacro.xarray.xr6.xc4.q 0 preset 0 preset_switch
+SP6x4qb xmacro.xarray.xr6.xc4.qb vdd preset 0 preset_switch
+SP6x5q xmacro.xarray.xr6.xc5.q 0 preset 0 preset_switch
+SP6x5qb xmacro.xarray.xr6.xc5.qb vdd preset 0 preset_switch
+SP6x6q xmacro.xarray.xr6.xc6.q 0 preset 0 preset_switch
+SP6x6qb xmacro.xarray.xr6.xc6.qb vdd preset 0 preset_switch
+SP6x7q xmacro.xarray.xr6.xc7.q 0 preset 0 preset_switch
+SP6x7qb xmacro.xarray.xr6.xc7.qb vdd preset 0 preset_switch
+SP6x8q xmacro.xarray.xr6.xc8.q 0 preset 0 preset_switch
+SP6x8qb xmacro.xarray.xr6.xc8.qb vdd preset 0 preset_switch
+SP6x9q xmacro.xarray.xr6.xc9.q 0 preset 0 preset_switch
+SP6x9qb xmacro.xarray.xr6.xc9.qb vdd preset 0 preset_switch
+SP6x10q xmacro.xarray.xr6.xc10.q 0 preset 0 preset_switch
+SP6x10qb xmacro.xarray.xr6.xc10.qb vdd preset 0 preset_switch
+SP6x11q xmacro.xarray.xr6.xc11.q 0 preset 0 preset_switch
+SP6x11qb xmacro.xarray.xr6.xc11.qb vdd preset 0 preset_switch
+SP6x12q xmacro.xarray.xr6.xc12.q 0 preset 0 preset_switch
+SP6x12qb xmacro.xarray.xr6.xc12.qb vdd preset 0 preset_switch
+SP6x13q xmacro.xarray.xr6.xc13.q 0 preset 0 preset_switch
+SP6x13qb xmacro.xarray.xr6.xc13.qb vdd preset 0 preset_switch
+SP6x14q xmacro.xarray.xr6.xc14.q 0 preset 0 preset_switch
+SP6x14qb xmacro.xarray.xr6.xc14.qb vdd preset 0 preset_switch
+SP6x15q xmacro.xarray.xr6.xc15.q 0 preset 0 preset_switch
+SP6x15qb xmacro.xarray.xr6.xc15.qb vdd preset 0 preset_switch
+SP7x0q xmacro.xarray.xr7.xc0.q 0 preset 0 preset_switch
+SP7x0qb xmacro.xarray.xr7.xc0.qb vdd preset 0 preset_switch
+SP7x1q xmacro.xarray.xr7.xc1.q 0 preset 0 preset_switch
+SP7x1qb xmacro.xarray.xr7.xc1.qb vdd preset 0 preset_switch
+SP7x2q xmacro.xarray.xr7.xc2.q 0 preset 0 preset_switch
+SP7x2qb xmacro.xarray.xr7.xc2.qb vdd preset 0 preset_switch
+SP7x3q xmacro.xarray.xr7.xc3.q 0 preset 0 preset_switch
+SP7x3qb xmacro.xarray.xr7.xc3.qb vdd preset 0 preset_switch
+SP7x4q xmacro.xarray.xr7.xc4.q 0 preset 0 preset_switch
+SP7x4qb xmacro.xarray.xr7.xc4.qb vdd preset 0 preset_switch
+SP7x5q xmacro.xarray.xr7.xc5.q 0 preset 0 preset_switch
+SP7x5qb xmacro.xarray.xr7.xc5.qb vdd preset 0 preset_switch
+SP7x6q xmacro.xarray.xr7.xc6.q 0 preset 0 preset_switch
+SP7x6qb xmacro.xarray.xr7.xc6.qb vdd preset 0 preset_switch
+SP7x7q xmacro.xarray.xr7.xc7.q 0 preset 0 preset_switch
+SP7x7qb xmacro.xarray.xr7.xc7.qb vdd preset 0 preset_switch
+SP7x8q xmacro.xarray.xr7.xc8.q 0 preset 0 preset_switch
+SP7x8qb xmacro.xarray.xr7.xc8.qb vdd preset 0 preset_switch
+SP7x9q xmacro.xarray.xr7.xc9.q 0 preset 0 preset_switch
+SP7x9qb xmacro.xarray.xr7.xc9.qb vdd preset 0 preset_switch
+SP7x10q xmacro.xarray.xr7.xc10.q 0 preset 0 preset_switch
+SP7x10qb xmacro.xarray.xr7.xc10.qb vdd preset 0 preset_switch
+SP7x11q xmacro.xarray.xr7.xc11.q 0 preset 0 preset_switch
+SP7x11qb xmacro.xarray.xr7.xc11.qb vdd preset 0 preset_switch
+SP7x12q xmacro.xarray.xr7.xc12.q 0 preset 0 preset_switch
+SP7x12qb xmacro.xarray.xr7.xc12.qb vdd preset 0 preset_switch
+SP7x13q xmacro.xarray.xr7.xc13.q 0 preset 0 preset_switch
+SP7x13qb xmacro.xarray.xr7.xc13.qb vdd preset 0 preset_switch
+SP7x14q xmacro.xarray.xr7.xc14.q 0 preset 0 preset_switch
+SP7x14qb xmacro.xarray.xr7.xc14.qb vdd preset 0 preset_switch
+SP7x15q xmacro.xarray.xr7.xc15.q 0 preset 0 preset_switch
+SP7x15qb xmacro.xarray.xr7.xc15.qb vdd preset 0 preset_switch
+SP8x0q xmacro.xarray.xr8.xc0.q 0 preset 0 preset_switch
+SP8x0qb xmacro.xarray.xr8.xc0.qb vdd preset 0 preset_switch
+SP8x1q xmacro.xarray.xr8.xc1.q 0 preset 0 preset_switch
+SP8x1qb xmacro.xarray.xr8.xc1.qb vdd preset 0 preset_switch
+SP8x2q xmacro.xarray.xr8.xc2.q 0 preset 0 preset_switch
+SP8x2qb xmacro.xarray.xr8.xc2.qb vdd preset 0 preset_switch
+SP8x3q xmacro.xarray.xr8.xc3.q 0 preset 0 preset_switch
+SP8x3qb xmacro.xarray.xr8.xc3.qb vdd preset 0 preset_switch
+SP8x4q xmacro.xarray.xr8.xc4.q 0 preset 0 preset_switch
+SP8x4qb xmacro.xarray.xr8.xc4.qb vdd preset 0 preset_switch
+SP8x5q xmacro.xarray.xr8.xc5.q 0 preset 0 preset_switch
+SP8x5qb xmacro.xarray.xr8.xc5.qb vdd preset 0 preset_switch
+SP8x6q xmacro.xarray.xr8.xc6.q 0 preset 0 preset_switch
+SP8x6qb xmacro.xarray.xr8.xc6.qb vdd preset 0 preset_switch
+SP8x7q xmacro.xarray.xr8.xc7.q 0 preset 0 preset_switch
+SP8x7qb xmacro.xarray.xr8.xc7.qb vdd preset 0 preset_switch
+SP8x8q xmacro.xarray.xr8.xc8.q 0 preset 0 preset_switch
+SP8x8qb xmacro.xarray.xr8.xc8.qb vdd preset 0 preset_switch
+SP8x9q xmacro.xarray.xr8.xc9.q 0 preset 0 preset_switch
+SP8x9qb xmacro.xarray.xr8.xc9.qb vdd preset 0 preset_switch
+SP8x10q xmacro.xarray.xr8.xc10.q 0 preset 0 preset_switch
+SP8x10qb xmacro.xarray.xr8.xc10.qb vdd preset 0 preset_switch
+SP8x11q xmacro.xarray.xr8.xc11.q 0 preset 0 preset_switch
+SP8x11qb xmacro.xarray.xr8.xc11.qb vdd preset 0 preset_switch
+SP8x12q xmacro.xarray.xr8.xc12.q 0 preset 0 preset_switch
+SP8x12qb xmacro.xarray.xr8.xc12.qb vdd preset 0 preset_switch
+SP8x13q xmacro.xarray.xr8.xc13.q 0 preset 0 preset_switch
+SP8x13qb xmacro.xarray.xr8.xc13.qb vdd preset 0 preset_switch
+SP8x14q xmacro.xarray.xr8.xc14.q 0 preset 0 preset_switch
+SP8x14qb xmacro.xarray.xr8.xc14.qb vdd preset 0 preset_switch
+SP8x15q xmacro.xarray.xr8.xc15.q 0 preset 0 preset_switch
+SP8x15qb xmacro.xarray.xr8.xc15.qb vdd preset 0 preset_switch
+SP9x0q xmacro.xarray.xr9.xc0.q 0 preset 0 preset_switch
+SP9x0qb xmacro.xarray.xr9.xc0.qb vdd preset 0 preset_switch
+SP9x1q xmacro.xarray.xr9.xc1.q 0 preset 0 preset_switch
+SP9x1qb xmacro.xarray.xr9.xc1.qb vdd preset 0 preset_switch
+SP9x2q xmacro.xarray.xr9.xc2.q 0 preset 0 preset_switch
+SP9x2qb xmacro.xarray.xr9.xc2.qb vdd preset 0 preset_switch
+SP9x3q xmacro.xarray.xr9.xc3.q 0 preset 0 preset_switch
+SP9x3qb xmacro.xarray.xr9.xc3.qb vdd preset 0 preset_switch
+SP9x4q xmacro.xarray.xr9.xc4.q 0 preset 0 preset_switch
+SP9x4qb xmacro.xarray.xr9.xc4.qb vdd preset 0 preset_switch
+SP9x5q xmacro.xarray.xr9.xc5.q 0 preset 0 preset_switch
+SP9x5qb xmacro.xarray.xr9.xc5.qb vdd preset 0 preset_switch
+SP9x6q xmacro.xarray.xr9.xc6.q 0 preset 0 preset_switch
+SP9x6qb xmacro.xarray.xr9.xc6.qb vdd preset 0 preset_switch
+SP9x7q xmacro.xarray.xr9.xc7.q 0 preset 0 preset_switch
+SP9x7qb xmacro.xarray.xr9.xc7.qb vdd preset 0 preset_switch
+SP9x8q xmacro.xarray.xr9.xc8.q 0 preset 0 preset_switch
+SP9x8qb xmacro.xarray.xr9.xc8.qb vdd preset 0 preset_switch
+SP9x9q xmacro.xarray.xr9.xc9.q 0 preset 0 preset_switch
+SP9x9qb xmacro.xarray.xr9.xc9.qb vdd preset 0 preset_switch
+SP9x10q xmacro.xarray.xr9.xc10.q 0 preset 0 preset_switch
+SP9x10qb xmacro.xarray.xr9.xc10.qb vdd preset 0 preset_switch
+SP9x11q xmacro.xarray.xr9.xc11.q 0 preset 0 preset_switch
+SP9x11qb xmacro.xarray.xr9.xc11.qb vdd preset 0 preset_switch
+SP9x12q xmacro.xarray.xr9.xc12.q 0 preset 0 preset_switch
+SP9x12qb xmacro.xarray.xr9.xc12.qb vdd preset 0 preset_switch
+SP9x13q xmacro.xarray.xr9.xc13.q 0 preset 0 preset_switch
+SP9x13qb xmacro.xarray.xr9.xc13.qb vdd preset 0 preset_switch
+SP9x14q xmacro.xarray.xr9.xc14.q 0 preset 0 preset_switch
+SP9x14qb xmacro.xarray.xr9.xc14.qb vdd preset 0 preset_switch
+SP9x15q xmacro.xarray.xr9.xc15.q 0 preset 0 preset_switch
+SP9x15qb xmacro.xarray.xr9.xc15.qb vdd preset 0 preset_switch
+SP10x0q xmacro.xarray.xr10.xc0.q 0 preset 0 preset_switch
+SP10x0qb xmacro.xarray.xr10.xc0.qb vdd preset 0 preset_switch
+SP10x1q xmacro.xarray.xr10.xc1.q 0 preset 0 preset_switch
+SP10x1qb xmacro.xarray.xr10.xc1.qb vdd preset 0 preset_switch
+SP10x2q xmacro.xarray.xr10.xc2.q 0 preset 0 preset_switch
+SP10x2qb xmacro.xarray.xr10.xc2.qb vdd preset 0 preset_switch
+SP10x3q xmacro.xarray.xr10.xc3.q 0 preset 0 preset_switch
+SP10x3qb xmacro.xarray.xr10.xc3.qb vdd preset 0 preset_switch
+SP10x4q xmacro.xarray.xr10.xc4.q 0 preset 0 preset_switch
+SP10x4qb xmacro.xarray.xr10.xc4.qb vdd preset 0 preset_switch
+SP10x5q xmacro.xarray.xr10.xc5.q 0 preset 0 preset_switch
+SP10x5qb xmacro.xarray.xr10.xc5.qb vdd preset 0 preset_switch
+SP10x6q xmacro.xarray.xr10.xc6.q 0 preset 0 preset_switch
+SP10x6qb xmacro.xarray.xr10.xc6.qb vdd preset 0 preset_switch
+SP10x7q xmacro.xarray.xr10.xc7.q 0 preset 0 preset_switch
+SP10x7qb xmacro.xarray.xr10.xc7.qb vdd preset 0 preset_switch
+SP10x8q xmacro.xarray.xr10.xc8.q 0 preset 0 preset_switch
+SP10x8qb xmacro.xarray.xr10.xc8.qb vdd preset 0 preset_switch
+SP10x9q xmacro.xarray.xr10.xc9.q 0 preset 0 preset_switch
+SP10x9qb xmacro.xarray.xr10.xc9.qb vdd preset 0 preset_switch
+SP10x10q xmacro.xarray.xr10.xc10.q 0 preset 0 preset_switch
+SP10x10qb xmacro.xarray.xr10.xc10.qb vdd preset 0 preset_switch
+SP10x11q xmacro.xarray.xr10.xc11.q 0 preset 0 preset_switch
+SP10x11qb xmacro.xarray.xr10.xc11.qb vdd preset 0 preset_switch
+SP10x12q xmacro.xarray.xr10.xc12.q 0 preset 0 preset_switch
+SP10x12qb xmacro.xarray.xr10.xc12.qb vdd preset 0 preset_switch
+SP10x13q xmacro.xarray.xr10.xc13.q 0 preset 0 preset_switch
+SP10x13qb xmacro.xarray.xr10.xc13.qb vdd preset 0 preset_switch
+SP10x14q xmacro.xarray.xr10.xc14.q 0 preset 0 preset_switch
+SP10x14qb xmacro.xarray.xr10.xc14.qb vdd preset 0 preset_switch
+SP10x15q xmacro.xarray.xr10.xc15.q 0 preset 0 preset_switch
+SP10x15qb xmacro.xarray.xr10.xc15.qb vdd preset 0 preset_switch
+SP11x0q xmacro.xarray.xr11.xc0.q 0 preset 0 preset_switch
+SP11x0qb xmacro.xarray.xr11.xc0.qb vdd preset 0 preset_switch
+SP11x1q xmacro.xarray.xr11.xc1.q 0 preset 0 preset_switch
+SP11x1qb xmacro.xarray.xr11.xc1.qb vdd preset 0 preset_switch
+SP11x2q xmacro.xarray.xr11.xc2.q 0 preset 0 preset_switch
+SP11x2qb xmacro.xarray.xr11.xc2.qb vdd preset 0 preset_switch
+SP11x3q xmacro.xarray.xr11.xc3.q 0 preset 0 preset_switch
+SP11x3qb xmacro.xarray.xr11.xc3.qb vdd preset 0 preset_switch
+SP11x4q xmacro.xarray.xr11.xc4.q 0 preset 0 preset_switch
+SP11x4qb xmacro.xarray.xr11.xc4.qb vdd preset 0 preset_switch
+SP11x5q xmacro.xarray.xr11.xc5.q 0 preset 0 preset_switch
+SP11x5qb xmacro.xarray.xr11.xc5.qb vdd preset 0 preset_switch
+SP11x6q xmacro.xarray.xr11.xc6.q 0 preset 0 preset_switch
+SP11x6qb xmacro.xarray.xr11.xc6.qb vdd preset 0 preset_switch
+SP11x7q xmacro.xarray.xr11.xc7.q 0 preset 0 preset_switch
+SP11x7qb xmacro.xarray.xr11.xc7.qb vdd preset 0 preset_switch
+SP11x8q xmacro.xarray.xr11.xc8.q 0 preset 0 preset_switch
+SP11x8qb xmacro.xarray.xr11.xc8.qb vdd preset 0 preset_switch
+SP11x9q xmacro.xarray.xr11.xc9.q 0 preset 0 preset_switch
+SP11x9qb xmacro.xarray.xr11.xc9.qb vdd preset 0 preset_switch
+SP11x10q xmacro.xarray.xr11.xc10.q 0 preset 0 preset_switch
+SP11x10qb xmacro.xarray.xr11.xc10.qb vdd preset 0 preset_switch
+SP11x11q xmacro.xarray.xr11.xc11.q 0 preset 0 preset_switch
+SP11x11qb xmacro.xarray.xr11.xc11.qb vdd preset 0 preset_switch
+SP11x12q xmacro.xarray.xr11.xc12.q 0 preset 0 preset_switch
+SP11x12qb xmacro.xarray.xr11.xc12.qb vdd preset 0 preset_switch
+SP11x13q xmacro.xarray.xr11.xc13.q 0 preset 0 preset_switch
+SP11x13qb xmacro.xarray.xr11.xc13.qb vdd preset 0 preset_switch
+SP11x14q xmacro.xarray.xr11.xc14.q 0 preset 0 preset_switch
+SP11x14qb xmacro.xarray.xr11.xc14.qb vdd preset 0 preset_switch
+SP11x15q xmacro.xarray.xr11.xc15.q 0 preset 0 preset_switch
+SP11x15qb xmacro.xarray.xr11.xc15.qb vdd preset 0 preset_switch
+SP12x0q xmacro.xarray.xr12.xc0.q 0 preset 0 preset_switch
+SP12x0qb xmacro.xarray.xr12.xc0.qb vdd preset 0 preset_switch
+SP12x1q xmacro.xarray.xr12.xc1.q 0 preset 0 preset_switch
+SP12x1qb xmacro.xarray.xr12.xc1.qb vdd preset 0 preset_switch
+SP12x2q xmacro.xarray.xr12.xc2.q 0 preset 0 preset_switch
+SP12x2qb xmacro.xarray.xr12.xc2.qb vdd preset 0 preset_switch
+SP12x3q xmacro.xarray.xr12.xc3.q 0 preset 0 preset_switch
+SP12x3qb xmacro.xarray.xr12.xc3.qb vdd preset 0 preset_switch
+SP12x4q xmacro.xarray.xr12.xc4.q 0 preset 0 preset_switch
+SP12x4qb xmacro.xarray.xr12.xc4.qb vdd preset 0 preset_switch
+SP12x5q xmacro.xarray.xr12.xc5.q 0 preset 0 preset_switch
+SP12x5qb xmacro.xarray.xr12.xc5.qb vdd preset 0 preset_switch
+SP12x6q xmacro.xarray.xr12.xc6.q 0 preset 0 preset_switch
+SP12x6qb xmacro.xarray.xr12.xc6.qb vdd preset 0 preset_switch
+SP12x7q xmacro.xarray.xr12.xc7.q 0 preset 0 preset_switch
+SP12x7qb xmacro.xarray.xr12.xc7.qb vdd preset 0 preset_switch
+SP12x8q xmacro.xarray.xr12.xc8.q 0 preset 0 preset_switch
+SP12x8qb xmacro.xarray.xr12.xc8.qb vdd preset 0 preset_switch
+SP12x9q xmacro.xarray.xr12.xc9.q 0 preset 0 preset_switch
+SP12x9qb xmacro.xarray.xr12.xc9.qb vdd preset 0 preset_switch
+SP12x10q xmacro.xarray.xr12.xc10.q 0 preset 0 preset_switch
+SP12x10qb xmacro.xarray.xr12.xc10.qb vdd preset 0 preset_switch
+SP12x11q xmacro.xarray.xr12.xc11.q 0 preset 0 preset_switch
+SP12x11qb xmacro.xarray.xr12.xc11.qb vdd preset 0 preset_switch
+SP12x12q xmacro.xarray.xr12.xc12.q 0 preset 0 preset_switch
+SP12x12qb xmacro.xarray.xr12.xc12.qb vdd preset 0 preset_switch
+SP12x13q xmacro.xarray.xr12.xc13.q 0 preset 0 preset_switch
+SP12x13qb xmacro.xarray.xr12.xc13.qb vdd preset 0 preset_switch
+SP12x14q xmacro.xarray.xr12.xc14.q 0 preset 0 preset_switch
+SP12x14qb xmacro.xarray.xr12.xc14.qb vdd preset 0 preset_switch
+SP12x15q xmacro.xarray.xr12.xc15.q 0 preset 0 preset_switch
+SP12x15qb xmacro.xarray.xr12.xc15.qb vdd preset 0 preset_switch
+SP13x0q xmacro.xarray.xr13.xc0.q 0 preset 0 preset_switch
+SP13x0qb xmacro.xarray.xr13.xc0.qb vdd preset 0 preset_switch
+SP13x1q xmacro.xarray.xr13.xc1.q 0 preset 0 preset_switch
+SP13x1qb xmacro.xarray.xr13.xc1.qb vdd preset 0 preset_switch
+SP13x2q xmacro.xarray.xr13.xc2.q 0 preset 0 preset_switch
+SP13x2qb xmacro.xarray.xr13.xc2.qb vdd preset 0 preset_switch
+SP13x3q xmacro.xarray.xr13.xc3.q 0 preset 0 preset_switch
+SP13x3qb xmacro.xarray.xr13.xc3.qb vdd preset 0 preset_switch
+SP13x4q xmacro.xarray.xr13.xc4.q 0 preset 0 preset_switch
+SP13x4qb xmacro.xarray.xr13.xc4.qb vdd preset 0 preset_switch
+SP13x5q xmacro.xarray.xr13.xc5.q 0 preset 0 preset_switch
+SP13x5qb xmacro.xarray.xr13.xc5.qb vdd preset 0 preset_switch
+SP13x6q xmacro.xarray.xr13.xc6.q 0 preset 0 preset_switch
+SP13x6qb xmacro.xarray.xr13.xc6.qb vdd preset 0 preset_switch
+SP13x7q xmacro.xarray.xr13.xc7.q 0 preset 0 preset_switch
+SP13x7qb xmacro.xarray.xr13.xc7.qb vdd preset 0 preset_switch
+SP13x8q xmacro.xarray.xr13.xc8.q 0 preset 0 preset_switch
+SP13x8qb xmacro.xarray.xr13.xc8.qb vdd preset 0 preset_switch
+SP13x9q xmacro.xarray.xr13.xc9.q 0 preset 0 preset_switch
+SP13x9qb xmacro.xarray.xr13.xc9.qb vdd preset 0 preset_switch
+SP13x10q xmacro.xarray.xr13.xc10.q 0 preset 0 preset_switch
+SP13x10qb xmacro.xarray.xr13.xc10.qb vdd preset 0 preset_switch
+SP13x11q xmacro.xarray.xr13.xc11.q 0 preset 0 preset_switch
+SP13x11qb xmacro.xarray.xr13.xc11.qb vdd preset 0 preset_switch
+SP13x12q xmacro.xarray.xr13.xc12.q 0 preset 0 preset_switch
+SP13x12qb xmacro.xarray.xr13.xc12.qb vdd preset 0 preset_switch
+SP13x13q xmacro.xarray.xr13.xc13.q 0 preset 0 preset_switch
+SP13x13qb xmacro.xarray.xr13.xc13.qb vdd preset 0 preset_switch
+SP13x14q xmacro.xarray.xr13.xc14.q 0 preset 0 preset_switch
+SP13x14qb xmacro.xarray.xr13.xc14.qb vdd preset 0 preset_switch
+SP13x15q xmacro.xarray.xr13.xc15.q 0 preset 0 preset_switch
+SP13x15qb xmacro.xarray.xr13.xc15.qb vdd preset 0 preset_switch
+SP14x0q xmacro.xarray.xr14.xc0.q 0 preset 0 preset_switch
+SP14x0qb xmacro.xarray.xr14.xc0.qb vdd preset 0 preset_switch
+SP14x1q xmacro.xarray.xr14.xc1.q 0 preset 0 preset_switch
+SP14x1qb xmacro.xarray.xr14.xc1.qb vdd preset 0 preset_switch
+SP14x2q xmacro.xarray.xr14.xc2.q 0 preset 0 preset_switch
+SP14x2qb xmacro.xarray.xr14.xc2.qb vdd preset 0 preset_switch
+SP14x3q xmacro.xarray.xr14.xc3.q 0 preset 0 preset_switch
+SP14x3qb xmacro.xarray.xr14.xc3.qb vdd preset 0 preset_switch
+SP14x4q xmacro.xarray.xr14.xc4.q 0 preset 0 preset_switch
+SP14x4qb xmacro.xarray.xr14.xc4.qb vdd preset 0 preset_switch
+SP14x5q xmacro.xarray.xr14.xc5.q 0 preset 0 preset_switch
+SP14x5qb xmacro.xarray.xr14.xc5.qb vdd preset 0 preset_switch
+SP14x6q xmacro.xarray.xr14.xc6.q 0 preset 0 preset_switch
+SP14x6qb xmacro.xarray.xr14.xc6.qb vdd preset 0 preset_switch
+SP14x7q xmacro.xarray.xr14.xc7.q 0 preset 0 preset_switch
+SP14x7qb xmacro.xarray.xr14.xc7.qb vdd preset 0 preset_switch
+SP14x8q xmacro.xarray.xr14.xc8.q 0 preset 0 preset_switch
+SP14x8qb xmacro.xarray.xr14.xc8.qb vdd preset 0 preset_switch
+SP14x9q xmacro.xarray.xr14.xc9.q 0 preset 0 preset_switch
+SP14x9qb xmacro.xarray.xr14.xc9.qb vdd preset 0 preset_switch
+SP14x10q xmacro.xarray.xr14.xc10.q 0 preset 0 preset_switch
+SP14x10qb xmacro.xarray.xr14.xc10.qb vdd preset 0 preset_switch
+SP14x11q xmacro.xarray.xr14.xc11.q 0 preset 0 preset_switch
+SP14x11qb xmacro.xarray.xr14.xc11.qb vdd preset 0 preset_switch
+SP14x12q xmacro.xarray.xr14.xc12.q 0 preset 0 preset_switch
+SP14x12qb xmacro.xarray.xr14.xc12.qb vdd preset 0 preset_switch
+SP14x13q xmacro.xarray.xr14.xc13.q 0 preset 0 preset_switch
+SP14x13qb xmacro.xarray.xr14.xc13.qb vdd preset 0 preset_switch
+SP14x14q xmacro.xarray.xr14.xc14.q 0 preset 0 preset_switch
+SP14x14qb xmacro.xarray.xr14.xc14.qb vdd preset 0 preset_switch
+SP14x15q xmacro.xarray.xr14.xc15.q 0 preset 0 preset_switch
+SP14x15qb xmacro.xarray.xr14.xc15.qb vdd preset 0 preset_switch
+SP15x0q xmacro.xarray.xr15.xc0.q 0 preset 0 preset_switch
+SP15x0qb xmacro.xarray.xr15.xc0.qb vdd preset 0 preset_switch
+SP15x1q xmacro.xarray.xr15.xc1.q 0 preset 0 preset_switch
+SP15x1qb xmacro.xarray.xr15.xc1.qb vdd preset 0 preset_switch
+SP15x2q xmacro.xarray.xr15.xc2.q 0 preset 0 preset_switch
+SP15x2qb xmacro.xarray.xr15.xc2.qb vdd preset 0 preset_switch
+SP15x3q xmacro.xarray.xr15.xc3.q 0 preset 0 preset_switch
+SP15x3qb xmacro.xarray.xr15.xc3.qb vdd preset 0 preset_switch
+SP15x4q xmacro.xarray.xr15.xc4.q 0 preset 0 preset_switch
+SP15x4qb xmacro.xarray.xr15.xc4.qb vdd preset 0 preset_switch
+SP15x5q xmacro.xarray.xr15.xc5.q 0 preset 0 preset_switch
+SP15x5qb xmacro.xarray.xr15.xc5.qb vdd preset 0 preset_switch
+SP15x6q xmacro.xarray.xr15.xc6.q 0 preset 0 preset_switch
+SP15x6qb xmacro.xarray.xr15.xc6.qb vdd preset 0 preset_switch
+SP15x7q xmacro.xarray.xr15.xc7.q 0 preset 0 preset_switch
+SP15x7qb xmacro.xarray.xr15.xc7.qb vdd preset 0 preset_switch
+SP15x8q xmacro.xarray.xr15.xc8.q 0 preset 0 preset_switch
+SP15x8qb xmacro.xarray.xr15.xc8.qb vdd preset 0 preset_switch
+SP15x9q xmacro.xarray.xr15.xc9.q 0 preset 0 preset_switch
+SP15x9qb xmacro.xarray.xr15.xc9.qb vdd preset 0 preset_switch
+SP15x10q xmacro.xarray.xr15.xc10.q 0 preset 0 preset_switch
+SP15x10qb xmacro.xarray.xr15.xc10.qb vdd preset 0 preset_switch
+SP15x11q xmacro.xarray.xr15.xc11.q 0 preset 0 preset_switch
+SP15x11qb xmacro.xarray.xr15.xc11.qb vdd preset 0 preset_switch
+SP15x12q xmacro.xarray.xr15.xc12.q 0 preset 0 preset_switch
+SP15x12qb xmacro.xarray.xr15.xc12.qb vdd preset 0 preset_switch
+SP15x13q xmacro.xarray.xr15.xc13.q 0 preset 0 preset_switch
+SP15x13qb xmacro.xarray.xr15.xc13.qb vdd preset 0 preset_switch
+SP15x14q xmacro.xarray.xr15.xc14.q 0 preset 0 preset_switch
+SP15x14qb xmacro.xarray.xr15.xc14.qb vdd preset 0 preset_switch
+SP15x15q xmacro.xarray.xr15.xc15.q 0 preset 0 preset_switch
+SP15x15qb xmacro.xarray.xr15.xc15.qb vdd preset 0 preset_switch
+SPQ0 xmacro.xctrl.ql0 0 preset 0 preset_switch
+SPQ1 xmacro.xctrl.ql1 0 preset 0 preset_switch
+SPQ2 xmacro.xctrl.ql2 0 preset 0 preset_switch
+SPQ3 xmacro.xctrl.ql3 0 preset 0 preset_switch
 
 * writes 1010 to address 63 and 0101 to address 0, reads 0 then 63; then again with the data swapped
 VA0 a0_src 0 PWL(0 {vdd} 50n {vdd} 50.1n 0 90n 0 90.1n {vdd} 130n {vdd} 130.1n 0 170n 0 170.1n {vdd})

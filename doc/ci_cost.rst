@@ -177,6 +177,61 @@ under Gear and 94.9 mV in the reference run (reltol 1e-4, 0.5 ns step): it under
 well's peak by 5.5 mV, which at ff_hot, where it gave 95.6 and 96.0 mV, would hide a miss of
 the 100 mV limit. Gear therefore stays.
 
+The cells and the output latches started from ``.ic`` values, and the transient's operating
+point with those 516 nodes held needed dynamic gmin stepping and took about 100 s of each run at
+tt: on a copy of the ten-cycle deck's run deck under signoff's start-up file, the operating
+point alone took 111 s, and each of its Newton iterations about 0.25 s against 0.016 s in the
+same deck's operating point without ``.ic``. Neither ``.nodeset`` (49 s), the sparse solver
+(101 s), a plain ``op`` before the transient, source stepping in place of gmin stepping (155 s)
+nor numbers in place of ``{vdd}`` removed it. The decks now hold the same nodes at their rails
+through switches (1 kohm on, opened at 1 ns, long before the first clock at 40 ns), and the
+operating point takes 3.5 s. ``signoff sim`` of the ten-cycle deck, one run a corner, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - start
+     - corner
+     - s
+     - errors
+     - pwell_bounce_mv
+     - nwell_bounce_mv
+     - supply_current_ua
+   * - .ic
+     - tt
+     - 198
+     - 0
+     - 54.5062
+     - 17.957
+     - 101.5986
+   * - switches
+     - tt
+     - 107
+     - 0
+     - 54.5062
+     - 17.957
+     - 101.5987
+   * - .ic
+     - ff_hot
+     - 
+     - 0
+     - 60.6954
+     - 16.766
+     - 120.7782
+   * - switches
+     - ff_hot
+     - 98
+     - 0
+     - 60.6953
+     - 16.766
+     - 120.7782
+
+The tap figures agreed to 0.1 uV as well. The access deck with the switches gave read_access_ns
+1.7738 at tt and 3.0268 at ss_cold (3.03 in the last CI run) in 90 s and 100 s, two runs at
+once. The hit bench holds its 32 real cells the same way; ``signoff sim signoff/grey-well.toml
+hit --corner tt`` printed every figure to the last digit as with ``.ic``, in 525 s against 558 s
+with ``.ic`` (both beside six other runs).
+
 Access
 ------
 

@@ -72,11 +72,16 @@ def deck(header, netlist):
         "IHP xs.xr8.xc1.q xs.s4pwa0 PULSE(0 {ap} 30n 1n 1n 49n 1)",
         "IHN xs.s4nwa0 xs.xr8.xc1.qb PULSE(0 {an} 30n 1n 1n 49n 1)",
         "",
-        "* every real bitcell starts from a stored value, because the operating point of a cell is metastable",
+        "* every real bitcell starts from a stored value, because the operating point of a cell is metastable;",
+        "* switches hold its nodes through the operating point and open at 1 ns, since an .ic on them made",
+        "* each Newton iteration of the operating point many times slower",
+        "VPRESET preset 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
+        ".model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12",
     ]
     for row, column in CELLS:
         one = (row, column) == (8, 1) or (row + column) % 2
-        lines.append(f".ic v(xs.xr{row}.xc{column}.q)={{{int(one)}*vdd}} v(xs.xr{row}.xc{column}.qb)={{{1 - int(one)}*vdd}}")
+        for node, high in (("q", one), ("qb", not one)):
+            lines.append(f"SP{row}x{column}{node} xs.xr{row}.xc{column}.{node} {'vdd' if high else '0'} preset 0 preset_switch")
     return "\n".join(lines)
 
 
