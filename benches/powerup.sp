@@ -41,7 +41,7 @@ IHIT vss pwtap pwl(0 0 42u 0 42.001u 60u 42.05u 60u 42.051u 0)
 
 .control
 save v(flag) v(alarm) v(x1.xbbics.outa) v(x1.xbbics.outb) v(vdd)
-tran 5n 47u
+tran 5n 47u 0 50n
 meas tran flag_ramp_fast find v(flag) at=40u
 meas tran alarm_ramp_fast find v(alarm) at=40u
 let latch = v(x1.xbbics.outa) - v(x1.xbbics.outb)

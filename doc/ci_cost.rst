@@ -41,6 +41,13 @@ the step (design notes, "Revision B: one power-up sample in alarm at ff_hot"). T
 sets reltol 1e-5, which takes the release in sub-nanosecond steps. On 30 ff_hot samples, one
 thread each, the runs took 257 s in all against 236 s before, 9 % more.
 
+The first transient (the 1 us ramp, the hit and the reset, 47 us) stepped at up to 5 ns
+throughout. It now steps at up to 50 ns, while the pulses' breakpoints and the tolerance still
+resolve the edges. ``signoff sim`` of a copy of the deck with the 50 ns step, 30 samples at tt and
+at ff_hot (schematic), gave every printed figure within 1 uV of the same samples of the 5 ns deck
+(latch_ramp_fast, latch_ramp_slow, flag_hit, alarm_reset), no sample in alarm, and took 197 s and
+187 s for the 30 samples against 297 s and 257 s (three runs at once against two).
+
 Pattern
 -------
 
