@@ -266,6 +266,15 @@ start-up file, the read SNM moved from 354.172 to 354.166 mV and the run from 10
 a worst of 256.08 mV at sample 29, as in the last CI run, in 3 minutes 21 seconds for the 30
 samples (6.7 s a sample against 12.8 s in that run, schematic).
 
+The hit bench's bisections behind the rows (upset thresholds, and the detection threshold at
+the held code) now run until their bracket is 3 % wide, eight steps for the brackets in use,
+against six steps (6.7 % and up to 9 %) before; the detection threshold at the untrimmed code 8,
+printed for the datasheet, keeps six. At fs_hot this took 77 trials against 65 and moved the
+p-well flag delay from 18.16 to 18.60 ns, since the upset threshold it is measured at came down
+from 35.13 to 34.00 uA (``signoff sim signoff/grey-well.toml hit --corner fs_hot``, schematic).
+A maximum step of 1 ns in place of 0.5 ns was also tried there: it gave the same figures within
+0.05 ns and took 398 s against 396 s in the last CI run, so the step stays.
+
 Last CI run
 -----------
 

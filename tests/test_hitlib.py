@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
-from hitlib import BoundError, bisect, charge, crossing, first_code, trim_bits, value_at, window_max  # noqa: E402
+from hitlib import BoundError, bisect, charge, crossing, first_code, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
 
 
 def ramp():
@@ -61,6 +61,21 @@ def test_bisect_finds_a_known_threshold():
     assert quiet < 37e-6 <= active
     assert active == pytest.approx(37e-6, rel=0.02)
     assert calls[:2] == [1e-6, 400e-6]
+
+
+def test_steps_to_resolve_reach_the_resolution():
+    for low, high in ((5e-6, 320e-6), (0.5e-6, 140e-6), (20e-6, 1.28e-3)):
+        steps = steps_to_resolve(low, high, 1.03)
+        assert (high / low) ** (0.5 ** steps) <= 1.03
+        assert (high / low) ** (0.5 ** (steps - 1)) > 1.03
+    assert steps_to_resolve(5e-6, 320e-6, 1.03) == 8
+
+
+def test_steps_to_resolve_refuses_a_bad_bracket():
+    with pytest.raises(ValueError):
+        steps_to_resolve(1e-3, 1e-6, 1.03)
+    with pytest.raises(ValueError):
+        steps_to_resolve(1e-6, 1e-3, 1.0)
 
 
 def test_bisect_checks_both_bounds():

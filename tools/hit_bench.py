@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from hitlib import BoundError, bisect, charge, crossing, first_code, trim_bits, value_at, window_max  # noqa: E402
+from hitlib import BoundError, bisect, charge, crossing, first_code, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
 from ngshared import SimulationError, Spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +16,8 @@ HIT_START, HIT_WIDTH = 30e-9, 50e-9
 # the cell has settled and the well has decayed below the trigger 50 ns after the pulse
 SETTLED = 130e-9
 STEPS = 6
+# the thresholds behind the rows are resolved to 3 %; the untrimmed code 8 is printed at STEPS
+RESOLUTION = 1.03
 
 # brackets of the bisections (A)
 UPSET_RANGE = {"pwell": (5e-6, 320e-6), "nwell": (20e-6, 1.28e-3)}
@@ -132,10 +134,11 @@ class Bench:
                 break
         return first_code(results)
 
-    def threshold(self, well, kind, low, high, read=False):
+    def threshold(self, well, kind, low, high, read=False, steps=None):
         index = 0 if kind == "flag" else 1
+        steps = steps or steps_to_resolve(low, high, RESOLUTION)
         try:
-            return bisect(lambda amplitude: self.hit(well, amplitude, read)[index], low, high, STEPS)[1]
+            return bisect(lambda amplitude: self.hit(well, amplitude, read)[index], low, high, steps)[1]
         except BoundError as error:
             print(f"note: {kind} threshold, {well}{' read' if read else ''}: {error}")
             return math.nan
@@ -210,7 +213,7 @@ def main():
         upset = min(idle, read) if math.isfinite(idle) and math.isfinite(read) else math.nan
         figures[f"upset_{well}_idle_ua"], figures[f"upset_{well}_read_ua"] = idle * 1e6, read * 1e6
         bench.code = 8
-        figures[f"detect_{well}_code8_ua"] = bench.threshold(well, "flag", DETECT_LOW, 2 * high) * 1e6
+        figures[f"detect_{well}_code8_ua"] = bench.threshold(well, "flag", DETECT_LOW, 2 * high, steps=STEPS) * 1e6
         if held is None or not math.isfinite(upset):
             figures |= {f"ratio_{well}": math.nan, f"flag_delay_{well}_ns": math.nan, f"ref_over_upset_{well}": math.nan}
             continue

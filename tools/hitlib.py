@@ -70,6 +70,13 @@ def bisect(trial, low, high, steps):
     return low, high
 
 
+def steps_to_resolve(low, high, resolution):
+    """Bisection steps that narrow a geometric bracket from high / low to resolution or finer."""
+    if not 0 < low < high or not resolution > 1:
+        raise ValueError("steps_to_resolve needs 0 < low < high and a resolution above 1")
+    return max(1, math.ceil(math.log2(math.log(high / low) / math.log(resolution))))
+
+
 def first_code(results):
     """The first code, in the order tried, whose reference pulses flagged on both wells; None if there is none.
 
