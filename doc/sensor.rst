@@ -101,8 +101,11 @@ res_high_po units (0.35 um / 1.6 um, about 2.5 kohm): a base of 12 units and bin
 off the p-well and tracks the injector's poly over process.
 
 MN2 is four MNR units (16 um / 1 um lvt) on the p-well tap and pulls OUTA low. At rest it carries
-about 1/30 of the hold current, which a 9 um / 4 um lvt pmos mirror of MPR (nine I_R) sources into
-OUTA. MN2 flips the latch when its current passes the hold, that is when the p-well has risen
+about 1/30 of the hold current, which a 3.8 um / 2 um lvt pmos mirror of MPR (nominally nine I_R,
+about 6.5 I_R in the operating point) sources into OUTA. The hold pmos is 2 um long because at
+rest it sits in triode, where its drain takes half of the channel charge: a 9 um / 4 um device
+loads OUTA with about 60 fF over the first 0.1 V of its fall. MN2 flips the latch when its
+current passes the hold, that is when the p-well has risen
 n (kT/q) ln(I_hold W_R / (I_R W_2)) plus its drain-induced offset above PWREF: about 0.1 V at
 -40 C and 0.15 V at 85 C. The drain of MN2 sits near VDD and that of MNR at PWREF, which makes MN2
 rest at about 1.7 times its share of I_R at 1 um length (0.15 um would give about six times).
@@ -124,8 +127,10 @@ Latch, reset and outputs
 OUTA and OUTB carry only the trigger drains, the hold mirrors, the reset devices and the
 minimum-size feedback pair. The feedback is lvt and 0.5 um long (MNA 0.42 um, MPB 2 um wide), so
 regeneration starts after about 0.4 V of swing. MP3 and MN3 force the latch to no alarm while RST
-or POR is high (sky130_fd_sc_hd nor2 and inverter). FLAG is OUTA through an inverter and ALARM is
-an or2 of FLAG and ALARM_IN.
+or POR is high (sky130_fd_sc_hd nor2 and inverter). FLAG is OUTA through an inverter of an lvt
+pmos (1.5 um / 0.35 um) and a minimum nfet, which switches at 49 to 65 % of VDD over the corners.
+The kit's inv_1 has an hvt pmos and switches at 0.61 V at sf and -40 C, where OUTA reaches that
+level only at the end of the regeneration. ALARM is an or2 of FLAG and ALARM_IN.
 
 Power-up hold
 -------------
@@ -146,9 +151,9 @@ ratio of six is near the ratio of the two wells' upset thresholds at tt.
 Figures
 -------
 
-The figures are from the schematic, in the clean-clone signoff run of ``.ci/run`` at commit
-0998af3 (hit bench, one run a corner; sensor bench, worst of 150 samples over the five corners).
-The earlier ``signoff sim`` runs of the same netlists gave the same hit figures.
+The figures are from the schematic. The hit figures come from ``signoff sim signoff/grey-well.toml
+hit --corner C -j 1``, one run a corner, and the sensor figures from ``signoff sim
+signoff/grey-well.toml sensor --corner C --samples 30``, the worst of 30 samples at each corner.
 
 .. list-table:: hit bench, one run a corner
    :header-rows: 1
@@ -165,42 +170,42 @@ The earlier ``signoff sim`` runs of the same netlists gave the same hit figures.
      - 13
      - 1.06
      - 61.8, 10.4
-     - 0.134
-     - 8.9
+     - 0.124
+     - 8.5
      - 0.128
-     - 3.8
+     - 3.6
    * - ss_cold
      - 14
      - 1.20
      - 72.1, 9.6
      - 0.226
-     - 15.1
+     - 14.2
      - 0.134
-     - 6.7
+     - 6.2
    * - ff_hot
      - 11
      - 0.91
      - 37.2, 11.3
-     - 0.142
-     - 7.5
-     - 0.194
-     - 3.2
+     - 0.130
+     - 6.8
+     - 0.174
+     - 3.0
    * - sf_cold
      - 14
      - 0.87
      - 65.5, 10.4
      - 0.267
-     - 15.0
+     - 14.4
      - 0.102
-     - 4.9
+     - 4.7
    * - fs_hot
      - 11
      - 1.22
      - 26.4, 10.5
      - 0.365
-     - 18.2
+     - 16.5
      - 0.145
-     - 4.0
+     - 3.7
 
 R_leg is read at 1 kHz as the voltage across the legs per ampere into PWTAP, so at 85 C it
 includes the array junctions that the pre-biased well forward-biases (26 kohm at fs_hot against
@@ -216,15 +221,15 @@ corners: the tap share at the detection threshold is 0.29 at fs_hot and 0.43 at 
      - range
    * - p-well trip margin, slow ramp, code 15
      - 92.2 mV (ss_cold)
-     - 92.2 to 154.1 mV
+     - 92.2 to 155.1 mV
    * - n-well drop at the trip, slow ramp, code 15
-     - 379 mV (tt) and 675 mV (sf_cold)
-     - 230 to 675 mV
+     - 377 mV (tt) and 674 mV (sf_cold)
+     - 227 to 674 mV
    * - PWREF
      - 381 mV (ss_cold)
      - 202 to 381 mV
    * - p-side hold over rest, 85 C and 105 C
-     - 23.9 and 23.5 (ff_hot)
+     - 26.7 and 26.3 (ff_hot)
      -
    * - n-side hold over rest, 85 C and 105 C
      - 31.4 and 23.4 (fs_hot)
@@ -234,8 +239,14 @@ Open items
 ----------
 
 * The read upset threshold of the p-well is 12.4 uA at sf_cold and 17.2 uA at ss_cold; the cell
-  has not been hardened. The sensor rows hold 25 % margin at sf_cold, and at ss_cold all but the
-  p-well flag delay (15.1 ns against 20 ns, 24.6 %).
+  has not been hardened. Every hit row at ss_cold and sf_cold holds 25 % margin without it (p-well
+  flag delay 14.2 and 14.4 ns against 20 ns).
+* The hit bench fires its pulse 20 ns after the reset, while HOLDP is still about 4 mV (ss_cold)
+  to 9 mV (fs_hot) above its settled level, so the hold is weaker than at rest and the p-well
+  flag delays read short by 0.3 to 0.4 ns (14.5 ns at ss_cold, 14.9 ns at sf_cold and 17.1 ns
+  at fs_hot with the pulse 400 ns after the reset).
+* The sensor bench takes the p-side hold as nine I_R, while the hold pmos gives about 6.5 I_R
+  against MPR in the operating point, so its p-side hold over rest reads high by about 1.4.
 * C_pw at the held code at ss_cold is about 1.2 pF against the 1.14 pF budget, and the tap share
   at 85 C is below the 0.9 budget.
 * The sensor is not drawn yet, so every figure is from the schematic with estimated loads.

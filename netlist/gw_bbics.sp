@@ -66,7 +66,7 @@ XMP2C OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 XMP2D OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold currents; outa high and outb low is no alarm
-XMPH OUTA HOLDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=1.305 as=2.61 pd=5.08 ps=13.58 $ nine i_r against four mnr units; the 4 um mirror sets the trip margin between 0.09 v at -40 c and 0.16 v at 85 c
+XMPH OUTA HOLDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 ad=0.551 as=1.102 pd=2.48 ps=4.96 $ nominally nine i_r against four mnr units, for a trip margin of 0.09 v at -40 c to 0.16 v at 85 c; 2 um long, because the drain's share of a longer channel, in triode at rest, slows the first 0.1 v of outa
 XMNH OUTB HOLDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one master unit, the floor that keeps the n side fast at ss and -40 c
 XMNHR0 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four replica units, as many as mp2 has
 XMNHR1 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -86,6 +86,8 @@ XMP3 OUTA RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMN3 OUTB RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs
-XFL OUTA VSS VSS VDD VDD FLAG sky130_fd_sc_hd__inv_1
+* lvt pmos in the flag inverter: the kit inverter's hvt pmos switches only once outa is below 0.6 to 0.7 v at -40 c
+XFLP FLAG OUTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFLN FLAG OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAL FLAG ALARM_IN VSS VSS VDD VDD ALARM sky130_fd_sc_hd__or2_1
 .ends gw_bbics
