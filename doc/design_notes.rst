@@ -392,3 +392,38 @@ res_high_po_0p69, with their own contact resistance, sheet value and temperature
 which LVS accepts as the schematic's res_high_po. The trip margin is the same to 0.1 mV at tt and
 ss_cold with either model (schematic runs), but the leg resistance and the injector current will
 move, so the hit bench must be rerun once it simulates the drawn blocks.
+
+Revision B: the p-well flag waited on the sense node and on the flag inverter
+-----------------------------------------------------------------------------
+
+At ss_cold and sf_cold the p-well flag delay at the upset threshold was 15.1 and 15.0 ns, just
+short of a quarter of margin under the 20 ns limit. Probe runs of the hit bench's deck at
+ss_cold (code 14, 17.19 uA, schematic) showed the tap rising about 12 mV/ns and MN2 reaching the
+hold current 8 ns into the pulse at +95 mV, the slow-ramp trip margin. OUTA then took 6 ns to
+fall to half of VDD while the tap rose another 70 mV. The hold pmos (9 um / 4 um) sits in triode
+at rest and put about 60 fF of channel charge on OUTA over its first 0.1 V; 5 fF more on OUTA
+cost 0.74 ns at sf_cold. The kit inverter behind OUTA has an hvt pmos and switched at 0.61 to
+0.68 V at -40 C, which added 1 ns.
+
+The hold pmos is now 3.8 um / 2 um, its width chosen so that the slow-ramp trip margins over 30
+samples stay at 92.2 to 155.1 mV (4 um gave 156.7 mV), and FLAG is driven by an inverter with an
+lvt pmos of 1.5 um / 0.35 um, which switches at 49 to 65 % of VDD. ``signoff sim
+signoff/grey-well.toml hit --corner C`` (schematic, one run a corner) then gave 14.17 ns at
+ss_cold, 14.43 ns at sf_cold, 16.49 ns at fs_hot, 8.48 ns at tt and 6.84 ns at ff_hot, with
+every other hit row within a quarter of its limit at ss_cold and sf_cold, so the cell was not
+hardened. The sensor bench (30 samples at every corner) and the powerup bench (30 samples at tt
+and ss_cold) met every row. Tried and dropped: twice the reference current (the trip margin at
+fs_hot went to 164.5 mV), a larger or smaller MN2 with its hold, a cascode on MN2's drain and a
+smaller MP3 (each 19 ns or more at fs_hot), and a narrower MPB (20.0 ns at fs_hot, because it
+must beat up to 8 uA of n-side hold when hot). The 14 ns budget of the flag-delay floor is not
+quite reached.
+
+Two bench effects were found on the way and are open. The hit pulse starts 20 ns after the
+sensor's reset, and the reset's edges lift HOLDP by 4 mV (ss_cold) to 9 mV (fs_hot, 21 mV with
+the old hold pmos), which weakens the hold while it settles. Probe runs with the pulse 400 ns
+after the reset gave 14.5, 14.9 and 17.1 ns at ss_cold, sf_cold and fs_hot (15.6, 15.75 and
+19.0 ns with the old sizes), so the hit bench's flag delays read 0.3 to 0.6 ns short; the rows
+still hold with a settled HOLDP, but the bench has not been changed. The sensor bench takes the
+p-side hold as nine times the current of MPR, the mirror's nominal ratio, while an operating
+point of the mirror alone and the hit waveform at ss_cold (0.867 uA against I_R = 0.132 uA) put
+it near 6.6 I_R, so the printed p-side hold-over-rest ratio is probably a third too high.
