@@ -103,7 +103,10 @@ so and the item stands in ``signoff/pending``.
      - To be run: the hit bench at ss_cold and at fs_hot with low resistors, each kept as a
        project row with the 0.5 limit. Two more corners would also run every pattern bench,
        which does not fit the CI time yet.
-     - None yet: listed in ``signoff/pending`` (``rows/ratio_low_resistors``).
+     - Run once outside CI (crossings chapter): the hit bench at ss, 1.62 V, -40 C with low
+       resistors gave ratio_pwell 0.258 and a flag delay of 15.7 ns (schematic, gw_bbics before
+       its faster flag path). No project row yet, and fs with low resistors was not run: listed
+       in ``signoff/pending`` (``rows/ratio_low_resistors``).
    * - S2
      - The upset threshold of an idle cell is higher than that of a cell being read, because
        the pass gate pulls the '0' node up; the ratio and flag delay were taken at too high a
