@@ -39,7 +39,7 @@ pytest:
 # only when the run wrote no table
 typical: tables rtl
 	rm -rf build/signoff/grey-well.sim.*
-	status=0; $(SIGNOFF) sim signoff/grey-well.toml hit pattern pattern_inverse access snm powerup trim \
+	status=0; $(SIGNOFF) sim signoff/grey-well.toml hit pattern pattern_inverse access snm powerup trim sensor \
 	    --corner tt --samples 0 -j $(JOBS) || status=$$?; \
 	table=$$(ls build/signoff/grey-well.sim.*/spec/table.md 2>/dev/null | head -1); \
 	if [ -z "$$table" ]; then echo "signoff sim wrote no table (exit $$status)" >&2; exit 1; fi; \
