@@ -69,18 +69,19 @@ listed in `signoff/pending`. The sensor's figures for every corner are in `doc/s
 ## Setting up and running
 
 The project needs, on the machine: GNU make, ngspice 45 with its shared library, Icarus
-Verilog, Python 3 with numpy, scipy and pytest (`pip install -r requirements.txt`), the SKY130
-PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the
-project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
+Verilog, KLayout, Magic and netgen (for the drawn sensor's DRC, LVS and extraction), Python 3
+with numpy, scipy, pytest and gdstk (`pip install -r requirements.txt`), the SKY130 PDK under
+`$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the project's
+sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make         # builds the sizing tables and the test control, runs the typical-corner benches, prints the table
-make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+make test    # what CI runs: unit tests, the sensor's layout, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make` runs every bench once at tt (eight runs, since the checkerboard half also runs at 105 C for
-a stretch row; `JOBS`, by default every core, at once) and prints
+`make` runs every bench of the main configuration once at tt (nine runs, since the checkerboard half
+also runs at 105 C for a stretch row; `JOBS`, by default every core, at once) and prints
 its table whether or not every row is met; a run that writes no table fails. Its longest runs
 are the two pattern halves, which took 17 to 20 minutes each at tt with eight runs at once on 8
 cores in the runs of this change, so `make` takes about 20 to 25 minutes on 8 cores (an estimate
@@ -96,8 +97,8 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator and the CI cost table |
+| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`) and the CI cost table |
 | rtl/ | gw_trimctl, the production-test control |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the two configurations (grey-well, the macro; sensor, the drawn sensor blocks), the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, tests/cases for own inputs, tests/faults for planted faults |
 | doc/ | block descriptions, the design review table and the design-failure notes |
