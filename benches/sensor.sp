@@ -30,7 +30,11 @@ IRP vss pwtap pwl(0 0 1u 0 10u 8u 10.01u 0)
 IRN nwtap vss pwl(0 0 12u 0 21u 100u 21.01u 0)
 
 .control
-save v(flag) v(pwtap) v(nwtap) v(x1.pwref) v(vdd) @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id] @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
+* tools/sensor_bench.py runs this deck and maps each device probe onto the netlist in use
+save v(flag) v(pwtap) v(nwtap) v(x1.pwref) v(vdd)
++ @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
 tran 10n 21u
 meas tran vdd_v find v(vdd) at=0.5u
 let half = vdd_v / 2
@@ -51,22 +55,32 @@ set pref = $&pwref_mv
 * which are the mirror outputs' design multiples of their references (9 i_r on the p side, one master unit and four replica units on the n side, against four mp2 units)
 option temp=85
 tran 10n 1u
-meas tran mn2 find @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] at=0.99u
-meas tran mp2 find @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] at=0.99u
-meas tran mpr find @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id] at=0.99u
-meas tran mnd find @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id] at=0.99u
-meas tran mnrn find @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id] at=0.99u
+let mn2_id = @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran mn2 find mn2_id at=0.99u
+let mp2_id = @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran mp2 find mp2_id at=0.99u
+let mpr_id = @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran mpr find mpr_id at=0.99u
+let mnd_id = @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id]
+meas tran mnd find mnd_id at=0.99u
+let mnrn_id = @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
+meas tran mnrn find mnrn_id at=0.99u
 let rest_ratio_p_85c = 9 * abs(mpr) / abs(mn2)
 let rest_ratio_n_85c = (abs(mnd) + 4 * abs(mnrn)) / (4 * abs(mp2))
 set p85 = $&rest_ratio_p_85c
 set n85 = $&rest_ratio_n_85c
 option temp=105
 tran 10n 1u
-meas tran mn2 find @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] at=0.99u
-meas tran mp2 find @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] at=0.99u
-meas tran mpr find @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id] at=0.99u
-meas tran mnd find @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id] at=0.99u
-meas tran mnrn find @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id] at=0.99u
+let mn2_id = @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran mn2 find mn2_id at=0.99u
+let mp2_id = @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran mp2 find mp2_id at=0.99u
+let mpr_id = @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran mpr find mpr_id at=0.99u
+let mnd_id = @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id]
+meas tran mnd find mnd_id at=0.99u
+let mnrn_id = @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
+meas tran mnrn find mnrn_id at=0.99u
 let rest_ratio_p_105c = 9 * abs(mpr) / abs(mn2)
 let rest_ratio_n_105c = (abs(mnd) + 4 * abs(mnrn)) / (4 * abs(mp2))
 let rest_ratio_p_85c = $p85

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from hitlib import BoundError, bisect, charge, crossing, first_code, trim_bits, value_at, window_max  # noqa: E402
 from ngshared import SimulationError, Spice  # noqa: E402
+from probes import ProbeError, Resolver  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEST_TEMP, TEST_VDD = 27.0, 1.8
@@ -81,8 +82,8 @@ def deck(header, netlist):
 
 
 class Bench:
-    def __init__(self, spice, vdd, temp):
-        self.spice, self.vdd, self.temp = spice, vdd, temp
+    def __init__(self, spice, resolver, vdd, temp):
+        self.spice, self.resolver, self.vdd, self.temp = spice, resolver, vdd, temp
         self.code = 8
         self.cache = {}
 
@@ -142,11 +143,11 @@ class Bench:
         hold currents once the pulse has set the alarm (at ff_hot they doubled the old figure).
         """
         window = (25e-9, 350e-9)
-        leg = ("@m.xsen.xinjector.xmp.msky130_fd_pr__pfet_01v8[id]" if well == "pwell"
-               else "@m.xsen.xinjector.xmn.msky130_fd_pr__nfet_01v8[id]")
+        leg = self.resolver.signed("@m.xsen.xinjector.xmp.msky130_fd_pr__pfet_01v8[id]" if well == "pwell"
+                                   else "@m.xsen.xinjector.xmn.msky130_fd_pr__nfet_01v8[id]")
         time, wave = self.spice.transient(0.5e-9, 350e-9, self.values(trst=1.0, **({"ip": 1} if well == "pwell" else {"in": 1})),
-                                          self.temp, [leg])
-        return abs(charge(time, wave[leg], *window)) / HIT_WIDTH
+                                          self.temp, [name for _, name in leg])
+        return abs(charge(time, sum(sign * wave[name] for sign, name in leg), *window)) / HIT_WIDTH
 
     def well_capacitance(self):
         """Small-signal capacitance at the p-well tap.
@@ -181,7 +182,7 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     spice = Spice()
     spice.load(deck(header, netlist))
-    bench = Bench(spice, TEST_VDD, TEST_TEMP)
+    bench = Bench(spice, Resolver(Path(netlist).read_text(), {"xsen": "gw_sensor"}), TEST_VDD, TEST_TEMP)
 
     # trim search at test conditions
     held = bench.search()
@@ -227,6 +228,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, KeyError) as error:
+    except (SimulationError, ProbeError, ValueError, KeyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
