@@ -32,15 +32,14 @@ def test_schematic_probe_stands():
     assert resolver.expression(MN2) == f"({MN2})"
 
 
-def test_fingers_add_up_with_their_orientation():
+def test_fingers_add_up_whichever_end_is_the_drain():
     expression = Resolver(EXTRACTED, {"x1": "gw_sensor"}).expression(MN2)
-    assert expression == ("(@m.x1.xbbics.x3.msky130_fd_pr__nfet_01v8_lvt[id] - @m.x1.xbbics.x7.msky130_fd_pr__nfet_01v8_lvt[id]"
-                          " + @m.x1.xbbics.x9.msky130_fd_pr__nfet_01v8_lvt[id] - @m.x1.xbbics.x11.msky130_fd_pr__nfet_01v8_lvt[id])")
+    assert expression == "(" + " + ".join(f"abs(@m.x1.xbbics.x{k}.msky130_fd_pr__nfet_01v8_lvt[id])" for k in (3, 7, 9, 11)) + ")"
 
 
 def test_a_unit_is_one_drawn_unit():
     resolver = Resolver(EXTRACTED, {"x1": "gw_sensor"})
-    assert resolver.expression(MP2B) == "(-@m.x1.xbbics.x16.msky130_fd_pr__pfet_01v8_lvt[id])"
+    assert resolver.expression(MP2B) == "(@m.x1.xbbics.x16.msky130_fd_pr__pfet_01v8_lvt[id])"
     assert resolver.names(MP2B) == ["@m.x1.xbbics.x16.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
 
@@ -48,7 +47,7 @@ def test_save_lines_take_names_and_other_lines_expressions():
     deck = f"save v(flag)\n+ {MN2}\nlet mn2_id = {MN2}"
     lines = Resolver(EXTRACTED, {"x1": "gw_sensor"}).rewrite(deck).splitlines()
     assert lines[1].split()[1:] == [f"@m.x1.xbbics.x{k}.msky130_fd_pr__nfet_01v8_lvt[id]" for k in (3, 7, 9, 11)]
-    assert lines[2].startswith("let mn2_id = (@m.x1.xbbics.x3.")
+    assert lines[2].startswith("let mn2_id = (abs(@m.x1.xbbics.x3.")
 
 
 def test_a_missing_finger_is_refused():

@@ -143,11 +143,12 @@ class Bench:
         hold currents once the pulse has set the alarm (at ff_hot they doubled the old figure).
         """
         window = (25e-9, 350e-9)
-        leg = self.resolver.signed("@m.xsen.xinjector.xmp.msky130_fd_pr__pfet_01v8[id]" if well == "pwell"
-                                   else "@m.xsen.xinjector.xmn.msky130_fd_pr__nfet_01v8[id]")
+        leg = self.resolver.names("@m.xsen.xinjector.xmp.msky130_fd_pr__pfet_01v8[id]" if well == "pwell"
+                                  else "@m.xsen.xinjector.xmn.msky130_fd_pr__nfet_01v8[id]")
         time, wave = self.spice.transient(0.5e-9, 350e-9, self.values(trst=1.0, **({"ip": 1} if well == "pwell" else {"in": 1})),
-                                          self.temp, [name for _, name in leg])
-        return abs(charge(time, sum(sign * wave[name] for sign, name in leg), *window)) / HIT_WIDTH
+                                          self.temp, leg)
+        current = wave[leg[0]] if len(leg) == 1 else sum(abs(wave[name]) for name in leg)
+        return abs(charge(time, current, *window)) / HIT_WIDTH
 
     def well_capacitance(self):
         """Small-signal capacitance at the p-well tap.

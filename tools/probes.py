@@ -3,8 +3,8 @@
 A probe names a schematic device, as in @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]. Where
 the simulated netlist has that instance, the probe stands. Where the layout's extraction has
 renumbered it, the probe is rewritten as the devices of the same model, gate and channel ends:
-one of them when they are units of the schematic device's own width, or the signed sum of all
-of them when the schematic device is the whole group drawn as fingers.
+one of them when they are units of the schematic device's own width, or all of them when the
+schematic device is the whole group drawn as fingers.
 """
 
 import re
@@ -78,13 +78,13 @@ class Resolver:
         return cell
 
     def terms(self, path, instance, model, param):
-        """(sign, probe) pairs whose signed sum is the schematic device's [param]."""
+        """The vectors whose magnitudes add up to the schematic device's [param]."""
         cell = self.cell_of(path)
         body = self.simulated.get(cell)
         if body is None:
             raise ProbeError(f"{cell} is not in the simulated netlist")
         if any(name == instance for name, _, _, _ in body[1]):
-            return [(1, f"@m.{path}.{instance}.m{model}[{param}]")]
+            return [f"@m.{path}.{instance}.m{model}[{param}]"]
 
         schematic = self.schematic(cell)
         if schematic is None:
@@ -107,10 +107,8 @@ class Resolver:
         if not drawn or abs(drawn_width / group_width - 1) > 0.01:
             raise ProbeError(f"{instance} of {cell}: {drawn_width:g} um drawn against {group_width:g} um")
 
-        # drain and source may be exchanged in the extraction, which turns the sign of id
         def term(device):
-            sign = 1 if device[1][0] == drain or drain == source else -1
-            return sign, f"@m.{path}.{device[0]}.m{model}[{param}]"
+            return f"@m.{path}.{device[0]}.m{model}[{param}]"
 
         if len(group) == 1 and abs(group_width / width - 1) < 0.01:
             return [term(device) for device in drawn]
@@ -119,23 +117,19 @@ class Resolver:
             raise ProbeError(f"{instance} of {cell}: the drawn units are not {width:g} um wide")
         return [term(units[group.index(mine[0])])]
 
-    def signed(self, probe):
-        """(sign, vector) pairs whose signed sum is the probe."""
+    def names(self, probe):
+        """The vectors that make up the probe."""
         match = PROBE.fullmatch(probe)
         if not match:
             raise ProbeError(f"{probe} is not a device probe")
         path, instance = match.group(1).rstrip(".").lower().rsplit(".", 1)
         return self.terms(path, instance, match.group(2).lower(), match.group(3).lower())
 
-    def names(self, probe):
-        return [name for _, name in self.signed(probe)]
-
     def expression(self, probe):
-        """A vector expression equal to the probe."""
-        terms = self.signed(probe)
-        text = "".join(f" {'+' if sign > 0 else '-'} {name}" for sign, name in terms)
-        text = text[3:] if text.startswith(" + ") else "-" + text[3:]
-        return f"({text})"
+        """A vector expression for the probe. Fingers in parallel add up as magnitudes, because
+        ngspice gives id the same sign whichever end the extraction calls the drain."""
+        names = self.names(probe)
+        return f"({names[0]})" if len(names) == 1 else "(" + " + ".join(f"abs({name})" for name in names) + ")"
 
     def rewrite(self, deck):
         """The deck with every device probe replaced: by its vectors on a save line, by an expression elsewhere."""
