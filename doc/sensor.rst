@@ -194,8 +194,7 @@ surroundings but are not interdigitated.
 ``signoff/sensor.toml`` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS of
 the four blocks, and holds the p-well trip margin of the extracted sensor (90 to 160 mV, 30
 samples at each corner). Its deck ``benches/sensor_trip.sp`` is the p-well half of the sensor
-bench without the rest-current probes, which name schematic devices that the extracted netlists
-renumber.
+bench.
 
 The trip margin is read on a ramp, so it includes the latch delay, and wiring on OUTA and OUTB
 adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold. Magic extracts the
@@ -239,6 +238,129 @@ trip margin unchanged.
 The layout column is from ``signoff run signoff/sensor.toml -j 2`` at d6a937a, the schematic
 column from ``signoff sim signoff/sensor.toml sensor_trip --schematic -j 2`` on the same
 netlists.
+
+Extracted blocks in the main configuration
+------------------------------------------
+
+``signoff/grey-well.toml`` gives the four blocks their layout keys, so every bench there
+simulates Magic's extraction of ``build/gds`` (``make gds`` first) in place of the schematics.
+None of the four schematics carries estimated wiring, and LVS would refuse an ideal capacitor.
+
+Extraction renumbers the devices and splits MN2 into its four fingers, while the nets keep their
+schematic names. A device probe such as ``@m.x1.xbbics.xmn2...[id]`` is therefore mapped by
+``tools/probes.py`` onto the netlist that is simulated. It stands where that netlist has the
+instance. Otherwise it becomes the drawn devices of the same model, gate, channel ends and
+length, either all of them (MN2's fingers, whose currents add as magnitudes because ngspice gives
+id the same sign whichever end is called the drain) or one unit where the schematic device is
+one of several equal units (MP2A, MND0). The mapping refuses a netlist whose drawn width differs
+from the schematic's by more than 1%. The sensor bench runs through ``tools/sensor_bench.py`` for
+this, and the hit bench maps its injector-leg probes the same way. On the schematics both give
+exactly the figures of the plain deck.
+
+.. list-table:: sensor bench, 30 samples a corner, least to greatest, extracted against schematic
+   :header-rows: 1
+
+   * - corner
+     - p-well trip (mV)
+     - n-well drop at the trip (mV)
+     - p-side hold over rest, 85 C and 105 C
+     - n-side hold over rest, 85 C and 105 C
+   * - tt
+     - 116.7 to 127.7 (115.6 to 122.7)
+     - 369.8 to 388.0 (359.1 to 379.4)
+     - 34.1, 40.1 (33.6, 40.0)
+     - 209, 129 (203, 123)
+   * - ss_cold
+     - 100.1 to 112.2 (92.2 to 102.3)
+     - 612.0 to 638.0 (581.7 to 608.7)
+     - 40.5, 52.3 (38.6, 50.1)
+     - 368, 168 (367, 172)
+   * - ff_hot
+     - 129.8 to 141.5 (132.5 to 142.2)
+     - 333.3 to 360.7 (330.6 to 358.2)
+     - 26.0, 25.0 (26.9, 26.4)
+     - 163, 104 (155, 99)
+   * - sf_cold
+     - 98.2 to 110.4 (93.5 to 103.7)
+     - 679.8 to 705.1 (644.7 to 674.8)
+     - 32.2, 36.0 (32.3, 35.9)
+     - 1200, 450 (1167, 448)
+   * - fs_hot
+     - 143.3 to 154.1 (144.1 to 154.1)
+     - 232.6 to 264.7 (229.6 to 259.0)
+     - 39.9, 47.8 (38.5, 47.2)
+     - 33.0, 24.6 (31.4, 23.4)
+
+The hold ratios are the least of the 30 samples. PWREF moves by 1 mV or less at every corner
+(371.6 to 381.8 mV at ss_cold). The drawn MN2 rests about 13 % higher than the schematic's
+single 16 um device, because the model's threshold terms follow the width of each finger, and
+this costs the p-side ratio about 1 at ff_hot.
+
+The extracted runs are ``signoff sim signoff/grey-well.toml sensor --corner C --samples 30``
+(``-j 1`` to ``-j 3``) at 97f716b. The schematic column is the same command at b7d6609, and the
+command bench of a7e61ce gave the same figures on the schematics at ff_hot.
+
+The n-well drop at the trip rises by 30 to 35 mV at ss_cold and sf_cold, and at sf_cold two of
+the 30 samples exceed the 700 mV of the cold row (705.1 mV at sample 24). In that sample the
+n-well falls about 1.6 mV/ns at the trip, because at code 15 the base leg alone carries the ramp
+and saturates. OUTB leaves 0.1 V at a drop of 621 mV (610 mV in the schematic run of the same
+sample number), and FLAG follows 39.8 ns later against 31.0 ns, so the latch delay adds 64 mV
+against 49 mV. The extraction puts 18.9 fF of wiring on OUTB and 20.4 fF on OUTA, 5.2 fF of it
+between the two.
+
+.. list-table:: hit bench, one run a corner, extracted against schematic
+   :header-rows: 1
+
+   * - corner
+     - held code
+     - C_pw code 15 (pF)
+     - R_leg, Z_ref (kohm)
+     - p-well ratio
+     - p-well flag delay (ns)
+     - n-well ratio
+     - n-well flag delay (ns)
+   * - tt
+     - 13 (13)
+     - 1.09 (1.06)
+     - 61.8, 9.8 (61.8, 10.4)
+     - 0.156 (0.134)
+     - 11.6 (8.9)
+     - 0.142 (0.128)
+     - 5.7 (3.8)
+   * - ss_cold
+     - 15 (14)
+     - 1.24 (1.20)
+     - 74.3, 9.1 (72.1, 9.6)
+     - 0.275 (0.226)
+     - 19.3 (15.1)
+     - 0.134 (0.134)
+     - 10.6 (6.7)
+   * - fs_hot
+     - 12 (11)
+     - 1.27 (1.22)
+     - 27.8, 9.9 (26.4, 10.5)
+     - 0.426 (0.365)
+     - 26.1 (18.2)
+     - 0.145 (0.145)
+     - 5.6 (4.0)
+
+The extracted runs are ``signoff sim signoff/grey-well.toml hit --corner tt,ss_cold,fs_hot -j 3``,
+and the schematic figures are those of the table under Figures. R_leg moves by 0 to 3 % only,
+since the extracted res_high_po_0p35 and res_high_po_0p69 call the same model at the same width.
+
+The p-well flag delay at fs_hot misses its 20 ns limit. At the upset threshold (35.1 uA) PWTAP
+rises identically in both netlists and stops at 0.430 to 0.434 V from 45 ns on, clamped by the
+array junctions. OUTA then falls more slowly in the extraction: at 50 ns it is still at 1.29 V,
+where the schematic has flipped to 6 mV, and it crosses VDD/2 at 55.6 ns against 47.8 ns. The
+held code does not cause it, since the schematic gives 18.1 ns at code 12 as well. Besides the
+wiring, the drawn MPH is one 9 um finger with 2.7 um2 of drain on OUTA, where the schematic's
+junction values assume two fingers sharing 1.3 um2.
+
+Power-up at tt (``signoff sim signoff/grey-well.toml powerup --corner tt --samples 30 -j 2``,
+extracted) raises no alarm after either ramp in any of the 30 samples, detects the hit and clears
+after the reset, as the schematic does. The trim search at tt (``make rtl``, then ``signoff sim
+signoff/grey-well.toml trim --corner tt -j 1``, extracted) ends with search_ok = 1 at code 13
+after 13.06 us, the n-well reference deciding the code.
 
 Figures
 -------
@@ -335,6 +457,6 @@ Open items
   p-well flag delay (15.1 ns against 20 ns, 24.6 %).
 * C_pw at the held code at ss_cold is about 1.2 pF against the 1.14 pF budget, and the tap share
   at 85 C is below the 0.9 budget.
-* The sensor is drawn, but grey-well.toml has no layout keys yet, so every bench there still
-  simulates the schematics with estimated loads. The sensor bench probes schematic device names
-  and can't run on the extracted blocks as it stands.
+* On the extracted blocks the p-well flag delay at fs_hot is 26.1 ns against 20 ns, and the
+  n-well drop at the trip reaches 705.1 mV against 700 mV at sf_cold (two of 30 samples), both
+  from the slower latch (see the extracted blocks above).
