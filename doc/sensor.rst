@@ -345,7 +345,8 @@ between the two.
      - 5.6 (4.0)
 
 The extracted runs are ``signoff sim signoff/grey-well.toml hit --corner tt,ss_cold,fs_hot -j 3``,
-and the schematic figures are those of the table under Figures. R_leg moves by 0 to 3 % only,
+and the schematic figures are those of the table under Figures, which ``--schematic`` runs of the
+mapped probes repeated at tt and fs_hot. R_leg moves by 0 to 3 % only,
 since the extracted res_high_po_0p35 and res_high_po_0p69 call the same model at the same width.
 
 The p-well flag delay at fs_hot misses its 20 ns limit. At the upset threshold (35.1 uA) PWTAP
@@ -360,7 +361,8 @@ Power-up at tt (``signoff sim signoff/grey-well.toml powerup --corner tt --sampl
 extracted) raises no alarm after either ramp in any of the 30 samples, detects the hit and clears
 after the reset, as the schematic does. The trim search at tt (``make rtl``, then ``signoff sim
 signoff/grey-well.toml trim --corner tt -j 1``, extracted) ends with search_ok = 1 at code 13
-after 13.06 us, the n-well reference deciding the code.
+after 13.06 us, the n-well reference deciding the code, exactly as the same run with
+``--schematic`` does.
 
 Figures
 -------
