@@ -135,9 +135,8 @@ class Resolver:
         """The deck with every device probe replaced: by its vectors on a save line, by an expression elsewhere."""
         lines, saving = [], False
         for line in deck.splitlines():
-            words = line.split()[:1]
-            if words != ["+"] and not line.startswith("+"):
-                saving = words in (["save"], [".save"])
+            if not line.lstrip().startswith("+"):
+                saving = line.split()[:1] in (["save"], [".save"])
             if saving:
                 line = PROBE.sub(lambda match: " ".join(self.names(match.group(0))), line)
             else:
