@@ -335,6 +335,22 @@ between the two.
      - 19.3 (15.1)
      - 0.134 (0.134)
      - 10.6 (6.7)
+   * - ff_hot
+     - 12 (11)
+     - 0.95 (0.91)
+     - 39.0, 10.7 (37.2, 11.3)
+     - 0.154 (0.142)
+     - 10.2 (7.5)
+     - 0.174 (0.194)
+     - 4.6 (3.2)
+   * - sf_cold
+     - 15 (14)
+     - 0.91 (0.87)
+     - 67.6, 9.9 (65.5, 10.4)
+     - 0.302 (0.267)
+     - 19.5 (15.0)
+     - 0.102 (0.102)
+     - 8.2 (4.9)
    * - fs_hot
      - 12 (11)
      - 1.27 (1.22)
@@ -344,7 +360,8 @@ between the two.
      - 0.145 (0.145)
      - 5.6 (4.0)
 
-The extracted runs are ``signoff sim signoff/grey-well.toml hit --corner tt,ss_cold,fs_hot -j 3``,
+The extracted runs are ``signoff sim signoff/grey-well.toml hit --corner tt,ss_cold,fs_hot -j 3``
+and ``--corner ff_hot,sf_cold -j 2``,
 and the schematic figures are those of the table under Figures, which ``--schematic`` runs of the
 mapped probes repeated at tt and fs_hot. R_leg moves by 0 to 3 % only,
 since the extracted res_high_po_0p35 and res_high_po_0p69 call the same model at the same width.
@@ -353,7 +370,9 @@ The p-well flag delay at fs_hot misses its 20 ns limit. At the upset threshold (
 rises identically in both netlists and stops at 0.430 to 0.434 V from 45 ns on, clamped by the
 array junctions. OUTA then falls more slowly in the extraction: at 50 ns it is still at 1.29 V,
 where the schematic has flipped to 6 mV, and it crosses VDD/2 at 55.6 ns against 47.8 ns. The
-held code does not cause it, since the schematic gives 18.1 ns at code 12 as well. Besides the
+held code does not cause it, since the schematic gives 18.1 ns at code 12 as well. The same
+slower latch leaves 0.5 to 0.7 ns of margin to the limit at ss_cold and sf_cold, where the
+extraction also holds code 15, the last one. Besides the
 wiring, the drawn MPH is one 9 um finger with 2.7 um2 of drain on OUTA, where the schematic's
 junction values assume two fingers sharing 1.3 um2.
 
