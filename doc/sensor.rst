@@ -480,4 +480,5 @@ Open items
   at 85 C is below the 0.9 budget.
 * On the extracted blocks the p-well flag delay at fs_hot is 26.1 ns against 20 ns, and the
   n-well drop at the trip reaches 705.1 mV against 700 mV at sf_cold (two of 30 samples), both
-  from the slower latch (see the extracted blocks above).
+  from the slower latch (see the extracted blocks above). The extraction holds code 15, the
+  last one, at ss_cold and sf_cold.
