@@ -427,3 +427,29 @@ still hold with a settled HOLDP, but the bench has not been changed. The sensor 
 p-side hold as nine times the current of MPR, the mirror's nominal ratio, while an operating
 point of the mirror alone and the hit waveform at ss_cold (0.867 uA against I_R = 0.132 uA) put
 it near 6.6 I_R, so the printed p-side hold-over-rest ratio is probably a third too high.
+
+The drawn latch is slower than the schematic's
+----------------------------------------------
+
+With the four sensor blocks extracted in the main configuration (drawing and gw_bbics as of
+97f716b, before the faster flag path), ``signoff sim signoff/grey-well.toml hit`` gave a p-well
+flag delay of 26.1 ns at fs_hot against 18.2 ns on the schematic, over the 20 ns limit, and 19.3
+and 19.5 ns at ss_cold and sf_cold against 15.1 and 15.0 ns. A rerun of the fs_hot pulse at the
+upset threshold (35.1 uA) with the inner nodes saved showed PWTAP the same in both netlists, at
+0.41 V by 40 ns and clamped at 0.430 to 0.434 V by the array junctions from 45 ns, while OUTA fell
+more slowly in the extraction: at 50 ns it was still at 1.287 V where the schematic had flipped
+to 6 mV, and it crossed half of VDD at 55.6 ns against 47.8 ns. The held code does not explain it
+(the schematic gives 18.1 ns at code 12 too). The extraction puts 20.4 fF of wiring on OUTA
+(6.1 fF to VSS, 5.2 fF to OUTB, 4.5 fF to VDD), and the drawn MPH was one 9 um finger with
+2.7 um2 of drain on OUTA where the schematic assumed two fingers sharing 1.3 um2.
+
+The same slower latch moves the n-well's slow-ramp trip: at sf_cold the drop at the trip rose by
+30 to 35 mV and two of 30 samples passed the 700 mV of the cold row (705.1 mV, sample 24). There
+the base leg alone carries the ramp at code 15 and saturates, so the n-well falls about 1.6 mV/ns
+near the trip, and FLAG followed OUTB's first 0.1 V by 39.8 ns against 31.0 ns on the schematic.
+The extracted blocks also hold code 15, the last, at ss_cold and sf_cold.
+
+The drawing of the new hold pmos (3.8 um / 2 um in two fingers sharing the drain) and flag
+inverter is the first step; shorter OUTA and OUTB tracks and less OUTA to OUTB coupling are next.
+The drawn MN2, four 4 um fingers, also rests about 13 % higher than the schematic's single 16 um
+device, because the model's threshold terms follow each finger's width.
