@@ -43,12 +43,14 @@ SIZES = {
     "bbics.mp1_units": [1, 2, 4, 8],
     "bbics.mn2": dict(w=4, l=1, fingers=4),
     "bbics.mp2": dict(w=4, l=1),
-    "bbics.mph": dict(w=9, l=4),
+    "bbics.mph": dict(w=3.8, l=2),  # one finger, as simulated: two 1.9 um fingers hold more and trip 6 mV later
     "bbics.mnh": dict(w=0.5, l=2),
     "bbics.mna": dict(w=0.42, l=0.5),
     "bbics.mpb": dict(w=2, l=0.5),
     "bbics.mp3": dict(w=1, l=0.15),
     "bbics.mn3": dict(w=1, l=0.15),
+    "bbics.mflp": dict(w=1.5, l=0.35),  # lvt, so the flag switches near half of vdd at -40 c
+    "bbics.mfln": dict(w=0.42, l=0.15),
 }
 
 LAYERS = {
@@ -398,11 +400,14 @@ def bbics(block):
         ("nor2_1", {"A": "RST", "B": "POR", "Y": "RSTB"}),
         ("inv_1", {"A": "RSTB", "Y": "RSTI"}),
         ("or2_1", {"A": "FLAG", "B": "ALARM_IN", "X": "ALARM"}),
-        ("inv_1", {"A": "OUTA", "Y": "FLAG"}),
     ])
 
-    # latch: triggers, hold currents, feedback and reset
+    # flag inverter, its pmos in the latch well
+    block.mos("n", size["bbics.mfln"]["w"], size["bbics.mfln"]["l"], ["FLAG", "VSS"], "OUTA")
     block.well()
+    block.mos("p", size["bbics.mflp"]["w"], size["bbics.mflp"]["l"], ["FLAG", "VDD"], "OUTA", lvt=True)
+
+    # latch: triggers, hold currents, feedback and reset
     block.mos("p", size["bbics.mp3"]["w"], size["bbics.mp3"]["l"], ["OUTA", "VDD"], "RSTB")
     block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
     block.mos("p", size["bbics.mph"]["w"], size["bbics.mph"]["l"], ["OUTA", "VDD"], "HOLDP", lvt=True)
