@@ -172,6 +172,13 @@ The matched parts are drawn from one unit each, in rows with a dummy at both end
 MN2 and MNR sit in different blocks, so they share the unit, its orientation and its
 surroundings but are not interdigitated.
 
+The hold pmos MPH is one 3.8 um finger, as simulated in the schematic. Two 1.9 um fingers
+extract as two narrow devices that hold more current. At fs_hot without mismatch they gave a trip
+margin of 156.0 mV against 149.8 mV on the schematic, and the same deck with one 3.8 um device in
+their place gave 149.8 mV. With two fingers, sample 9 at fs_hot came to 161.3 mV. The flag
+inverter's nfet follows the kit cells and its lvt pmos is the first device of the latch well, so
+the OUTA track starts where the kit inverter's input was.
+
 .. list-table:: drawn blocks (``signoff run signoff/sensor.toml``)
    :header-rows: 1
 
@@ -192,9 +199,9 @@ surroundings but are not interdigitated.
      - 10653
      - 414.6
    * - gw_bbics
-     - 174.81 x 33.13
-     - 5792.2
-     - 459.9
+     - 175.72 x 28.64
+     - 5033.6
+     - 406.9
 
 ``signoff/sensor.toml`` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS of
 the four blocks, and holds the p-well trip margin of the extracted sensor (90 to 160 mV, 30
@@ -203,9 +210,10 @@ bench without the rest-current probes, which name schematic devices that the ext
 renumber.
 
 The trip margin is read on a ramp, so it includes the latch delay, and wiring on OUTA and OUTB
-adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold. Magic extracts the
-poly resistors as the fixed-width models res_high_po_0p35 and res_high_po_0p69, which leave the
-trip margin unchanged.
+adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold, so each is held
+under 25 fF. The extracted gw_bbics carries 17.5 fF of wiring on OUTA and 14.0 fF on OUTB, 4.2 fF
+of it between the two. Magic extracts the poly resistors as the fixed-width models
+res_high_po_0p35 and res_high_po_0p69, which leave the trip margin unchanged.
 
 .. list-table:: p-well trip margin (mV), 30 samples a corner, extracted layout against schematic
    :header-rows: 1
@@ -216,34 +224,34 @@ trip margin unchanged.
      - schematic, least to greatest
      - schematic, mean
    * - tt
-     - 117.1 to 127.7
-     - 123.6
-     - 115.6 to 122.7
-     - 119.4
+     - 115.9 to 128.4
+     - 123.0
+     - 113.2 to 124.5
+     - 119.1
    * - ss_cold
-     - 99.9 to 111.8
-     - 107.1
-     - 92.2 to 102.3
-     - 97.0
+     - 99.9 to 115.0
+     - 108.4
+     - 92.2 to 103.8
+     - 98.8
    * - ff_hot
-     - 130.1 to 141.2
-     - 136.4
-     - 132.5 to 142.2
-     - 137.1
+     - 128.8 to 141.2
+     - 135.7
+     - 130.8 to 142.7
+     - 136.3
    * - sf_cold
-     - 98.2 to 110.4
-     - 105.6
-     - 93.5 to 103.7
-     - 98.2
+     - 98.9 to 112.2
+     - 106.5
+     - 93.3 to 106.3
+     - 99.7
    * - fs_hot
-     - 143.4 to 153.9
-     - 149.3
-     - 144.1 to 154.1
-     - 148.7
+     - 142.9 to 155.5
+     - 149.5
+     - 142.9 to 155.1
+     - 148.9
 
-The layout column is from ``signoff run signoff/sensor.toml -j 2`` at d6a937a, the schematic
-column from ``signoff sim signoff/sensor.toml sensor_trip --schematic -j 2`` on the same
-netlists.
+The layout column and the block figures are from ``signoff run signoff/sensor.toml -j 2`` at
+f19fba4, the schematic column from ``signoff sim signoff/sensor.toml sensor_trip --schematic
+--samples 30 -j 2`` on the same netlists.
 
 Figures
 -------
