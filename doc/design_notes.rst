@@ -453,3 +453,19 @@ The drawing of the new hold pmos (3.8 um / 2 um in two fingers sharing the drain
 inverter is the first step; shorter OUTA and OUTB tracks and less OUTA to OUTB coupling are next.
 The drawn MN2, four 4 um fingers, also rests about 13 % higher than the schematic's single 16 um
 device, because the model's threshold terms follow each finger's width.
+
+The drawn hold pmos as two fingers tripped late
+-----------------------------------------------
+
+The new hold pmos (3.8 um / 2 um) was first drawn as two 1.9 um fingers. ``signoff run
+signoff/sensor.toml`` passed DRC and LVS but the trip margin row failed at fs_hot sample 9 with
+161.3 mV, and every corner's mean rose 4 to 7 mV against the earlier drawing although the OUTA
+and OUTB wiring went down. A rerun of the fs_hot deck without mismatch and with OUTA, OUTB and
+HOLDP saved gave 156.0 mV against 149.8 mV on the schematic: OUTA left its rest level 3 mV later
+in the p-well's rise, the latch then took 1.19 us instead of 0.93 us to raise FLAG, and HOLDP sat
+at 1.272 V in both. The two fingers extract as two narrow devices, which hold more current than
+the schematic's one 3.8 um device, and putting one 3.8 um device into the extracted netlist gave
+exactly 149.8 mV. MPH is now drawn as one finger, as simulated, and the schematic's junction
+values describe one finger too. The drawn sensor then gave 98.9 to 155.5 mV over 150 samples
+(``signoff run signoff/sensor.toml``, extracted layout), 17.5 fF of wiring on OUTA and 14.0 fF on
+OUTB.

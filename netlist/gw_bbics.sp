@@ -66,7 +66,7 @@ XMP2C OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 XMP2D OUTB NWTAP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold currents; outa high and outb low is no alarm
-XMPH OUTA HOLDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 ad=0.551 as=1.102 pd=2.48 ps=4.96 $ nominally nine i_r against four mnr units, for a trip margin of 0.09 v at -40 c to 0.16 v at 85 c; 2 um long, because the drain's share of a longer channel, in triode at rest, slows the first 0.1 v of outa
+XMPH OUTA HOLDP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ nominally nine i_r against four mnr units, for a trip margin of 0.09 v at -40 c to 0.16 v at 85 c; 2 um long, because the drain's share of a longer channel, in triode at rest, slows the first 0.1 v of outa; one finger, since two narrow ones hold more than this device
 XMNH OUTB HOLDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one master unit, the floor that keeps the n side fast at ss and -40 c
 XMNHR0 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four replica units, as many as mp2 has
 XMNHR1 OUTB HOLDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
