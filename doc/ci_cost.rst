@@ -7,12 +7,12 @@ run's core-minutes are its wall time. The table of the last CI run below is writ
 ``python3 tools/ci_cost.py build/signoff/grey-well TITLE`` from that run's output folder (each
 run's time from the creation of its run.log to its last change).
 
-Status: the last CI run summed 285.7 core-minutes, over the budget of 240 (pending
-``ci/budget``), in about 45 minutes of wall time. The run before revision B summed 252.8
-core-minutes in 38.8 minutes. The cuts below took powerup from about 165
-core-minutes to 33 and cut the hit and access benches, but the pattern runs had to go back to
-the default tolerance (see "Pattern" below), and their eleven runs take 154 core-minutes in CI.
-Cutting the pattern's cost per cycle further is the next item of the revision B issue.
+Status: the last CI run (760a431) summed 321.2 core-minutes, over the budget of 240 (pending
+``ci/budget``), in 49 minutes of wall time. The run before (0998af3) summed 285.7 core-minutes in
+about 45 minutes. The cuts of this round (read SNM steps, the switches in place of ``.ic``, the
+powerup step) were outweighed by the extracted sensor blocks, which made the hit bench 57
+core-minutes against 34, and by the pattern runs, each about two minutes longer than in the run
+before under the same eight-at-once load although their operating point now takes seconds.
 
 Before this change
 ------------------
@@ -278,12 +278,13 @@ A maximum step of 1 ns in place of 0.5 ns was also tried there: it gave the same
 Last CI run
 -----------
 
-The clean-clone run of ``.ci/run`` on 2026-12-23 at commit 0998af3 (empty HOME, 8 cores) took
-about 45 minutes of wall time (14:57 to 15:42 by the clock; 2469 s for the spec runs) and ended
-in SIGNOFF FAIL: its planted fault no longer applied to the revision B gw_bbics (fixed after the
-run and checked with ``signoff sim`` on a patched copy, where reset_quiet fails), and one powerup
-sample came up in alarm (listed). Its runs, from ``python3 tools/ci_cost.py build/signoff/grey-well
-TITLE`` on that run's folder (schematic):
+The clean-clone run of ``.ci/run`` on 2026-12-23 at commit 760a431 (empty HOME, 8 cores) took 49
+minutes of wall time (19:45 to 20:34 by the clock; 2678 s for the spec runs of the main
+configuration) and ended in SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the
+sensor configuration, whose DRC, LVS, extraction, 150 trip-margin samples and fault took about
+half a minute of wall time beside it. Its runs, from ``python3 tools/ci_cost.py
+build/signoff/grey-well TITLE`` on that run's folder (extracted sensor blocks, the rest from the
+schematics):
 
 .. list-table:: Last CI run
    :header-rows: 1
@@ -298,44 +299,44 @@ TITLE`` on that run's folder (schematic):
      - sum
    * - access
      - 5
-     - 3.3
+     - 1.4
      - 1.8
-     - 1.5
-     - 1.8
-     - 2.3
-     - 10.6
+     - 1.4
+     - 1.7
+     - 1.3
+     - 7.7
    * - hit
      - 5
-     - 6.7
-     - 6.7
-     - 7.0
-     - 6.6
-     - 6.6
-     - 33.6
+     - 10.4
+     - 11.9
+     - 11.1
+     - 12.1
+     - 11.2
+     - 56.8
    * - pattern
      - 5
-     - 17.0
-     - 18.3
-     - 15.6
-     - 17.8
-     - 14.1
-     - 82.8
+     - 19.1
+     - 22.1
+     - 17.9
+     - 20.7
+     - 16.2
+     - 96.0
    * - pattern (temp 105)
      - 1
      - 
      - 
-     - 14.6
+     - 17.0
      - 
      - 
-     - 14.6
+     - 17.0
    * - pattern_inverse
      - 5
-     - 15.9
-     - 18.0
-     - 15.1
-     - 18.6
-     - 14.4
-     - 82.0
+     - 17.7
+     - 20.6
+     - 16.6
+     - 20.7
+     - 16.0
+     - 91.5
    * - powerup
      - 5
      - 0.1
@@ -343,39 +344,39 @@ TITLE`` on that run's folder (schematic):
      - 0.1
      - 0.1
      - 0.1
-     - 0.6
+     - 0.5
    * - powerup (samples)
      - 150
-     - 3.6
-     - 3.6
-     - 3.6
-     - 3.7
-     - 3.6
-     - 18.0
+     - 3.1
+     - 3.5
+     - 4.1
+     - 3.0
+     - 3.2
+     - 16.9
    * - sensor (samples)
      - 150
-     - 1.0
-     - 0.9
-     - 1.0
-     - 1.0
-     - 1.1
-     - 5.0
+     - 1.4
+     - 1.4
+     - 1.7
+     - 1.7
+     - 1.7
+     - 7.8
    * - snm (samples)
      - 150
-     - 7.6
-     - 6.1
-     - 5.6
-     - 8.4
-     - 4.1
-     - 31.9
+     - 4.6
+     - 3.4
+     - 3.2
+     - 4.0
+     - 3.9
+     - 19.0
    * - trim
      - 1
-     - 6.6
+     - 8.0
      - 
      - 
      - 
      - 
-     - 6.6
+     - 8.0
    * - all
      - 477
      - 
@@ -383,4 +384,4 @@ TITLE`` on that run's folder (schematic):
      - 
      - 
      - 
-     - 285.7
+     - 321.2

@@ -126,9 +126,10 @@ so and the item stands in ``signoff/pending``.
      - Revision B: the p-well legs return to PWREF from a replica of MN2 (gw_wellbias), the
        latch is held by mirrored currents with small lvt feedback, the legs are poly.
      - hit bench at every corner with C_pw at codes 0 and 15, and the sensor bench's trip
-       margins. Met at all five corners in the clean-clone run at 0998af3: worst ratio_pwell 0.365 and
-       flag delay 18.2 ns at fs_hot (schematic). The cell was not hardened; ss_cold holds
-       24.6 % of margin on the flag delay (listed).
+       margins. In the clean-clone run at 760a431, with the sensor blocks extracted from their
+       drawing, worst ratio_pwell 0.431 at fs_hot (met) and flag delay 24.2 ns at fs_hot, over
+       the 20 ns limit (listed); the schematic of the same sizes gave 16.5 ns. The cell was
+       not hardened (listed).
    * - B2
      - A pfet_01v8_lvt replica pre-biasing the n-well would move its rest level by over 0.5 V
        across the corners.
@@ -155,8 +156,8 @@ so and the item stands in ``signoff/pending``.
      - C_pw at ss_cold 1.22 to 1.46 pF puts the flag-delay floor at 15 to 18 ns.
      - medium
      - MN1 legs moved to poly and MN2 to 16 um / 1 um; C_pw at code 15 is 1.20 pF at ss_cold.
-     - hit bench ``c_pw_code15_pf`` at ss_cold (1.20 pF, over the 1.14 pF budget) and
-       ``flag_delay_pwell_ns`` there (15.1 ns, met).
+     - hit bench ``c_pw_code15_pf`` at ss_cold (1.23 pF extracted, over the 1.14 pF budget)
+       and ``flag_delay_pwell_ns`` there (17.8 ns extracted, met; clean-clone run at 760a431).
    * - B6
      - The CI cost of the pattern and powerup benches.
      - medium

@@ -399,11 +399,14 @@ after 13.06 us, the n-well reference deciding the code, exactly as the same run 
 Figures
 -------
 
-The figures are from the schematic. The hit figures come from ``signoff sim signoff/grey-well.toml
-hit --corner C -j 1``, one run a corner, and the sensor figures from ``signoff sim
-signoff/grey-well.toml sensor --corner C --samples 30``, the worst of 30 samples at each corner.
+The figures are from the clean-clone run of ``.ci/run`` at commit 760a431 on 2026-12-23, with
+the four sensor blocks extracted from their drawing and the array and periphery from their
+schematics: the hit bench one run a corner, the sensor bench the worst of 30 samples at each
+corner. The schematic figures of the same sizes stand in brackets; they come from ``signoff sim
+signoff/grey-well.toml hit`` runs before the layout keys and before the bisections were resolved
+to 3 %.
 
-.. list-table:: hit bench, one run a corner
+.. list-table:: hit bench, one run a corner, extracted sensor blocks (schematic)
    :header-rows: 1
 
    * - corner
@@ -415,89 +418,91 @@ signoff/grey-well.toml sensor --corner C --samples 30``, the worst of 30 samples
      - n-well ratio
      - n-well flag delay (ns)
    * - tt
-     - 13
-     - 1.06
-     - 61.8, 10.4
-     - 0.124
-     - 8.5
-     - 0.128
-     - 3.6
+     - 13 (13)
+     - 1.09 (1.06)
+     - 61.7, 9.8
+     - 0.145 (0.124)
+     - 10.7 (8.5)
+     - 0.136 (0.128)
+     - 5.0 (3.6)
    * - ss_cold
-     - 14
-     - 1.20
-     - 72.1, 9.6
-     - 0.226
-     - 14.2
-     - 0.134
-     - 6.2
+     - 15 (14)
+     - 1.23 (1.20)
+     - 74.3, 9.1
+     - 0.266 (0.226)
+     - 17.8 (14.2)
+     - 0.125 (0.134)
+     - 7.3 (6.2)
    * - ff_hot
-     - 11
-     - 0.91
-     - 37.2, 11.3
-     - 0.130
-     - 6.8
-     - 0.174
-     - 3.0
+     - 11 (11)
+     - 0.95 (0.91)
+     - 36.8, 10.7
+     - 0.136 (0.130)
+     - 9.1 (6.8)
+     - 0.179 (0.174)
+     - 4.0 (3.0)
    * - sf_cold
-     - 14
-     - 0.87
-     - 65.5, 10.4
-     - 0.267
-     - 14.4
-     - 0.102
-     - 4.7
+     - 15 (14)
+     - 0.91 (0.87)
+     - 67.6, 9.9
+     - 0.302 (0.267)
+     - 18.3 (14.4)
+     - 0.099 (0.102)
+     - 7.1 (4.7)
    * - fs_hot
-     - 11
-     - 1.22
-     - 26.4, 10.5
-     - 0.365
-     - 16.5
-     - 0.145
-     - 3.7
+     - 12 (11)
+     - 1.26 (1.22)
+     - 27.2, 10.0
+     - 0.431 (0.365)
+     - 24.2 (16.5)
+     - 0.134 (0.145)
+     - 4.8 (3.7)
 
 R_leg is read at 1 kHz as the voltage across the legs per ampere into PWTAP, so at 85 C it
-includes the array junctions that the pre-biased well forward-biases (26 kohm at fs_hot against
-about 57 kohm of poly at code 11). The same junctions take part of the hit current at hot
-corners: the tap share at the detection threshold is 0.29 at fs_hot and 0.43 at ff_hot, against
-0.65 at tt, and they set the p-well flag delay at fs_hot, where the tap stops rising at 0.43 V.
+includes the array junctions that the pre-biased well forward-biases (27 kohm at fs_hot against
+about 57 kohm of poly). The same junctions take part of the hit current at hot corners: the tap
+share at the detection threshold is 0.26 at fs_hot and 0.45 at ff_hot, against 0.64 at tt, and
+they set the p-well flag delay at fs_hot, where the tap stops rising at 0.43 V. The read upset
+threshold of the p-well, at which the flag delay is taken, is 12.0 uA at sf_cold, 16.6 uA at
+ss_cold, 34.0 uA at fs_hot and 35.1 uA at tt.
 
-.. list-table:: sensor bench, 30 samples at each corner
+.. list-table:: sensor bench, 30 samples at each corner, extracted sensor blocks
    :header-rows: 1
 
    * - figure
      - worst
      - range
    * - p-well trip margin, slow ramp, code 15
-     - 92.2 mV (ss_cold)
-     - 92.2 to 155.1 mV
+     - 154.3 mV (fs_hot sample 9)
+     - 99.0 to 154.3 mV
    * - n-well drop at the trip, slow ramp, code 15
-     - 377 mV (tt) and 674 mV (sf_cold)
-     - 227 to 674 mV
+     - 386.4 mV (tt) and 698.9 mV (sf_cold sample 16)
+     - 225.9 to 698.9 mV
    * - PWREF
-     - 381 mV (ss_cold)
-     - 202 to 381 mV
+     - 381.8 mV (ss_cold)
+     - 203.0 to 381.8 mV
    * - p-side hold over rest, 85 C and 105 C
-     - 26.7 and 26.3 (ff_hot)
+     - 25.8 and 24.6 (ff_hot sample 15)
      -
    * - n-side hold over rest, 85 C and 105 C
-     - 31.4 and 23.4 (fs_hot)
+     - 31.5 and 23.6 (fs_hot sample 11)
      -
 
 Open items
 ----------
 
-* The read upset threshold of the p-well is 12.4 uA at sf_cold and 17.2 uA at ss_cold; the cell
-  has not been hardened. Every hit row at ss_cold and sf_cold holds 25 % margin without it (p-well
-  flag delay 14.2 and 14.4 ns against 20 ns).
+* On the extracted blocks the p-well flag delay at fs_hot is 24.2 ns against 20 ns, and at
+  ss_cold and sf_cold (17.8 and 18.3 ns) it no longer holds a quarter of margin, so the cell
+  hardening is needed after all. The n-well drop at the trip at sf_cold is 698.9 mV against
+  700 mV. Both come from the drawn latch's slower OUTA. The extraction holds code 15, the last
+  one, at ss_cold and sf_cold.
+* The read upset threshold of the p-well is 12.0 uA at sf_cold and 16.6 uA at ss_cold; the cell
+  has not been hardened.
 * The hit bench fires its pulse 20 ns after the reset, while HOLDP is still about 4 mV (ss_cold)
   to 9 mV (fs_hot) above its settled level, so the hold is weaker than at rest and the p-well
-  flag delays read short by 0.3 to 0.4 ns (14.5 ns at ss_cold, 14.9 ns at sf_cold and 17.1 ns
-  at fs_hot with the pulse 400 ns after the reset).
-* The sensor bench takes the p-side hold as nine I_R, while the hold pmos gives about 6.5 I_R
-  against MPR in the operating point, so its p-side hold over rest reads high by about 1.4.
-* C_pw at the held code at ss_cold is about 1.2 pF against the 1.14 pF budget, and the tap share
-  at 85 C is below the 0.9 budget.
-* On the extracted blocks the p-well flag delay at fs_hot is 26.1 ns against 20 ns, and the
-  n-well drop at the trip reaches 705.1 mV against 700 mV at sf_cold (two of 30 samples), both
-  from the slower latch (see the extracted blocks above). The extraction holds code 15, the
-  last one, at ss_cold and sf_cold.
+  flag delays read short by 0.3 to 0.6 ns (schematic probe runs with the pulse 400 ns after the
+  reset).
+* The sensor bench takes the p-side hold as nine I_R, while the hold pmos gives about 6.6 I_R
+  against MPR in the operating point, so its p-side hold over rest probably reads a third high.
+* C_pw at the held code at ss_cold is 1.23 pF against the 1.14 pF budget, and the tap share at
+  85 C is below the 0.9 budget.
