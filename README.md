@@ -35,36 +35,39 @@ is the least sensitive and code 15 the most, and the untrimmed code after reset 
 ## Results
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
-ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each binding row, from the
-schematic, in the signoff run of `.ci/run` on a clean clone on 2026-12-23 at commit 0998af3
-(revision B sensor and bit-line loads). That run ended in SIGNOFF FAIL because its planted fault
-no longer applied to the new gw_bbics; the patch was regenerated after the run and checked on a
-patched copy (reset_quiet fails there). Every other miss stands in `signoff/pending`. The
-macro is not signed off.
+ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each binding row, in the
+signoff run of `.ci/run` on a clean clone on 2026-12-23 at commit 760a431. The four sensor blocks
+(gw_wellbias, gw_bbics, gw_porhold, gw_injector) are drawn, and every bench simulates their
+Magic extraction; the array and the periphery are simulated from their schematics. The main
+configuration ended in SIGNOFF OPEN, and the sensor configuration (DRC, LVS and the trip margin
+of the drawn sensor) in SIGNOFF PASS. The macro is not signed off: every miss stands in
+`signoff/pending`.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| detection over upset threshold, p-well | at most 0.5 | 0.365 (fs_hot); 0.134 at tt | met |
-| detection over upset threshold, n-well | at most 0.5 | 0.194 (ff_hot) | met |
-| flag delay, p-well | at most 20 ns | 18.2 ns (fs_hot); 8.9 ns at tt | met |
-| flag delay, n-well | at most 20 ns | 6.7 ns (ss_cold) | met |
-| reference over upset threshold, p-well | at most 1 | 0.44 (sf_cold) | met |
+| detection over upset threshold, p-well | at most 0.5 | 0.431 (fs_hot); 0.145 at tt | met |
+| detection over upset threshold, n-well | at most 0.5 | 0.179 (ff_hot) | met |
+| flag delay, p-well | at most 20 ns | 24.2 ns (fs_hot); 10.7 ns at tt; 16.5 ns at fs_hot on the schematic | missed, listed |
+| flag delay, n-well | at most 20 ns | 7.3 ns (ss_cold) | met |
+| reference over upset threshold, p-well | at most 1 | 0.52 (sf_cold) | met |
 | reference over upset threshold, n-well | at most 1 | 0.17 (fs_hot) | met |
 | bits read wrong, both halves, every corner | 0 | 0 | met |
 | false flags, both halves, and at 105 C (stretch) | 0 | 0 | met |
-| p-well bounce, any well node, both halves | at most 100 mV | 63.0 mV (ff_hot, inverse half) | met |
-| n-well bounce, any well node, both halves | at most 100 mV | 18.4 mV (tt, inverse half) | met |
-| supply current at tt | at most 300 uA | 103.3 uA (104.3 uA inverse half) | met |
+| p-well bounce, any well node, both halves | at most 100 mV | 61.4 mV (ff_hot, inverse half) | met |
+| n-well bounce, any well node, both halves | at most 100 mV | 18.3 mV (tt, inverse half) | met |
+| supply current at tt | at most 300 uA | 103.2 uA (104.2 uA inverse half) | met |
 | read SNM, 30 samples a corner | at least 120 mV | 256 mV (sf_cold sample 29) | met |
-| read access | at most 5 ns | 3.03 ns (ss_cold) | met |
-| alarm after power-up, 30 samples a corner | 0 | 1 of 150 (ff_hot sample 16, 1 ms ramp) | missed, listed |
+| read access | at most 5 ns | 3.01 ns (ss_cold) | met |
+| alarm after power-up, 30 samples a corner | 0 | 0 | met |
 | alarm after reset | 0 | 0 | met |
-| trim search at tt | 1 | no value: the run read code 13 and search_ok 1, but ngspice printed a d_cosim time-reversal error where the deck pauses | missed, listed |
-| sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | p-well trip margin 92.2 to 154.1 mV; hold over rest at least 23.4 | met |
-| stretch: detection over upset threshold, p-well | at most 0.3 | 0.365 (fs_hot) | printed, not binding |
+| trim search at tt | 1 | 1 (code 13) | met |
+| sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | p-well trip margin 99.0 to 154.3 mV; n-well drop 698.9 mV at sf_cold (700 mV); hold over rest at least 23.6 | met |
+| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 99.0 to 154.3 mV | met |
+| stretch: detection over upset threshold, p-well | at most 0.3 | 0.431 (fs_hot) | printed, not binding |
 
-The error model, the logic bench and the flow rows, the drawn sensor and the later faults are
-listed in `signoff/pending`. The sensor's figures for every corner are in `doc/sensor.rst`.
+The error model, the logic bench and the flow rows, the cell hardening and the later faults are
+listed in `signoff/pending`. The sensor's figures for every corner are in `doc/sensor.rst`, and
+the drawn blocks in its Layout section.
 
 ## Setting up and running
 
@@ -86,7 +89,7 @@ its table whether or not every row is met; a run that writes no table fails. Its
 are the two pattern halves, which took 17 to 20 minutes each at tt with eight runs at once on 8
 cores in the runs of this change, so `make` takes about 20 to 25 minutes on 8 cores (an estimate
 from those bench times; `make` itself was not timed). `make test` runs every corner and sample
-and takes about as long as CI: about 45 minutes on 8 cores in the last clean-clone run (doc/ci_cost.rst).
+and takes about as long as CI: 49 minutes on 8 cores in the last clean-clone run (doc/ci_cost.rst).
 
 `.ci/run` installs the Python packages (and the simulators from Debian where the machine lacks
 them) and calls `make test`.
