@@ -205,8 +205,11 @@ the OUTA track starts where the kit inverter's input was.
 
 ``signoff/sensor.toml`` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS of
 the four blocks, and holds the p-well trip margin of the extracted sensor (90 to 160 mV, 30
-samples at each corner). Its deck ``benches/sensor_trip.sp`` is the p-well half of the sensor
-bench.
+samples at each corner). It runs the sensor bench of the main configuration
+(``tools/sensor_bench.py``, which maps the bench's device probes onto the extracted blocks); its
+p-well trip margins were the same to the last printed digit as those of the separate p-well deck
+it replaced (``signoff run signoff/sensor.toml`` after that change, worst 155.53 mV at fs_hot
+sample 9, 98.95 mV least).
 
 The trip margin is read on a ramp, so it includes the latch delay, and wiring on OUTA and OUTB
 adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold, so each is held
@@ -249,8 +252,9 @@ res_high_po_0p35 and res_high_po_0p69, which leave the trip margin unchanged.
      - 148.9
 
 The layout column and the block figures are from ``signoff run signoff/sensor.toml -j 2`` at
-f19fba4, the schematic column from ``signoff sim signoff/sensor.toml sensor_trip --schematic
---samples 30 -j 2`` on the same netlists.
+f19fba4, with the separate p-well deck that the sensor configuration then used, and the
+schematic column from ``signoff sim ... --schematic --samples 30 -j 2`` of that deck on the same
+netlists.
 
 Extracted blocks in the main configuration
 ------------------------------------------

@@ -19,10 +19,10 @@ FAILED = re.compile(r"^\s*(stderr\s+)?(Error|ERROR|Fatal)\b|Timestep too small|s
 
 
 def deck(header, netlist):
-    body = DECK.read_text().split("\n", 1)[1]
+    title, body = DECK.read_text().split("\n", 1)
     body = body.replace(".include netlist/", f".include {ROOT}/netlist/")
     resolver = Resolver(Path(netlist).read_text(), {"x1": "gw_sensor"})
-    return "\n".join([DECK.read_text().split("\n", 1)[0], f".include {header}", f".include {netlist}", resolver.rewrite(body)])
+    return "\n".join([title, f".include {header}", f".include {netlist}", resolver.rewrite(body)])
 
 
 def main():

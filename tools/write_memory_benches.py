@@ -85,7 +85,7 @@ CALARM alarm 0 10f
     # switches tie these nodes to a rail through the operating point and open at 1 ns. A .nodeset
     # is dropped when the operating point needs gmin stepping, as it did at ff_hot, and every cell
     # then sat metastable at 0.85 V; an .ic on the same nodes held them but made each Newton
-    # iteration of the operating point about twenty times slower (CI cost, "Pattern")
+    # iteration of the operating point about sixteen times slower (CI cost, "Pattern")
     bit = lambda r, c: int(written and (r + c) % 2 == 1)
     rail = lambda r, c, node: "vdd" if bit(r, c) == (node == "q") else "0"
     lines += ["VPRESET preset 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
