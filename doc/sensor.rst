@@ -207,9 +207,9 @@ the OUTA track starts where the kit inverter's input was.
 the four blocks, and holds the p-well trip margin of the extracted sensor (90 to 160 mV, 30
 samples at each corner). It runs the sensor bench of the main configuration
 (``tools/sensor_bench.py``, which maps the bench's device probes onto the extracted blocks); its
-p-well trip margins were the same to the last printed digit as those of the separate p-well deck
-it replaced (``signoff run signoff/sensor.toml`` after that change, worst 155.53 mV at fs_hot
-sample 9, 98.95 mV least).
+p-well trip margins over the 150 samples spanned the same 98.95 to 155.53 mV (worst at fs_hot
+sample 9) as those of the separate p-well deck it replaced in the clean-clone CI run at 760a431
+(``signoff run signoff/sensor.toml`` after the change, extracted layout).
 
 The trip margin is read on a ramp, so it includes the latch delay, and wiring on OUTA and OUTB
 adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold, so each is held

@@ -62,7 +62,7 @@ of the drawn sensor) in SIGNOFF PASS. The macro is not signed off: every miss st
 | alarm after reset | 0 | 0 | met |
 | trim search at tt | 1 | 1 (code 13) | met |
 | sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | p-well trip margin 99.0 to 154.3 mV; n-well drop 698.9 mV at sf_cold (700 mV); hold over rest at least 23.6 | met |
-| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 99.0 to 154.3 mV | met |
+| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 98.95 to 155.53 mV (fs_hot sample 9) | met |
 | stretch: detection over upset threshold, p-well | at most 0.3 | 0.431 (fs_hot) | printed, not binding |
 
 The error model, the logic bench and the flow rows, the cell hardening and the later faults are
