@@ -282,7 +282,10 @@ The clean-clone run of ``.ci/run`` on 2026-12-23 at commit 760a431 (empty HOME, 
 minutes of wall time (19:45 to 20:34 by the clock; 2678 s for the spec runs of the main
 configuration) and ended in SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the
 sensor configuration, whose DRC, LVS, extraction, 150 trip-margin samples and fault took about
-half a minute of wall time beside it. Its runs, from ``python3 tools/ci_cost.py
+half a minute of wall time beside it. After that run the sensor configuration took the whole
+sensor bench in place of a copy of its p-well half; ``signoff run signoff/sensor.toml`` on 8
+cores then took 65 s of wall time and 7.5 minutes of processor time, which the table below does
+not hold. Its runs, from ``python3 tools/ci_cost.py
 build/signoff/grey-well TITLE`` on that run's folder (extracted sensor blocks, the rest from the
 schematics):
 

@@ -469,3 +469,15 @@ exactly 149.8 mV. MPH is now drawn as one finger, as simulated, and the schemati
 values describe one finger too. The drawn sensor then gave 98.9 to 155.5 mV over 150 samples
 (``signoff run signoff/sensor.toml``, extracted layout), 17.5 fF of wiring on OUTA and 14.0 fF on
 OUTB.
+
+The planted circuit fault stopped reaching the simulated circuit
+-----------------------------------------------------------------
+
+Once the main configuration simulated the extracted sensor blocks, the planted fault
+``trigger_on_wrong_tap``, which changed only the schematic of gw_bbics, no longer changed the
+circuit that the benches run: signoff extracted the unchanged drawing, matched it against the
+patched schematic without a note, and the inner nets lost their names, so ``signoff sim ...
+powerup --corner tt --samples 0`` on a patched copy failed on "no such vector" instead of failing
+the row. The patch now moves MN2's gate in ``tools/draw_sensor.py`` as well, and the fault entry
+rebuilds the drawing (``make gds``); reset_quiet then fails on the patched copy, as it did in the
+clean-clone run at 760a431. The gap in signoff is listed as a 'tool:' row.
