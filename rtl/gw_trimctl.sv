@@ -11,13 +11,16 @@ module gw_trimctl #(
     input  logic       rst_n,
     input  logic       test,
     input  logic       flag,
+    input  logic [3:0] code_in,
+    input  logic       code_valid,
     output logic [3:0] trim,
     output logic       inj_p,
     output logic       inj_n,
     output logic       sensor_rst,
     output logic [3:0] code,
     output logic       done,
-    output logic       fail
+    output logic       fail,
+    output logic       flag_at_entry
 );
 
   typedef enum logic [2:0] {
@@ -27,7 +30,8 @@ module gw_trimctl #(
     PULSE,
     WAIT,
     FINISH,
-    HOLD
+    HOLD,
+    LEAVE
   } state_t;
 
   localparam logic [3:0] LAST_CODE = 4'd15;
@@ -36,8 +40,17 @@ module gw_trimctl #(
   logic [4:0] count;
   logic [3:0] search_code;
   logic [3:0] held_code;
+  logic [3:0] trim_reg;
+  logic       loaded;
   logic       n_leg;
   logic       p_hit;
+  logic       miss;
+  logic       inj_p_reg;
+  logic       inj_n_reg;
+  logic [3:0] reset_code;
+
+  // stored code
+  assign reset_code = code_valid ? code_in : DEFAULT_CODE;
 
   // synchronisers
   logic flag_meta, flag_sync;
@@ -60,37 +73,60 @@ module gw_trimctl #(
   // search
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= IDLE;
-      count       <= '0;
-      search_code <= '0;
-      held_code   <= DEFAULT_CODE;
-      n_leg       <= 1'b0;
-      p_hit       <= 1'b0;
-      trim        <= DEFAULT_CODE;
-      inj_p       <= 1'b0;
-      inj_n       <= 1'b0;
-      sensor_rst  <= 1'b0;
-      done        <= 1'b0;
-      fail        <= 1'b0;
-    end else if (!test_sync) begin
-      // leaving test mode aborts a search and keeps the held code
-      state      <= IDLE;
-      trim       <= held_code;
-      inj_p      <= 1'b0;
-      inj_n      <= 1'b0;
-      sensor_rst <= 1'b0;
+      state         <= IDLE;
+      count         <= '0;
+      search_code   <= '0;
+      held_code     <= DEFAULT_CODE;
+      trim_reg      <= DEFAULT_CODE;
+      loaded        <= 1'b0;
+      n_leg         <= 1'b0;
+      p_hit         <= 1'b0;
+      miss          <= 1'b0;
+      inj_p_reg     <= 1'b0;
+      inj_n_reg     <= 1'b0;
+      sensor_rst    <= 1'b0;
+      done          <= 1'b0;
+      fail          <= 1'b0;
+      flag_at_entry <= 1'b0;
+    end else if (!loaded) begin
+      loaded    <= 1'b1;
+      held_code <= reset_code;
+      trim_reg  <= reset_code;
+
+    // TEST low on the first synchroniser stage ends any test state. The trim lines move on the
+    // edge that asserts the reset, as everywhere in the search, and the reset clears whatever
+    // the last pulse set before the sensor is armed in service.
+    end else if (!test_meta && state != IDLE && state != LEAVE) begin
+      trim_reg   <= held_code;
+      inj_p_reg  <= 1'b0;
+      inj_n_reg  <= 1'b0;
+      sensor_rst <= 1'b1;
+      count      <= 5'(RESET_CYCLES - 1);
+      state      <= LEAVE;
+
     end else begin
       case (state)
         IDLE: begin
-          search_code <= '0;
-          trim        <= '0;
-          n_leg       <= 1'b0;
-          p_hit       <= 1'b0;
-          done        <= 1'b0;
-          fail        <= 1'b0;
-          sensor_rst  <= 1'b1;
-          count       <= 5'(RESET_CYCLES - 1);
-          state       <= CLEAR;
+          if (test_sync && test_meta) begin
+            done          <= 1'b0;
+            fail          <= 1'b0;
+            flag_at_entry <= flag_sync;
+            sensor_rst    <= 1'b1;
+            count         <= 5'(RESET_CYCLES - 1);
+            n_leg         <= 1'b0;
+            p_hit         <= 1'b0;
+            if (flag_sync) begin
+              miss        <= 1'b1;
+              search_code <= LAST_CODE;
+              trim_reg    <= LAST_CODE;
+              state       <= FINISH;
+            end else begin
+              miss        <= 1'b0;
+              search_code <= '0;
+              trim_reg    <= '0;
+              state       <= CLEAR;
+            end
+          end
         end
 
         CLEAR: begin
@@ -103,21 +139,22 @@ module gw_trimctl #(
           end
         end
 
-        // the flag must be low before every pulse
+        // flag must be low before every pulse
         SETTLE: begin
           if (count != 0) begin
             count <= count - 1'b1;
           end else if (flag_sync) begin
-            fail       <= 1'b1;
-            held_code  <= LAST_CODE;
-            sensor_rst <= 1'b1;
-            count      <= 5'(RESET_CYCLES - 1);
-            state      <= FINISH;
+            miss        <= 1'b1;
+            search_code <= LAST_CODE;
+            trim_reg    <= LAST_CODE;
+            sensor_rst  <= 1'b1;
+            count       <= 5'(RESET_CYCLES - 1);
+            state       <= FINISH;
           end else begin
-            inj_p <= !n_leg;
-            inj_n <= n_leg;
-            count <= 5'(PULSE_CYCLES - 1);
-            state <= PULSE;
+            inj_p_reg <= !n_leg;
+            inj_n_reg <= n_leg;
+            count     <= 5'(PULSE_CYCLES - 1);
+            state     <= PULSE;
           end
         end
 
@@ -125,10 +162,10 @@ module gw_trimctl #(
           if (count != 0) begin
             count <= count - 1'b1;
           end else begin
-            inj_p <= 1'b0;
-            inj_n <= 1'b0;
-            count <= 5'(WAIT_CYCLES - 1);
-            state <= WAIT;
+            inj_p_reg <= 1'b0;
+            inj_n_reg <= 1'b0;
+            count     <= 5'(WAIT_CYCLES - 1);
+            state     <= WAIT;
           end
         end
 
@@ -144,15 +181,13 @@ module gw_trimctl #(
               n_leg <= 1'b1;
               state <= CLEAR;
             end else if (p_hit && flag_sync) begin
-              held_code <= search_code;
-              state     <= FINISH;
+              state <= FINISH;
             end else if (search_code == LAST_CODE) begin
-              fail      <= 1'b1;
-              held_code <= LAST_CODE;
-              state     <= FINISH;
+              miss  <= 1'b1;
+              state <= FINISH;
             end else begin
               search_code <= search_code + 1'b1;
-              trim        <= search_code + 1'b1;
+              trim_reg    <= search_code + 1'b1;
               n_leg       <= 1'b0;
               p_hit       <= 1'b0;
               state       <= CLEAR;
@@ -160,24 +195,45 @@ module gw_trimctl #(
           end
         end
 
+        // the result is taken only once the last flag has been cleared
         FINISH: begin
           if (count != 0) begin
             count <= count - 1'b1;
           end else begin
             sensor_rst <= 1'b0;
-            trim       <= held_code;
+            held_code  <= search_code;
+            fail       <= miss;
             done       <= 1'b1;
             state      <= HOLD;
           end
         end
 
-        HOLD: trim <= held_code;
+        HOLD: ;
+
+        LEAVE: begin
+          if (count != 0) begin
+            count <= count - 1'b1;
+          end else begin
+            sensor_rst <= 1'b0;
+            state      <= IDLE;
+          end
+        end
 
         default: state <= IDLE;
       endcase
     end
   end
 
-  assign code = held_code;
+  // The stored code reaches TRIM and CODE while rst_n is low and until the first clock edge
+  // has loaded it, so a part in service is never at DEFAULT_CODE when it has a stored code.
+  assign trim = loaded ? trim_reg : reset_code;
+  assign code = loaded ? held_code : reset_code;
+
+  // The injector is gated by the first synchroniser stage, so no pulse leaves the block after
+  // the edge that samples TEST low, one edge before the search is abandoned. When that stage
+  // falls on the edge that starts a pulse, the gate can pass a runt of a few tens of ps, and
+  // the reset that follows clears anything it could set.
+  assign inj_p = inj_p_reg & test_meta;
+  assign inj_n = inj_n_reg & test_meta;
 
 endmodule
