@@ -23,6 +23,10 @@ Vtest test_src 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 Rtest test_src test 50
 Valarm alarm_src 0 0
 Ralarm alarm_src alarm_in 1k
+
+* no stored code: the control starts from its default code and searches as on a new part
+Vfuse fuse_src 0 0
+Rfuse fuse_src fuse 1k
 Cclk clk 0 2f
 Crst rst_n 0 2f
 Ctest test 0 2f
@@ -31,18 +35,19 @@ Ctest test 0 2f
 * the control's outputs leave 300 ps after their clock edge, near a flop's clock-to-output delay;
 * at 10 ps nearly every output fell behind the analog step already taken, and once such a cut step
 * was rejected ngspice went back behind the Icarus time ("time reversal"), which voids the run
-Aif [clk rst_n test flag_rx] [clk_d rst_n_d test_d flag_d] to_logic
+Aif [clk rst_n test flag_rx fuse fuse fuse fuse fuse]
++ [clk_d rst_n_d test_d flag_d code_in3_d code_in2_d code_in1_d code_in0_d code_valid_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-Actl [clk_d rst_n_d test_d flag_d]
+Actl [clk_d rst_n_d test_d flag_d code_in3_d code_in2_d code_in1_d code_in0_d code_valid_d]
 + [trim3_d trim2_d trim1_d trim0_d inj_p_d inj_n_d sensor_rst_d
-+ code3_d code2_d code1_d code0_d done_d fail_d] trimctl
++ code3_d code2_d code1_d code0_d done_d fail_d flag_at_entry_d] trimctl
 .model trimctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gw_trimctl.vvp"] delay=300p
 
 Aof [trim3_d trim2_d trim1_d trim0_d inj_p_d inj_n_d sensor_rst_d
-+ code3_d code2_d code1_d code0_d done_d fail_d]
++ code3_d code2_d code1_d code0_d done_d fail_d flag_at_entry_d]
 + [trim3_l trim2_l trim1_l trim0_l inj_p_l inj_n_l sensor_rst_l
-+ code3 code2 code1 code0 done fail] to_analog
++ code3 code2 code1 code0 done fail flag_at_entry] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * drivers into the sensor
@@ -121,7 +126,7 @@ Rrwl rwl 0 1k
 
 .control
 save v(trim0) v(trim1) v(trim2) v(trim3) v(inj_p) v(inj_n) v(sensor_rst) v(flag)
-+ v(code0) v(code1) v(code2) v(code3) v(done) v(fail) v(pwtap) v(nwtap)
++ v(code0) v(code1) v(code2) v(code3) v(done) v(fail) v(flag_at_entry) v(pwtap) v(nwtap)
 
 * the run ends once the control raises done
 stop when v(done) > $&vhalf
@@ -167,9 +172,10 @@ let last = length(time) - 1
 let code = (v(code0)[last] gt vhalf) + 2 * (v(code1)[last] gt vhalf) + 4 * (v(code2)[last] gt vhalf) + 8 * (v(code3)[last] gt vhalf)
 let done_seen = vecmax(v(done)) gt vhalf
 let fail_seen = vecmax(v(fail)) gt vhalf
+let entry_flag_seen = vecmax(v(flag_at_entry)) gt vhalf
 let search_ok = done_seen * (1 - fail_seen) * (bench_code ge 0) * (code eq bench_code)
 let search_time_us = time[last] * 1e6
-print bench_code done_seen fail_seen search_time_us
+print bench_code done_seen fail_seen entry_flag_seen search_time_us
 print code
 print search_ok
 .endc
