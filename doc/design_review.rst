@@ -77,8 +77,8 @@ so and the item stands in ``signoff/pending``.
      - medium
      - gw_bbics gives FLAG apart from ALARM, and gw_trimctl resets and checks FLAG low before
        each pulse, setting FAIL otherwise.
-     - Not covered yet: the logic bench with ALARM_IN high and a latch set before TEST comes
-       with the self-checking logic bench (pending ``grey-well:spec:logic_bench``).
+     - logic bench (row ``logic_bench``): searches with ALARM_IN high, a latch set before
+       TEST, FLAG high at entry and FLAG high before a pulse (``doc/trimctl.rst``).
    * - R9
      - A failed measure keeps its old value inside a .control loop, so a quiet trial after a
        flagging one reads as flagged and a bisection walks to its lower bound.

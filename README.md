@@ -30,7 +30,8 @@ the trim code in production test. Supply is 1.62 to 1.98 V and temperature -40 t
 
 Every well tap of the array goes through the sensor, with no power-grid tap. The trim code is
 found once at 27 C and 1.8 V and held over temperature and supply; code 0 (every bias leg on)
-is the least sensitive and code 15 the most, and the untrimmed code after reset is 8.
+is the least sensitive and code 15 the most. After reset a part runs at the code stored in its
+fuses, or at 8 when it has none.
 
 ## Results
 
@@ -65,7 +66,7 @@ of the drawn sensor) in SIGNOFF PASS. The macro is not signed off: every miss st
 | p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 98.95 to 155.53 mV (fs_hot sample 9) | met |
 | stretch: detection over upset threshold, p-well | at most 0.3 | 0.431 (fs_hot) | printed, not binding |
 
-The error model, the logic bench and the flow rows, the cell hardening and the later faults are
+The error model, the flow rows, the cell hardening and the later faults are
 listed in `signoff/pending`. The sensor's figures for every corner are in `doc/sensor.rst`, and
 the drawn blocks in its Layout section.
 
@@ -100,8 +101,8 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`) and the CI cost table |
+| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`), the logic bench and the CI cost table |
 | rtl/ | gw_trimctl, the production-test control |
 | signoff/ | the two configurations (grey-well, the macro; sensor, the drawn sensor blocks), the locked limits and the list of open items |
-| tests/ | unit tests of the measurement code, tests/cases for own inputs, tests/faults for planted faults |
+| tests/ | unit tests of the measurement code, tests/logic for the Icarus benches of gw_trimctl, tests/cases for own inputs, tests/faults for planted faults |
 | doc/ | block descriptions, the design review table and the design-failure notes |
