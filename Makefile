@@ -2,11 +2,14 @@ PYTHON ?= python3
 # a python with the klayout module, for the layout picture
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
-JOBS ?= $(shell nproc)
+# simulations at once: one a core, as many as the free memory holds at a macro run's peak
+JOBS ?= $(shell $(PYTHON) tools/jobs.py)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+# every bench of the main configuration, for the typical run
+BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/grey-well.toml", "rb"))["bench"]))')
 
-.PHONY: all tables rtl gds picture benches pytest typical test clean
+.PHONY: all tables rtl gds picture benches pytest jobs typical test clean
 
 all: typical
 
@@ -35,19 +38,25 @@ benches:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff sim exits non-zero when a row misses; the table is printed either way, and the job fails
-# only when the run wrote no table
-typical: tables rtl
+jobs:
+	@case "$(JOBS)" in ''|*[!0-9]*) echo "no count of simulations to run at once (JOBS='$(JOBS)')" >&2; exit 1;; esac
+
+# signoff sim exits non-zero when a row misses; the table is printed either way. The job fails
+# when the run wrote no table or left a row not measured.
+typical: tables rtl gds jobs
 	rm -rf build/signoff/grey-well.sim.*
-	status=0; $(SIGNOFF) sim signoff/grey-well.toml hit pattern pattern_inverse access snm powerup trim sensor \
+	status=0; $(SIGNOFF) sim signoff/grey-well.toml $(BENCHES) \
 	    --corner tt --samples 0 -j $(JOBS) || status=$$?; \
 	table=$$(ls build/signoff/grey-well.sim.*/spec/table.md 2>/dev/null | head -1); \
 	if [ -z "$$table" ]; then echo "signoff sim wrote no table (exit $$status)" >&2; exit 1; fi; \
 	cat "$$table"; \
+	if grep -q "not measured" "$$table"; then \
+	    echo "rows not measured, with the reasons in the logs under $$(dirname $$table):" >&2; \
+	    grep "not measured" "$$table" | cut -d'|' -f2 >&2; exit 1; fi; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: the rows above marked as missed are not met"; fi
 
-test: tables rtl gds pytest
-	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
+test: tables rtl gds pytest jobs
+	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
