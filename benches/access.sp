@@ -630,5 +630,6 @@ meas tran low3 min v(xmacro.blb15) from=100n to=110n
 meas tran low7 min v(xmacro.bl15) from=180n to=190n
 let bitline_swing_v = supply - (low3 + low7) / 2
 print bitline_swing_v
+rusage all
 .endc
 .end

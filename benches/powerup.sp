@@ -69,5 +69,6 @@ let alarm_after_ramp = stood gt 0
 let hit_detected = $hit gt half
 let alarm_after_reset = ($after gt half) or (hit_detected eq 0)
 print alarm_after_ramp alarm_after_reset hit_detected
+rusage all
 .endc
 .end

@@ -89,5 +89,6 @@ let pwell_trip_mv = $ptrip
 let nwell_trip_mv = $ntrip
 let pwref_mv = $pref
 print pwell_trip_mv nwell_trip_mv pwref_mv rest_ratio_p_85c rest_ratio_n_85c rest_ratio_p_105c rest_ratio_n_105c
+rusage all
 .endc
 .end

@@ -71,5 +71,6 @@ end
 let lobe_right_mv = 1000 * lobe_right
 let lobe_left_mv = 1000 * lobe_left
 print read_snm_mv lobe_right_mv lobe_left_mv
+rusage all
 .endc
 .end

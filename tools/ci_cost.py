@@ -1,11 +1,13 @@
-"""Core-minutes of every bench run in a signoff output folder, as the table of doc/ci_cost.rst.
+"""Core-minutes and peak memory of every bench run in a signoff output folder, as the tables of doc/ci_cost.rst.
 
-python3 tools/ci_cost.py build/signoff/grey-well "run name" > table.rst
+python3 tools/ci_cost.py build/signoff/grey-well "run name" [--detail pattern,pattern_inverse] > table.rst
 
 Each bench run is one ngspice (or bench command) process on one thread, so its core time is its
 wall time: from the creation of its run.log (command.log for a command bench), when the process
 starts writing, to the log's last change, when it ends. The file system must record creation times (statx); where it does not,
-the tool stops instead of guessing.
+the tool stops instead of guessing. A run's peak memory is ngspice's own "Maximum ngspice program
+size" (rusage at the end of every deck) or the "peak resident memory" line that a command bench
+prints; a log with neither stops the tool too.
 """
 import pathlib
 import re
@@ -15,8 +17,33 @@ import sys
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 
 
+PEAK = (re.compile(r"Maximum ngspice program size = ([0-9.]+) MB"), re.compile(r"peak resident memory = ([0-9.]+) MB"))
+STATISTICS = {"points": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
 class CostError(Exception):
     pass
+
+
+def peak_mb(text, log="log"):
+    """Largest memory figure that a run's log reports, in MB."""
+    values = [float(value) for pattern in PEAK for value in pattern.findall(text)]
+    if not values:
+        raise CostError(f"{log} reports no peak memory")
+    return max(values)
+
+
+def transient_statistics(text, log="log"):
+    """Time points, rejected points and Newton iterations of the last transient that a log's rusage reports."""
+    found = {}
+    for key, label in STATISTICS.items():
+        values = re.findall(rf"^{label} = (\d+)\s*$", text, re.MULTILINE)
+        if not values:
+            raise CostError(f"{log} has no line '{label} = N'")
+        found[key] = int(values[-1])
+    if found["points"] < 1 or found["rejected"] > found["points"]:
+        raise CostError(f"{log}: {found['rejected']} rejected of {found['points']} time points")
+    return found
 
 
 def run_seconds(log):
@@ -48,53 +75,81 @@ def split_run(name):
 
 
 def collect(runs):
-    """runs: [(bench, run folder name, seconds)] -> {(bench, kind): {corner: [count, seconds]}}."""
+    """runs: [(bench, run folder name, seconds, peak MB)] -> {(bench, kind): {corner: [count, seconds, peak MB]}}."""
     table = {}
-    for bench, name, seconds in runs:
+    for bench, name, seconds, peak in runs:
         if seconds < 0:
             raise CostError(f"{bench}/{name}: negative time")
         corner, kind = split_run(name)
         row = table.setdefault((bench, kind), {})
-        entry = row.setdefault(corner, [0, 0.0])
+        entry = row.setdefault(corner, [0, 0.0, 0.0])
         entry[0] += 1
         entry[1] += seconds
+        entry[2] = max(entry[2], peak)
     if not table:
         raise CostError("no bench runs found")
     return table
 
 
 def total_minutes(table):
-    return sum(seconds for row in table.values() for _, seconds in row.values()) / 60
+    return sum(entry[1] for row in table.values() for entry in row.values()) / 60
 
 
 def render(table, title):
     lines = [".. list-table:: " + title, "   :header-rows: 1", "",
-             "   * - bench", "     - runs"] + [f"     - {c}" for c in CORNERS] + ["     - sum"]
+             "   * - bench", "     - runs"] + [f"     - {c}" for c in CORNERS] + ["     - sum", "     - peak MB"]
     for (bench, kind) in sorted(table):
         row = table[(bench, kind)]
         label = bench if kind == "nominal" else f"{bench} ({kind.replace('_', ' ')})"
-        count = sum(n for n, _ in row.values())
+        count = sum(entry[0] for entry in row.values())
         lines += [f"   * - {label}", f"     - {count}"]
         lines += [f"     - {row[c][1] / 60:.1f}" if c in row else "     - " for c in CORNERS]
-        lines.append(f"     - {sum(s for _, s in row.values()) / 60:.1f}")
-    lines += ["   * - all", "     - " + str(sum(n for row in table.values() for n, _ in row.values()))]
-    lines += ["     - " for _ in CORNERS] + [f"     - {total_minutes(table):.1f}"]
+        lines.append(f"     - {sum(entry[1] for entry in row.values()) / 60:.1f}")
+        lines.append(f"     - {max(entry[2] for entry in row.values()):.0f}")
+    lines += ["   * - all", "     - " + str(sum(entry[0] for row in table.values() for entry in row.values()))]
+    lines += ["     - " for _ in CORNERS] + [f"     - {total_minutes(table):.1f}",
+                                             f"     - {max(entry[2] for row in table.values() for entry in row.values()):.0f}"]
+    return "\n".join(lines)
+
+
+def render_detail(details, title):
+    """details: [(bench, run folder name, seconds, statistics)] -> one row a run."""
+    lines = [".. list-table:: " + title, "   :header-rows: 1", "",
+             "   * - run", "     - minutes", "     - time points", "     - rejected", "     - iterations a point"]
+    for bench, name, seconds, found in sorted(details):
+        lines += [f"   * - {bench} {name.replace('_', ' ')}", f"     - {seconds / 60:.1f}", f"     - {found['points']}",
+                  f"     - {100 * found['rejected'] / found['points']:.0f} %",
+                  f"     - {found['iterations'] / found['points']:.2f}"]
     return "\n".join(lines)
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: ci_cost.py SIGNOFF_FOLDER TITLE")
-    spec = pathlib.Path(sys.argv[1]) / "spec"
+    arguments = sys.argv[1:]
+    detailed = set()
+    if len(arguments) == 4 and arguments[2] == "--detail":
+        detailed = set(arguments[3].split(","))
+        arguments = arguments[:2]
+    if len(arguments) != 2:
+        sys.exit("usage: ci_cost.py SIGNOFF_FOLDER TITLE [--detail BENCH,BENCH]")
+    spec = pathlib.Path(arguments[0]) / "spec"
     if not spec.is_dir():
         raise CostError(f"{spec} is not a signoff output folder")
-    runs = []
+    runs, details = [], []
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
         logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
         if len(logs) != 1:
             raise CostError(f"{folder} holds {len(logs)} of run.log and command.log, not one")
-        runs.append((folder.parent.name, folder.name, run_seconds(logs[0])))
-    print(render(collect(runs), sys.argv[2]))
+        text = logs[0].read_text(errors="replace")
+        seconds = run_seconds(logs[0])
+        runs.append((folder.parent.name, folder.name, seconds, peak_mb(text, logs[0])))
+        if folder.parent.name in detailed:
+            details.append((folder.parent.name, folder.name, seconds, transient_statistics(text, logs[0])))
+    print(render(collect(runs), arguments[1]))
+    if detailed:
+        if not details:
+            raise CostError(f"no runs of {', '.join(sorted(detailed))}")
+        print()
+        print(render_detail(details, arguments[1] + ", " + ", ".join(sorted(detailed))))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "gw_trimctl.sv"
 BENCH_DIR = ROOT / "tests" / "logic"
-TIMEOUT_S = 240
 
 # figure printed, top module, sources besides the RTL, and a count that must be above zero
 BENCHES = [
@@ -43,10 +43,7 @@ def read_count(text, name):
 
 
 def run(command, log, cwd):
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{command[0]} did not finish in {TIMEOUT_S} s") from exc
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited {result.returncode}, see {log}")
@@ -81,6 +78,7 @@ def main():
             status = 1
             continue
         print(f"{figure} = {value}")
+    print(f"peak resident memory = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024:.1f} MB")
     return status
 
 

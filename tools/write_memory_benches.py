@@ -257,7 +257,7 @@ def access(first=40e-9, tmax="2n"):
                 f"meas tran low3 min v(xmacro.blb15) from={ns(first + 3 * PERIOD)} to={ns(first + 3.5 * PERIOD)}",
                 f"meas tran low7 min v(xmacro.bl15) from={ns(first + 7 * PERIOD)} to={ns(first + 7.5 * PERIOD)}",
                 "let bitline_swing_v = supply - (low3 + low7) / 2", "print bitline_swing_v",
-                ".endc", ".end"]
+                "rusage all", ".endc", ".end"]
     deck += [""] + control
     return "\n".join(deck)
 
