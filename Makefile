@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl gds picture benches pytest typical test clean
+.PHONY: all tables rtl gds picture benches flow pytest typical test clean
 
 all: typical
 
@@ -31,6 +31,9 @@ benches:
 	$(PYTHON) tools/write_memory_benches.py half 0 > benches/pattern.sp
 	$(PYTHON) tools/write_memory_benches.py half 1 > benches/pattern_inverse.sp
 	$(PYTHON) tools/write_memory_benches.py access > benches/access.sp
+
+flow:
+	$(PYTHON) tools/flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
