@@ -179,3 +179,89 @@ schematics of ``gw_sensor`` and ``gw_slice`` (run folder
 
 In that run the n-well reference sets FLAG from code 6 upwards and the p-well reference only at
 code 14, so the p-well leg decides the code and leaves one code of margin at typical.
+
+Stock flow
+----------
+
+``tools/flow.py`` (``make flow``) takes the module through the stock OpenROAD-flow-scripts flow
+of ``$FLOW_HOME`` (by default ``/opt/orfs/flow``) on sky130hd, from the RTL to the final report,
+and prints three figures. The flow reads ``rtl/gw_trimctl.sv`` through the slang frontend, and
+the constraints in ``flow/constraint.sdc`` apply to every port that the RTL declares, so new
+ports need no change to the flow. The run is made in ``$SIGNOFF_DIR`` when it is set, and in
+``build/flow`` otherwise. The flow's own folders there are removed first.
+
+.. list-table:: Flow settings (``flow/config.mk``, ``flow/constraint.sdc``)
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - slow corner
+     - ``sky130_fd_sc_hd__ss_100C_1v60``
+   * - fast corner
+     - ``sky130_fd_sc_hd__ff_n40C_1v95``
+   * - clock
+     - clk, 25 ns, uncertainty 0.2 ns (setup) and 0.05 ns (hold)
+   * - input and output delays
+     - 5 ns (max) and 0 ns (min) on every port but clk
+   * - input driver, output load
+     - ``sky130_fd_sc_hd__buf_2``, 10 fF
+   * - derate
+     - 0.95 early, 1.05 late, on cells and nets
+   * - hold repair margin
+     - 0.1 ns (``HOLD_SLACK_MARGIN``)
+   * - core utilisation, placement density
+     - 30 %, 0.6
+   * - cores
+     - 1 (``NUM_CORES``)
+
+Both corners are loaded in every step, so the flow repairs setup and hold at both. The inputs
+TEST and FLAG enter synchronisers, and rst_n is asynchronous, but each is timed against the
+clock like the other inputs. Their paths show up as recovery and removal checks, which count as
+setup and hold below.
+
+The slacks are taken by ``flow/slack.tcl``, which the flow runs after its final report
+(``POST_FINAL_REPORT_TCL``) on the final database, with the parasitics that the flow extracted
+and both corners loaded. It sets the 5 % derate again and writes the worst setup and hold slack
+of each corner to ``6_corner_slack.rpt``. The script exits non-zero, and prints no figure, when
+a tool is missing, the flow fails, or a report is missing or cannot be read.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - route_violations
+     - DRC violations left by the detailed router (``detailedroute__route__drc_errors``)
+   * - setup_slack_ns
+     - worst setup or recovery slack over the slow and fast corners
+   * - hold_slack_ns
+     - worst hold or removal slack over the slow and fast corners
+
+The figures below come from ``signoff sim signoff/grey-well.toml flow --out
+build/signoff/flow_sim`` at commit 9866d84, which took 1.8 minutes of wall time on one core
+and at most 0.6 GB of memory. The routed block holds 268 cells (35 flip-flops, 23 timing-repair
+buffers, 8 clock-tree cells) on a die of 79.4 um by 79.4 um.
+
+.. list-table:: Flow results
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - worst
+   * - route_violations
+     -
+     -
+     - 0
+   * - setup_slack_ns
+     - 17.285
+     - 18.853
+     - 17.285
+   * - hold_slack_ns
+     - 0.372
+     - 0.090
+     - 0.090
+
+The worst setup path is the recovery check from rst_n at the slow corner, and the worst hold
+path is the removal check from rst_n at the fast corner, behind the delay cells that the hold
+repair inserted.

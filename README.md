@@ -65,21 +65,24 @@ of the drawn sensor) in SIGNOFF PASS. The macro is not signed off: every miss st
 | p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 98.95 to 155.53 mV (fs_hot sample 9) | met |
 | stretch: detection over upset threshold, p-well | at most 0.3 | 0.431 (fs_hot) | printed, not binding |
 
-The error model, the logic bench and the flow rows, the cell hardening and the later faults are
-listed in `signoff/pending`. The sensor's figures for every corner are in `doc/sensor.rst`, and
-the drawn blocks in its Layout section.
+The error model, the logic bench, the cell hardening and the later faults are listed in
+`signoff/pending`. The stock flow of gw_trimctl, whose rows are not in the table above, is
+described with its own run in `doc/trimctl.rst`. The sensor's figures for every corner are in
+`doc/sensor.rst`, and the drawn blocks in its Layout section.
 
 ## Setting up and running
 
 The project needs, on the machine: GNU make, ngspice 45 with its shared library, Icarus
-Verilog, KLayout, Magic and netgen (for the drawn sensor's DRC, LVS and extraction), Python 3
-with numpy, scipy, pytest and gdstk (`pip install -r requirements.txt`), the SKY130 PDK under
-`$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the project's
-sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
+Verilog, KLayout, Magic and netgen (for the drawn sensor's DRC, LVS and extraction), Yosys with
+read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the test control's
+flow), Python 3 with numpy, scipy, pytest and gdstk (`pip install -r requirements.txt`), the
+SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the
+project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make         # builds the sizing tables and the test control, runs the typical-corner benches, prints the table
+make flow    # the stock OpenROAD flow of the test control, prints route violations and worst slacks
 make test    # what CI runs: unit tests, the sensor's layout, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
@@ -100,7 +103,8 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`) and the CI cost table |
+| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`), the flow script (`make flow`) and the CI cost table |
+| flow/ | the stock flow's configuration, constraints and slack report of gw_trimctl |
 | rtl/ | gw_trimctl, the production-test control |
 | signoff/ | the two configurations (grey-well, the macro; sensor, the drawn sensor blocks), the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, tests/cases for own inputs, tests/faults for planted faults |
