@@ -9,7 +9,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 # every bench of the main configuration, for the typical run
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/grey-well.toml", "rb"))["bench"]))')
 
-.PHONY: all tables rtl gds picture benches pytest jobs typical test clean
+.PHONY: all tables rtl gds picture benches flow pytest jobs typical test clean
 
 all: typical
 
@@ -34,6 +34,9 @@ benches:
 	$(PYTHON) tools/write_memory_benches.py half 0 > benches/pattern.sp
 	$(PYTHON) tools/write_memory_benches.py half 1 > benches/pattern_inverse.sp
 	$(PYTHON) tools/write_memory_benches.py access > benches/access.sp
+
+flow:
+	$(PYTHON) tools/flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
