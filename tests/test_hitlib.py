@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
-from hitlib import BoundError, bisect, charge, crossing, first_code, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
+from hitlib import BoundError, bisect, bisect_within, charge, crossing, least_code, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
 
 
 def ramp():
@@ -94,14 +94,6 @@ def test_bisect_after_a_flagging_trial_does_not_keep_the_flag():
     assert 1e-6 < quiet < active < 64e-6
 
 
-def test_first_code_in_the_order_tried():
-    results = [(0, False, False, True), (1, True, False, True), (2, True, True, True), (3, True, True, True)]
-    assert first_code(results) == 2
-    assert first_code(list(reversed(results))) == 3
-    assert first_code([(0, True, True, False)]) is None
-    assert first_code([]) is None
-
-
 def test_trim_bits_are_binary_and_checked():
     assert trim_bits(8) == [0, 0, 0, 1]
     assert trim_bits(1) == [1, 0, 0, 0]
@@ -109,3 +101,57 @@ def test_trim_bits_are_binary_and_checked():
         trim_bits(16)
     with pytest.raises(ValueError):
         trim_bits(2.5)
+
+
+def test_least_code_finds_each_first_code():
+    for first in range(16):
+        tried = []
+
+        def trial(code):
+            tried.append(code)
+            return code >= first
+
+        assert least_code(trial) == first
+        assert len(tried) <= 6
+        assert first in tried and (first == 0 or first - 1 in tried)
+
+
+def test_least_code_without_a_true_code():
+    assert least_code(lambda code: False) is None
+
+
+def test_least_code_refuses_a_single_code():
+    with pytest.raises(ValueError):
+        least_code(lambda code: True, codes=1)
+
+
+def test_bisect_within_the_guess():
+    threshold = 7.3e-6
+    trials = []
+
+    def trial(amplitude):
+        trials.append(amplitude)
+        return amplitude >= threshold
+
+    steps = lambda low, high: steps_to_resolve(low, high, 1.03)
+    quiet, active = bisect_within(trial, (5e-6, 10e-6), (0.5e-6, 640e-6), steps)
+    assert quiet < threshold <= active and active / quiet <= 1.03
+    assert min(trials) == 5e-6 and max(trials) == 10e-6
+
+
+def test_bisect_within_falls_back_on_either_failed_bound():
+    steps = lambda low, high: steps_to_resolve(low, high, 1.03)
+    for threshold in (3e-6, 12e-6):
+        quiet, active = bisect_within(lambda amplitude: amplitude >= threshold, (5e-6, 10e-6), (0.5e-6, 640e-6), steps)
+        assert quiet < threshold <= active and active / quiet <= 1.03
+
+
+def test_bisect_within_refuses_a_guess_outside_the_fallback():
+    trials = []
+
+    def trial(amplitude):
+        trials.append(amplitude)
+        return amplitude >= 7e-6
+
+    bisect_within(trial, (0.1e-6, 10e-6), (0.5e-6, 640e-6), lambda low, high: steps_to_resolve(low, high, 1.03))
+    assert 0.1e-6 not in trials

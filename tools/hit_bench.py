@@ -2,12 +2,13 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from hitlib import BoundError, bisect, charge, crossing, first_code, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
+from hitlib import BoundError, bisect_within, charge, crossing, least_code, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
 from ngshared import SimulationError, Spice  # noqa: E402
 from probes import ProbeError, Resolver  # noqa: E402
 
@@ -120,26 +121,28 @@ class Bench:
         return self.cache[key]
 
     def search(self):
-        """Codes from least to most sensitive, each with a reset and a check before each reference pulse."""
-        results = []
-        for code in range(16):
+        """The least code whose reference pulses both set FLAG, each after a reset and a check that
+        FLAG is low. A code above a flagging one flags too (fewer legs, the same reference), so
+        the codes are bisected instead of walked from 0 as the test control does."""
+        def flags_both(code):
             self.code = code
             time, wave = self.run(240e-9, ip=1, trst2=120e-9, **{"in": 1})
             flag = wave["v(flag)"]
             quiet = max(window_max(time, flag, 20e-9, 29e-9), window_max(time, flag, 128e-9, 139e-9)) < self.vdd / 2
             flagged_p = window_max(time, flag, 30e-9, 120e-9) > self.vdd / 2
             flagged_n = window_max(time, flag, 140e-9, 240e-9) > self.vdd / 2
-            results.append((code, flagged_p, flagged_n, quiet))
             print(f"search code {code}: pwell {int(flagged_p)} nwell {int(flagged_n)} quiet {int(quiet)}", flush=True)
-            if first_code(results) is not None:
-                break
-        return first_code(results)
+            return quiet and flagged_p and flagged_n
 
-    def threshold(self, well, kind, low, high, read=False, steps=None):
+        return least_code(flags_both)
+
+    def threshold(self, well, kind, low, high, read=False, steps=None, guess=None):
+        """Least amplitude that flags (kind "flag") or upsets the cell, by bisection in [low, high],
+        or first inside the narrower guess when one is given."""
         index = 0 if kind == "flag" else 1
-        steps = steps or steps_to_resolve(low, high, RESOLUTION)
+        steps_for = (lambda lower, upper: steps) if steps else (lambda lower, upper: steps_to_resolve(lower, upper, RESOLUTION))
         try:
-            return bisect(lambda amplitude: self.hit(well, amplitude, read)[index], low, high, steps)[1]
+            return bisect_within(lambda amplitude: self.hit(well, amplitude, read)[index], guess or (low, high), (low, high), steps_for)[1]
         except BoundError as error:
             print(f"note: {kind} threshold, {well}{' read' if read else ''}: {error}")
             return math.nan
@@ -210,7 +213,8 @@ def main():
     for well in ("pwell", "nwell"):
         low, high = UPSET_RANGE[well]
         idle = bench.threshold(well, "upset", low, high)
-        read = bench.threshold(well, "upset", low, high, read=True)
+        # a read is the weaker state, so its threshold is bracketed below the idle one
+        read = bench.threshold(well, "upset", low, high, read=True, guess=(idle / 4, idle * 1.1) if math.isfinite(idle) else None)
         # min() would pass over a nan from a failed bound check when it comes second
         upset = min(idle, read) if math.isfinite(idle) and math.isfinite(read) else math.nan
         figures[f"upset_{well}_idle_ua"], figures[f"upset_{well}_read_ua"] = idle * 1e6, read * 1e6
@@ -220,7 +224,7 @@ def main():
             figures |= {f"ratio_{well}": math.nan, f"flag_delay_{well}_ns": math.nan, f"ref_over_upset_{well}": math.nan}
             continue
         bench.code = held
-        detect = bench.threshold(well, "flag", DETECT_LOW, 2 * upset)
+        detect = bench.threshold(well, "flag", DETECT_LOW, 2 * upset, guess=(upset / 16, upset))
         figures[f"detect_{well}_ua"] = detect * 1e6
         figures[f"ratio_{well}"] = detect / upset
         flagged, upset_seen, time, wave = bench.hit(well, upset)
@@ -232,6 +236,7 @@ def main():
             figures[f"tap_share_{well}"] = bench.tap_share(well, detect)
     for name, value in figures.items():
         report(name, value)
+    print(f"peak resident memory = {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.1f} MB")
 
 
 if __name__ == "__main__":

@@ -77,14 +77,37 @@ def steps_to_resolve(low, high, resolution):
     return max(1, math.ceil(math.log2(math.log(high / low) / math.log(resolution))))
 
 
-def first_code(results):
-    """The first code, in the order tried, whose reference pulses flagged on both wells; None if there is none.
+def least_code(trial, codes=16):
+    """Least code for which trial(code) is true, when every code above a true one is true too.
 
-    results is a list of (code, flagged_pwell, flagged_nwell, quiet_before_each_pulse)."""
-    for code, flagged_p, flagged_n, quiet in results:
-        if quiet and flagged_p and flagged_n:
-            return code
-    return None
+    Tries the most sensitive code, then the least, then bisects between a false and a true code:
+    six trials where a walk from code 0 takes up to sixteen. None if the last code is false."""
+    if codes < 2:
+        raise ValueError("least_code needs two codes at least")
+    low, high = 0, codes - 1
+    if not trial(high):
+        return None
+    if trial(low):
+        return low
+    while high - low > 1:
+        middle = (low + high) // 2
+        if trial(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def bisect_within(trial, guess, fallback, steps_for):
+    """bisect() inside a narrow bracket guessed from an earlier threshold, and inside the wide
+    fallback bracket when a bound of the guess fails its check. steps_for(low, high) gives the steps."""
+    low, high = guess
+    if fallback[0] <= low < high <= fallback[1]:
+        try:
+            return bisect(trial, low, high, steps_for(low, high))
+        except BoundError:
+            pass
+    return bisect(trial, *fallback, steps_for(*fallback))
 
 
 def trim_bits(code):
