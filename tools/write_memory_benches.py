@@ -158,6 +158,9 @@ def pattern(ncycles=256, first=40e-9, tmax="2n", cycles=None, half=None):
 * at their defaults: reltol 3e-3 fired SAE up to 0.2 ns early in some reads and read 132 bits wrong
 * in a run that reads clean at the default (design notes, "A loose tolerance misread the array")
 .option klu
+* bypass skips a device whose terminals moved less than the tolerances since its last evaluation,
+* which most of the idle array does in every iteration (CI cost, "Pattern")
+.option bypass=1
 
 .control
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(flag) {" ".join(f"v({n})" for n in well_nodes("pw") + well_nodes("nw"))} i(vdd)
