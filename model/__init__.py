@@ -1,0 +1,1 @@
+"""Error model of the grey-well p-well sensor."""
