@@ -1,0 +1,359 @@
+"""Model bench: block simulations at the corner, the error model, and one transistor threshold."""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import numpy as np  # noqa: E402
+
+from hit_bench import HIT_START, Bench, deck as hit_deck  # noqa: E402
+from hitlib import BoundError, bisect, charge, crossing, steps_to_resolve, value_at, window_max  # noqa: E402
+from model import forms  # noqa: E402
+from model.error import ErrorModel  # noqa: E402
+from model.parameters import Parameters  # noqa: E402
+from ngshared import SimulationError, Spice  # noqa: E402
+from probes import ProbeError, Resolver  # noqa: E402
+
+TEST_TEMP, TEST_VDD = 27.0, 1.8
+SAMPLES = 10
+FIRST_SEED = 1001
+RESOLUTION = 1.03
+UPSET_RESOLUTION = 1.10
+# the transistor bisection starts this far either side of the model's threshold
+BRACKET = 1.25
+EXPANSIONS = 3
+NOISE_BAND = (1e3, 1e9)
+JUNCTION_SWEEP = (0.0, 8e-6, 0.5e-6)
+# a 5 ns pull on OUTA, after the sensor deck's reset and before its ramp
+LATCH_START, LATCH_WIDTH = 0.7e-6, 5e-9
+LATCH_RANGE = (0.25e-6, 64e-6)
+
+
+def slice_deck(header, netlist):
+    """The hit bench's deck of gw_slice and gw_sensor, without KLU (it breaks .noise), with DC currents
+    into the tap and into the hit span."""
+    text = hit_deck(header, netlist)
+    edits = [
+        (".option klu\n", ""),
+        ("IACP 0 pwtap DC 0 AC {acp}", "IACP 0 pwtap DC 0 AC {acp}\nIWELL 0 xs.s4pwa0 DC 0"),
+    ]
+    for old, new in edits:
+        if old not in text:
+            raise ValueError(f"the hit bench's deck no longer holds {old.strip()!r}")
+        text = text.replace(old, new, 1)
+    return text
+
+
+def sensor_deck(header, netlist):
+    """gw_sensor alone on lumped well loads, code 15, with the sensor bench's slow ramp into the p-well."""
+    return "\n".join([
+        "* grey-well model bench, p-well trip on a slow ramp",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/netlist/gw_sensor.sp",
+        "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        "RT0 t0 vdd 1k",
+        "RT1 t1 vdd 1k",
+        "RT2 t2 vdd 1k",
+        "RT3 t3 vdd 1k",
+        "RIP injp vss 1k",
+        "RIN injn vss 1k",
+        "RAI ain vss 1k",
+        "VRST rsts 0 pwl(0 0 0.1u 0 0.1001u {vdd} 0.5u {vdd} 0.5001u 0)",
+        "RRST rsts rst 1k",
+        "X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor",
+        "CFLAG flag vss 10f",
+        "CALARM alarm vss 10f",
+        "XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0",
+        "XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0",
+        "CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}",
+        "CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}",
+        "IRP vss pwtap pwl(0 0 1u 0 10u 8u 10.01u 0)",
+        ".param pull=0",
+        f"IPULL x1.xbbics.outa vss PULSE(0 {{pull}} {LATCH_START:g} 100p 100p {LATCH_WIDTH - 100e-12:g} 1)",
+    ])
+
+
+def seeded_header(text, seed):
+    """The header with its fixed seed replaced. ngspice reseeds from the deck's .option seed at every
+    reset, so setseed alone draws the same mismatch each time."""
+    result, count = re.subn(r"(?im)^(\.option\b.*\bseed=)\d+", rf"\g<1>{seed}", text)
+    if count != 1:
+        raise ValueError("the header has no single .option seed to replace")
+    return result
+
+
+class Sensor:
+    """Slow-ramp trips of gw_sensor alone: nominal, and over fixed-seed mismatch samples."""
+
+    def __init__(self, spice, header, netlist, folder):
+        self.spice, self.header, self.netlist, self.folder = spice, Path(header), netlist, Path(folder)
+
+    def trip(self, vdd, temperature):
+        """Absolute tap voltage and rise above rest when FLAG passes VDD/2 on the ramp."""
+        self.spice._reset({"vdd": vdd}, temperature)
+        self.spice.command("save time v(flag) v(pwtap)")
+        self.spice.command("tran 10n 10u")
+        time_, flag, tap = (self.spice.vector(name) for name in ("time", "v(flag)", "v(pwtap)"))
+        if window_max(time_, flag, 0.6e-6, 0.95e-6) > vdd / 2:
+            raise SimulationError("FLAG was high before the ramp")
+        when = crossing(time_, flag, vdd / 2, 1e-6)
+        if not math.isfinite(when):
+            raise SimulationError("the ramp did not set FLAG")
+        level = value_at(time_, tap, when)
+        return level, level - value_at(time_, tap, 0.9e-6)
+
+    def pulls(self, amplitude, vdd, temperature):
+        """Whether a 5 ns current pulled from OUTA sets FLAG, with the well at rest."""
+        self.spice._reset({"vdd": vdd, "pull": amplitude}, temperature)
+        self.spice.command("save time v(flag)")
+        self.spice.command(f"tran 1n {LATCH_START + 100e-9:g}")
+        time_, flag = self.spice.vector("time"), self.spice.vector("v(flag)")
+        if window_max(time_, flag, 0.6e-6, LATCH_START) > vdd / 2:
+            raise SimulationError("FLAG was high before the pull on OUTA")
+        return window_max(time_, flag, LATCH_START, LATCH_START + 100e-9) > vdd / 2
+
+    def latch_pull(self, vdd, temperature):
+        """Least pull on OUTA that sets FLAG (A), by bisection to 3 %."""
+        low, high = LATCH_RANGE
+        flipped = bisect(lambda amplitude: self.pulls(amplitude, vdd, temperature), low, high,
+                         steps_to_resolve(low, high, RESOLUTION))[1]
+        self.spice.command("alterparam pull=0")
+        return flipped
+
+    def run(self, conditions, seed=None):
+        header = self.header
+        if seed is not None:
+            header = self.folder / f"header_seed{seed}.spice"
+            header.write_text(seeded_header(self.header.read_text(), seed))
+        self.spice.load(sensor_deck(header, self.netlist))
+        if seed is not None:
+            self.spice.command("alterparam mc_mm_switch=1")
+        trips = [self.trip(vdd, temperature) for vdd, temperature in conditions]
+        if seed is None:
+            trips = [trip + (self.latch_pull(vdd, temperature),) for trip, (vdd, temperature) in zip(trips, conditions)]
+        self.spice.command("remcirc")
+        return trips
+
+
+class Slice(Bench):
+    """The hit bench's circuit with the model's block simulations."""
+
+    def flags(self, code):
+        """Search step at one code: both references flagged and FLAG low before each."""
+        self.code = code
+        time_, wave = self.run(240e-9, ip=1, trst2=120e-9, **{"in": 1})
+        flag = wave["v(flag)"]
+        quiet = max(window_max(time_, flag, 20e-9, 29e-9), window_max(time_, flag, 128e-9, 139e-9)) < self.vdd / 2
+        both = window_max(time_, flag, 30e-9, 120e-9) > self.vdd / 2 and window_max(time_, flag, 140e-9, 240e-9) > self.vdd / 2
+        print(f"search code {code}: flagged {int(both)} quiet {int(quiet)}", flush=True)
+        return both and quiet
+
+    def search(self):
+        """The least code that flags, by bisection over the codes (code - 1 quiet, code flagged)."""
+        if not self.flags(15):
+            return None
+        quiet, flagged = -1, 15
+        while flagged - quiet > 1:
+            middle = (quiet + flagged) // 2
+            if self.flags(middle):
+                flagged = middle
+            else:
+                quiet = middle
+        return flagged
+
+    def leg(self, code):
+        """R_leg at 1 kHz: voltage across the legs per ampere into the tap."""
+        self.code = code
+        nodes = self.spice.ac(1e3, self.values(acp=1), self.temp, ["v(pwtap)", "v(xsen.pwref)"])
+        return (nodes["v(pwtap)"] - nodes["v(xsen.pwref)"]).real
+
+    def junctions(self):
+        """DC sweep of a current into the hit span: tap rise and the current lost to the array's junctions."""
+        start, stop, step = JUNCTION_SWEEP
+        self.spice._reset(self.values(), self.temp)
+        self.spice.command("save v(pwtap) " + " ".join(f"@r.xs.rpt{k}[i]" for k in range(5)))
+        self.spice.command(f"dc iwell {start:g} {stop:g} {step:g}")
+        tap = self.spice.vector("v(pwtap)")
+        reached = np.abs(sum(self.spice.vector(f"@r.xs.rpt{k}[i]") for k in range(5)))
+        injected = np.arange(tap.size) * step + start
+        if tap.size != round((stop - start) / step) + 1:
+            raise SimulationError("the junction sweep stopped early")
+        return tap[0], tap - tap[0], injected - (reached - reached[0])
+
+    def rest(self, code):
+        """MN2's id / gm (n kT/q in subthreshold) and the hold current of MPH, at rest."""
+        self.code = code
+        trigger_id = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]")
+        trigger_gm = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]")
+        hold = self.resolver.names("@m.xsen.xbbics.xmph.msky130_fd_pr__pfet_01v8_lvt[id]")
+        # a transient after the reset, because the operating point leaves the latch's state undefined
+        time_, wave = self.spice.transient(0.5e-9, HIT_START - 5e-9, self.values(), self.temp, trigger_id + trigger_gm + hold)
+
+        def level(names):
+            return sum(abs(value_at(time_, wave[name], HIT_START - 5e-9)) for name in names)
+        current, gm, held = level(trigger_id), level(trigger_gm), level(hold)
+        return current / gm, held
+
+    def noise_at(self, code):
+        """Input-referred noise density of the well current at the tap (A/sqrt(Hz)), without KLU."""
+        self.code = code
+        self.spice._reset(self.values(acp=1), self.temp)
+        self.spice.command("destroy all")
+        self.spice.command(f"noise v(pwtap) iacp dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}")
+        return self.spice.vector("noise1.frequency"), self.spice.vector("noise1.inoise_spectrum")
+
+    def reference_current(self):
+        """Mean current of the p-well injector leg over its 50 ns pulse."""
+        leg = self.resolver.names("@m.xsen.xinjector.xmp.msky130_fd_pr__pfet_01v8[id]")
+        time_, wave = self.spice.transient(0.5e-9, 110e-9, self.values(trst=1.0, ip=1), self.temp, leg)
+        current = wave[leg[0]] if len(leg) == 1 else sum(abs(wave[name]) for name in leg)
+        return abs(charge(time_, current, 25e-9, 110e-9)) / forms.PULSE_WIDTH
+
+    def block(self, code):
+        """Return-path figures at a code: R_leg, Z_ref, C_pw, rest level and junction table."""
+        self.code = code
+        reference = self.spice.ac(1 / (2 * math.pi * forms.PULSE_WIDTH), self.values(acr=1), self.temp, ["v(xsen.pwref)"])
+        capacitance = self.well_capacitance()
+        rest, rise, lost = self.junctions()
+        return {"z_ref": abs(reference["v(xsen.pwref)"]), "c_pw": capacitance, "v_rest": rest, "rise": rise, "lost": lost}
+
+    def bracketed(self, trial, low, high, resolution, factor):
+        """Bisection whose bracket widens by factor at either end, a few times, until its bounds hold."""
+        for _ in range(EXPANSIONS + 1):
+            if trial(low):
+                low /= factor
+            elif not trial(high):
+                high *= factor
+            else:
+                return bisect(trial, low, high, steps_to_resolve(low, high, resolution))[1]
+        raise BoundError(f"no bracket between {low:g} and {high:g} A")
+
+
+def report(name, value, scale=1.0):
+    print(f"{name} = {value * scale:.6g}" if math.isfinite(value) else f"{name} = nan", flush=True)
+
+
+def spread(values):
+    values = np.asarray(values, float)
+    if values.size < 2 or np.ptp(values) == 0:
+        raise SimulationError("the mismatch samples do not vary")
+    return float(np.std(values, ddof=1))
+
+
+def parameters(bench, code, trip, trips, pull, noise):
+    """Model parameters from the block simulations at the bench's present conditions."""
+    legs = [bench.leg(0)] + [bench.leg(1 << bit) for bit in range(4)]
+    block = bench.block(code)
+    slope, hold = bench.rest(code)
+    values = {
+        "temperature": bench.temp,
+        "r_leg_all_on": legs[0],
+        **{f"r_leg_step{bit}": legs[bit + 1] - legs[0] for bit in range(4)},
+        "z_ref": block["z_ref"],
+        "c_pw": block["c_pw"],
+        "v_rest": block["v_rest"],
+        "v_trip": trip,
+        "v_trip_spread": spread(trips),
+        "noise_current": noise,
+        "hold_current": hold,
+        "slope_voltage": slope,
+        "latch_charge": (pull - hold) * LATCH_WIDTH,
+        "junction_rise": block["rise"],
+        "junction_current": block["lost"],
+    }
+    return Parameters(values) if noise is not None else values
+
+
+def main():
+    started = time.monotonic()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    spice = Spice()
+
+    # slow-ramp trips, nominal and over the samples, at the corner and at test conditions
+    sensor = Sensor(spice, header, netlist, folder)
+    conditions = [(vdd, temp), (TEST_VDD, TEST_TEMP)]
+    nominal = sensor.run(conditions)
+    samples = [sensor.run(conditions, seed) for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES)]
+    print("ramp trip margins at the corner (mV): " + " ".join(f"{sample[0][1] * 1e3:.1f}" for sample in samples))
+
+    # trim search at test conditions
+    spice.load(slice_deck(header, netlist))
+    bench = Slice(spice, Resolver(Path(netlist).read_text(), {"xsen": "gw_sensor"}), TEST_VDD, TEST_TEMP)
+    held = bench.search()
+    code = 15 if held is None else held
+
+    # block simulations at test conditions and at the corner
+    test = parameters(bench, 15, nominal[1][0], [sample[1][0] for sample in samples], nominal[1][2], None)
+    reference = bench.reference_current()
+    bench.conditions(vdd, temp)
+    frequency, density = bench.noise_at(code)
+    noise = forms.noise_current(frequency, density)
+    test["noise_current"] = noise
+    found = parameters(bench, code, nominal[0][0], [sample[0][0] for sample in samples], nominal[0][2], noise)
+    found.write(folder / "model_parameters.txt")
+    Parameters(test).write(folder / "model_parameters_test.txt")
+
+    # the model at the held code and against code
+    model = ErrorModel(found)
+    threshold = model.threshold(code)
+    sigma = model.spread(code)
+    worst = forms.worst_threshold(model.threshold(code, sample[0][0] - found["v_rest"]) for sample in samples)
+    with open(folder / "model_thresholds.csv", "w") as table:
+        table.write("code,threshold_ua\n")
+        for each in range(16):
+            table.write(f"{each},{model.threshold(each) * 1e6:.4f}\n")
+    share = ErrorModel(Parameters(test)).no_code_share(reference)
+
+    # one transistor threshold at the same corner and code, and the read upset threshold
+    bench.code = code
+    transistors = bench.bracketed(lambda amplitude: bench.hit("pwell", amplitude)[0],
+                                  threshold / BRACKET, threshold * BRACKET, RESOLUTION, BRACKET ** 2)
+    upset = bench.bracketed(lambda amplitude: bench.hit("pwell", amplitude, read=True)[1],
+                            1.5 * transistors, 12 * transistors, UPSET_RESOLUTION, 2.0)
+
+    report("threshold_error_pct", forms.error_pct(threshold, transistors))
+    report("p_miss", model.miss_probability(code, upset))
+    report("no_code_share_pwell", share)
+    report("code", held if held is not None else math.nan)
+    report("model_threshold_ua", threshold, 1e6)
+    report("model_threshold_static_ua", model.threshold(code, form="static"), 1e6)
+    report("model_threshold_plain_ua", model.threshold(code, form="plain"), 1e6)
+    report("transistor_threshold_ua", transistors, 1e6)
+    report("upset_read_ua", upset, 1e6)
+    report("threshold_sigma_ua", sigma, 1e6)
+    report("threshold_worst_sample_ua", worst, 1e6)
+    report("trip_margin_mv", model.trip_margin, 1e3)
+    report("trip_margin_ramp_mv", nominal[0][1], 1e3)
+    report("trip_spread_mv", found["v_trip_spread"], 1e3)
+    report("noise_current_na", noise, 1e9)
+    report("r_leg_kohm", model.resistance(code) - found["z_ref"], 1e-3)
+    report("z_ref_kohm", found["z_ref"], 1e-3)
+    report("c_pw_pf", found["c_pw"], 1e12)
+    report("v_rest_mv", found["v_rest"], 1e3)
+    report("v_trip_mv", found["v_trip"], 1e3)
+    report("hold_current_ua", found["hold_current"], 1e6)
+    report("slope_mv", found["slope_voltage"], 1e3)
+    report("latch_charge_fc", found["latch_charge"], 1e15)
+    report("junction_loss_at_trip_ua", model.junctions(model.trip_margin), 1e6)
+    report("reference_test_ua", reference, 1e6)
+    report("threshold_code15_test_ua", ErrorModel(Parameters(test)).threshold(15), 1e6)
+    report("bench_seconds", time.monotonic() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ProbeError, BoundError, ValueError, KeyError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)
