@@ -22,10 +22,10 @@ from ngshared import SimulationError, Spice  # noqa: E402
 from probes import ProbeError, Resolver  # noqa: E402
 
 TEST_TEMP, TEST_VDD = 27.0, 1.8
-SAMPLES = 10
+SAMPLES = 8
 FIRST_SEED = 1001
 RESOLUTION = 1.03
-UPSET_RESOLUTION = 1.10
+UPSET_RESOLUTION = 1.15
 # the transistor bisection starts this far either side of the model's threshold
 BRACKET = 1.25
 EXPANSIONS = 3
@@ -190,18 +190,17 @@ class Slice(Bench):
         return tap[0], tap - tap[0], injected - (reached - reached[0])
 
     def rest(self, code):
-        """MN2's id / gm (n kT/q in subthreshold) and the hold current of MPH, at rest."""
+        """MN2's id / gm (n kT/q in subthreshold) and its current, at rest."""
         self.code = code
         trigger_id = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]")
         trigger_gm = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]")
-        hold = self.resolver.names("@m.xsen.xbbics.xmph.msky130_fd_pr__pfet_01v8_lvt[id]")
         # a transient after the reset, because the operating point leaves the latch's state undefined
-        time_, wave = self.spice.transient(0.5e-9, HIT_START - 5e-9, self.values(), self.temp, trigger_id + trigger_gm + hold)
+        time_, wave = self.spice.transient(0.5e-9, HIT_START - 5e-9, self.values(), self.temp, trigger_id + trigger_gm)
 
         def level(names):
             return sum(abs(value_at(time_, wave[name], HIT_START - 5e-9)) for name in names)
-        current, gm, held = level(trigger_id), level(trigger_gm), level(hold)
-        return current / gm, held
+        current, gm = level(trigger_id), level(trigger_gm)
+        return current / gm, current
 
     def noise_at(self, code):
         """Input-referred noise density of the well current at the tap (A/sqrt(Hz)), without KLU."""
@@ -253,7 +252,7 @@ def parameters(bench, code, trip, trips, pull, noise):
     """Model parameters from the block simulations at the bench's present conditions."""
     legs = [bench.leg(0)] + [bench.leg(1 << bit) for bit in range(4)]
     block = bench.block(code)
-    slope, hold = bench.rest(code)
+    slope, rest = bench.rest(code)
     values = {
         "temperature": bench.temp,
         "r_leg_all_on": legs[0],
@@ -264,9 +263,9 @@ def parameters(bench, code, trip, trips, pull, noise):
         "v_trip": trip,
         "v_trip_spread": spread(trips),
         "noise_current": noise,
-        "hold_current": hold,
+        "trigger_rest_current": rest,
         "slope_voltage": slope,
-        "latch_charge": (pull - hold) * LATCH_WIDTH,
+        "latch_charge": (pull - forms.hold_current(rest, trip - block["v_rest"], slope)) * LATCH_WIDTH,
         "junction_rise": block["rise"],
         "junction_current": block["lost"],
     }
@@ -320,7 +319,7 @@ def main():
     transistors = bench.bracketed(lambda amplitude: bench.hit("pwell", amplitude)[0],
                                   threshold / BRACKET, threshold * BRACKET, RESOLUTION, BRACKET ** 2)
     upset = bench.bracketed(lambda amplitude: bench.hit("pwell", amplitude, read=True)[1],
-                            1.5 * transistors, 12 * transistors, UPSET_RESOLUTION, 2.0)
+                            2 * transistors, 16 * transistors, UPSET_RESOLUTION, 2.0)
 
     report("threshold_error_pct", forms.error_pct(threshold, transistors))
     report("p_miss", model.miss_probability(code, upset))
@@ -342,7 +341,8 @@ def main():
     report("c_pw_pf", found["c_pw"], 1e12)
     report("v_rest_mv", found["v_rest"], 1e3)
     report("v_trip_mv", found["v_trip"], 1e3)
-    report("hold_current_ua", found["hold_current"], 1e6)
+    report("trigger_rest_na", found["trigger_rest_current"], 1e9)
+    report("hold_current_ua", model.hold_current, 1e6)
     report("slope_mv", found["slope_voltage"], 1e3)
     report("latch_charge_fc", found["latch_charge"], 1e15)
     report("junction_loss_at_trip_ua", model.junctions(model.trip_margin), 1e6)

@@ -12,6 +12,10 @@ class ErrorModel:
     def trip_margin(self):
         return self.parameters["v_trip"] - self.parameters["v_rest"]
 
+    @property
+    def hold_current(self):
+        return forms.hold_current(self.parameters["trigger_rest_current"], self.trip_margin, self.parameters["slope_voltage"])
+
     def resistance(self, code):
         steps = [self.parameters[f"r_leg_step{bit}"] for bit in range(4)]
         leg = forms.leg_resistance(code, self.parameters["r_leg_all_on"], steps)
@@ -28,7 +32,7 @@ class ErrorModel:
             return forms.junction_threshold(margin, resistance, capacitance, self.junctions)
         if form != "latch":
             raise ValueError(f"no threshold form {form!r}")
-        return forms.latch_threshold(margin, resistance, capacitance, self.junctions, self.parameters["hold_current"],
+        return forms.latch_threshold(margin, resistance, capacitance, self.junctions, self.hold_current,
                                      self.parameters["slope_voltage"], self.parameters["latch_charge"], forms.FLAG_WINDOW)
 
     def spread(self, code):

@@ -72,6 +72,13 @@ class Junctions:
         return float(np.interp(rise, self.rise, self.current))
 
 
+def hold_current(rest_current, trip_margin, slope_voltage):
+    """The hold current, as MN2's current at the trip: I_2,rest exp(Delta V / (n kT/q))."""
+    if min(rest_current, trip_margin, slope_voltage) <= 0:
+        raise ValueError("the hold current needs a positive rest current, trip margin and slope")
+    return rest_current * math.exp(trip_margin / slope_voltage)
+
+
 def trigger_excess(rise, trip_margin, hold_current, slope_voltage):
     """MN2's current over the hold: I_hold (exp((v - Delta V) / (n kT/q)) - 1), subthreshold."""
     return hold_current * math.expm1((rise - trip_margin) / slope_voltage)

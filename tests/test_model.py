@@ -16,7 +16,7 @@ def parameters(**changes):
     values = {
         "temperature": 27, "r_leg_all_on": 30e3, "r_leg_step0": 2.5e3, "r_leg_step1": 5e3, "r_leg_step2": 10e3,
         "r_leg_step3": 20e3, "z_ref": 10e3, "c_pw": 1e-12, "v_rest": 0.28, "v_trip": 0.40, "v_trip_spread": 4e-3,
-        "noise_current": 2e-9, "hold_current": 1.3e-6, "slope_voltage": 0.034, "latch_charge": 30e-15,
+        "noise_current": 2e-9, "trigger_rest_current": 40e-9, "slope_voltage": 0.034, "latch_charge": 30e-15,
         "junction_rise": [0.0, 0.2], "junction_current": [0.0, 0.0],
     }
     return Parameters(values | changes)
@@ -146,6 +146,12 @@ def test_parameters_refuse_a_missing_or_garbled_value():
         Parameters.parse(text.replace("c_pw = 1e-12", "c_pw = one"))
     with pytest.raises(ParameterError):
         Parameters.parse(text.replace("junction_current = 0 0", "junction_current = 0"))
+
+
+def test_hold_current_known_answer():
+    assert forms.hold_current(10e-9, 0.068, 0.034) == pytest.approx(10e-9 * math.e ** 2)
+    with pytest.raises(ValueError):
+        forms.hold_current(10e-9, -0.068, 0.034)
 
 
 def test_trigger_excess_known_answer():
