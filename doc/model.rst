@@ -205,6 +205,14 @@ MN2's rest current, since MPH is in triode at rest, and read 16.7 uA at tt. The 
 MN2's current at the trip margin. The junction term matters at 85 C. At fs_hot it moves the
 threshold from 7.16 to 11.70 uA, because at the trip the array's n+ junctions take 7.0 uA.
 
+Circuit fault
+-------------
+
+No circuit fault for this row is in place yet. The first candidate drew the decoupling capacitor
+on PWREF 15 um square instead of 45 um, in the schematic and in the drawing. The model tracked
+it: in ``signoff sim ... model --corner tt`` on a patched copy, Z_ref rose from 9.8 to 33.8 kohm,
+both thresholds fell (model 4.22 uA, transistors 4.72 uA), and the error stayed at 10.6 %.
+
 Limits
 ------
 
