@@ -59,6 +59,7 @@ Rejected timepoints = 287
 
 def test_peak_of_ngspice_and_of_a_command():
     assert ci_cost.peak_mb(RUSAGE) == pytest.approx(2157.195)
+    assert ci_cost.peak_mb("Maximum ngspice program size =  114.953 MB.\n") == pytest.approx(114.953)
     assert ci_cost.peak_mb("code = 13\npeak resident memory = 812.5 MB\n") == pytest.approx(812.5)
 
 
@@ -84,3 +85,16 @@ def test_missing_statistics_fail():
         ci_cost.transient_statistics(RUSAGE.replace("Rejected timepoints = 287", ""))
     with pytest.raises(CostError):
         ci_cost.transient_statistics(RUSAGE.replace("Rejected timepoints = 287", "Rejected timepoints = 2000"))
+
+
+def test_fault_reruns_are_runs_of_their_own(tmp_path):
+    (tmp_path / "spec" / "hit" / "tt").mkdir(parents=True)
+    (tmp_path / "faults" / "short_leg" / "run" / "spec" / "model" / "ff_hot").mkdir(parents=True)
+    found = ci_cost.run_folders(tmp_path)
+    assert [bench for bench, _ in found] == ["hit", "model, fault short_leg"]
+    assert found[1][1].name == "ff_hot"
+
+
+def test_a_folder_without_runs_fails(tmp_path):
+    with pytest.raises(CostError):
+        ci_cost.run_folders(tmp_path)

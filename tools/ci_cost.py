@@ -1,14 +1,16 @@
 """Core-minutes and peak memory of every bench run in a signoff output folder, as the tables of doc/ci_cost.rst.
 
-python3 tools/ci_cost.py build/signoff/grey-well "run name" [--detail pattern,pattern_inverse] > table.rst
+python3 tools/ci_cost.py build/signoff/grey-well build/signoff/sensor --title "run name" --detail pattern,pattern_inverse > table.rst
 
-Each bench run is one ngspice (or bench command) process on one thread, so its core time is its
+Every configuration's folder is read, with the reruns of its planted faults (faults/NAME/run/spec),
+which count as runs of their own. Each bench run is one ngspice (or bench command) process on one thread, so its core time is its
 wall time: from the creation of its run.log (command.log for a command bench), when the process
 starts writing, to the log's last change, when it ends. The file system must record creation times (statx); where it does not,
 the tool stops instead of guessing. A run's peak memory is ngspice's own "Maximum ngspice program
 size" (rusage at the end of every deck) or the "peak resident memory" line that a command bench
 prints; a log with neither stops the tool too.
 """
+import argparse
 import pathlib
 import re
 import subprocess
@@ -17,7 +19,7 @@ import sys
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 
 
-PEAK = (re.compile(r"Maximum ngspice program size = ([0-9.]+) MB"), re.compile(r"peak resident memory = ([0-9.]+) MB"))
+PEAK = (re.compile(r"Maximum ngspice program size =\s*([0-9.]+) MB"), re.compile(r"peak resident memory =\s*([0-9.]+) MB"))
 STATISTICS = {"points": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
 
 
@@ -37,7 +39,7 @@ def transient_statistics(text, log="log"):
     """Time points, rejected points and Newton iterations of the last transient that a log's rusage reports."""
     found = {}
     for key, label in STATISTICS.items():
-        values = re.findall(rf"^{label} = (\d+)\s*$", text, re.MULTILINE)
+        values = re.findall(rf"^{label} =\s*(\d+)\s*$", text, re.MULTILINE)
         if not values:
             raise CostError(f"{log} has no line '{label} = N'")
         found[key] = int(values[-1])
@@ -123,33 +125,42 @@ def render_detail(details, title):
     return "\n".join(lines)
 
 
-def main():
-    arguments = sys.argv[1:]
-    detailed = set()
-    if len(arguments) == 4 and arguments[2] == "--detail":
-        detailed = set(arguments[3].split(","))
-        arguments = arguments[:2]
-    if len(arguments) != 2:
-        sys.exit("usage: ci_cost.py SIGNOFF_FOLDER TITLE [--detail BENCH,BENCH]")
-    spec = pathlib.Path(arguments[0]) / "spec"
+def run_folders(output):
+    """(bench label, run folder) of a signoff output folder and of its faults' reruns."""
+    spec = pathlib.Path(output) / "spec"
     if not spec.is_dir():
         raise CostError(f"{spec} is not a signoff output folder")
+    found = [(path.parent.name, path) for path in spec.glob("*/*") if path.is_dir()]
+    for rerun in sorted(pathlib.Path(output).glob("faults/*/run/spec")):
+        fault = rerun.parent.parent.name
+        found += [(f"{path.parent.name}, fault {fault}", path) for path in rerun.glob("*/*") if path.is_dir()]
+    return sorted(found)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="core-minutes and peak memory of a signoff run's benches")
+    parser.add_argument("folders", nargs="+", help="signoff output folders, one a configuration")
+    parser.add_argument("--title", required=True)
+    parser.add_argument("--detail", default="", help="benches whose runs get a row each, with commas between them")
+    arguments = parser.parse_args()
+    detailed = {name for name in arguments.detail.split(",") if name}
     runs, details = [], []
-    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
-        if len(logs) != 1:
-            raise CostError(f"{folder} holds {len(logs)} of run.log and command.log, not one")
-        text = logs[0].read_text(errors="replace")
-        seconds = run_seconds(logs[0])
-        runs.append((folder.parent.name, folder.name, seconds, peak_mb(text, logs[0])))
-        if folder.parent.name in detailed:
-            details.append((folder.parent.name, folder.name, seconds, transient_statistics(text, logs[0])))
-    print(render(collect(runs), arguments[1]))
+    for output in arguments.folders:
+        for bench, folder in run_folders(output):
+            logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+            if len(logs) != 1:
+                raise CostError(f"{folder} holds {len(logs)} of run.log and command.log, not one")
+            text = logs[0].read_text(errors="replace")
+            seconds = run_seconds(logs[0])
+            runs.append((bench, folder.name, seconds, peak_mb(text, logs[0])))
+            if bench in detailed:
+                details.append((bench, folder.name, seconds, transient_statistics(text, logs[0])))
+    print(render(collect(runs), arguments.title))
     if detailed:
         if not details:
             raise CostError(f"no runs of {', '.join(sorted(detailed))}")
         print()
-        print(render_detail(details, arguments[1] + ", " + ", ".join(sorted(detailed))))
+        print(render_detail(details, arguments.title + ", " + ", ".join(sorted(detailed))))
 
 
 if __name__ == "__main__":
