@@ -9,7 +9,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 # every bench of the main configuration, for the typical run
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/grey-well.toml", "rb"))["bench"]))')
 
-.PHONY: all tables rtl gds picture benches flow pytest jobs typical test clean
+.PHONY: all tables rtl gds picture benches flow waves datasheet pytest jobs typical test clean
 
 all: typical
 
@@ -37,6 +37,16 @@ benches:
 
 flow:
 	$(PYTHON) tools/flow.py
+
+# the datasheet's pattern plot, from its own short run of the pattern deck's circuit
+waves: tables gds
+	$(PYTHON) tools/waves.py --out doc
+
+# the datasheet's tables and plots, from the signoff run in RUN (make test leaves one)
+RUN ?= build/signoff/grey-well
+RUN_NAME ?= the signoff run in $(RUN)
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUN) "$(RUN_NAME)" --out doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,207 @@
+"""Writes the datasheet's tables and plots from one signoff run of the main configuration.
+
+python3 tools/datasheet.py build/signoff/grey-well "run name" --out doc
+"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+NETLIST = {"schematic": "schematic", "layout": "extracted", "model": "model", "": "logic"}
+FIGURE = re.compile(r"^([A-Za-z]\w*) = (\S+)\s*$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def limits(configuration):
+    """Every [[spec]] row of a configuration and its includes: name -> (figure, min, max, unit, stretch, about)."""
+    rows, seen = {}, set()
+
+    def read(path):
+        if path in seen:
+            raise DatasheetError(f"{path} is included twice")
+        seen.add(path)
+        data = tomllib.loads(path.read_text())
+        if "include" in data:
+            read(ROOT / data["include"])
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = (spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                                  spec.get("stretch", False), spec.get("about", ""))
+
+    read(Path(configuration))
+    return rows
+
+
+def values(path):
+    """values.csv of a run: [(row, where, value, unit, netlist)]; a garbled value stops the tool."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = []
+    with path.open() as file:
+        for entry in csv.DictReader(file):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: row {entry.get('row')} at {entry.get('where')} has no number") from None
+            found.append((entry["row"], entry["where"], value, entry["unit"], entry["netlist"]))
+    if not found:
+        raise DatasheetError(f"{path} holds no row")
+    return found
+
+
+def worst(entries, minimum, maximum):
+    """The entry furthest toward the row's limit: the largest for a max row, the smallest for a min row."""
+    if not entries:
+        raise DatasheetError("no value to judge")
+    if maximum is not None:
+        return max(entries, key=lambda entry: entry[2])
+    if minimum is not None:
+        return min(entries, key=lambda entry: entry[2])
+    raise DatasheetError("a row without a limit")
+
+
+def figures(log):
+    """'name = number' lines of a bench's log; nan stays nan, anything else not a number stops the tool."""
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def bench_figures(run, bench, names):
+    """The named figures of one bench at every corner: {corner: {name: value}}."""
+    table = {}
+    for corner in CORNERS:
+        folder = run / "spec" / bench / corner
+        log = next((folder / name for name in ("command.log", "run.log") if (folder / name).is_file()), folder / "command.log")
+        found = figures(log)
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise DatasheetError(f"{log} prints no {', '.join(missing)}")
+        table[corner] = {name: found[name] for name in names}
+    return table
+
+
+def number(value, digits=3):
+    return "nan" if not math.isfinite(value) else f"{value:.{digits}g}"
+
+
+def list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def row_table(run, configuration, title):
+    specs, found = limits(configuration), values(run / "spec" / "values.csv")
+    rows = []
+    for name, (figure, minimum, maximum, unit, stretch, about) in specs.items():
+        entries = [entry for entry in found if entry[0] == name]
+        limit = " and ".join(part for part in (f"at least {minimum:g}" if minimum is not None else "",
+                                               f"at most {maximum:g}" if maximum is not None else "") if part)
+        if not entries:
+            rows.append([name, about, f"{limit} {unit}".strip(), "not in this run", "", ""])
+            continue
+        _, where, value, unit_seen, netlist = worst(entries, minimum, maximum)
+        held = (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+        status = ("met" if held else "missed") + (", stretch" if stretch else "")
+        rows.append([name, about, f"{limit} {unit}".strip(), f"{number(value, 4)} {unit_seen}".strip(), where,
+                     f"{NETLIST.get(netlist, netlist)}, {status}"])
+    return list_table(title, ["row", "what", "limit", "worst", "where", "netlist, status"], rows)
+
+
+def threshold_table(hit, title):
+    header = ["corner", "held code", "p-well code 8 (uA)", "p-well held (uA)", "p-well upset (uA)", "p-well ratio",
+              "n-well code 8 (uA)", "n-well held (uA)", "n-well upset (uA)", "n-well ratio"]
+    rows = []
+    for corner in CORNERS:
+        f = hit[corner]
+        rows.append([corner, number(f["code"], 2)] + [
+            number(value) for well in ("pwell", "nwell") for value in (
+                f[f"detect_{well}_code8_ua"], f[f"detect_{well}_ua"],
+                min(f[f"upset_{well}_idle_ua"], f[f"upset_{well}_read_ua"]), f[f"ratio_{well}"])])
+    return list_table(title, header, rows)
+
+
+HIT_NAMES = ["code", "detect_pwell_code8_ua", "detect_pwell_ua", "upset_pwell_idle_ua", "upset_pwell_read_ua", "ratio_pwell",
+             "detect_nwell_code8_ua", "detect_nwell_ua", "upset_nwell_idle_ua", "upset_nwell_read_ua", "ratio_nwell"]
+
+
+def ratio_plot(hit, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    positions = range(len(CORNERS))
+    for offset, well in ((-0.18, "pwell"), (0.18, "nwell")):
+        axis.bar([p + offset for p in positions], [hit[c][f"ratio_{well}"] for c in CORNERS], width=0.36,
+                 label=well.replace("well", "-well"))
+    axis.axhline(0.5, color="black", linewidth=1, linestyle="--", label="limit 0.5")
+    axis.set_xticks(list(positions), CORNERS)
+    axis.set_ylabel("detection / upset threshold")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def threshold_plot(hit, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
+    for axis, well in zip(axes, ("pwell", "nwell")):
+        for corner in CORNERS:
+            f = hit[corner]
+            axis.plot([8, f["code"]], [f[f"detect_{well}_code8_ua"], f[f"detect_{well}_ua"]], marker="o", label=corner)
+        axis.set_xlabel("trim code")
+        axis.set_ylabel("detection threshold (uA)")
+        axis.set_title(well.replace("well", "-well"), fontsize=9)
+        axis.set_xlim(7, 16)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", type=Path, help="signoff output folder of the main configuration")
+    parser.add_argument("title", help="the run that made the figures, named in every table")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--configuration", type=Path, default=ROOT / "signoff" / "grey-well.toml")
+    arguments = parser.parse_args()
+
+    hit = bench_figures(arguments.run, "hit", HIT_NAMES)
+    text = [f".. generated by tools/datasheet.py from {arguments.title}; rerun it rather than edit this file", "",
+            row_table(arguments.run, arguments.configuration, f"Rows, {arguments.title}"),
+            threshold_table(hit, f"Thresholds before trim (code 8) and after trim (held code), {arguments.title}")]
+    (arguments.out / "datasheet_figures.rst").write_text("\n".join(text))
+    ratio_plot(hit, arguments.out / "datasheet_ratio.png")
+    threshold_plot(hit, arguments.out / "datasheet_thresholds.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
