@@ -1,18 +1,217 @@
 CI cost
 =======
 
-CI has a hard limit of 120 minutes and a budget of 30 minutes on 8 cores, so the core-minutes of
-every bench run, summed, should stay at or under 240. Every ngspice run uses one thread, so a
-run's core-minutes are its wall time. The table of the last CI run below is written by
-``python3 tools/ci_cost.py build/signoff/grey-well TITLE`` from that run's output folder (each
-run's time from the creation of its run.log to its last change).
+CI has a hard limit of 120 minutes, and a later machine may have only two cores, so the
+core-minutes of every bench run of ``.ci/run``, summed, must stay at or under 200 (100 minutes
+on two cores). Every ngspice run uses one thread, so a run's core-minutes are its wall time.
+The tables of the last CI run below are written by ``python3 tools/ci_cost.py
+build/signoff/grey-well build/signoff/sensor --title TITLE --detail pattern,pattern_inverse``
+from that run's output folders (each run's time from the creation of its log to its last
+change, and its peak memory from the run's own rusage or the command's printed peak).
 
-Status: the last CI run (760a431) summed 321.2 core-minutes, over the budget of 240 (pending
-``ci/budget``), in 49 minutes of wall time. The run before (0998af3) summed 285.7 core-minutes in
-about 45 minutes. The cuts of this round (read SNM steps, the switches in place of ``.ic``, the
-powerup step) were outweighed by the extracted sensor blocks, which made the hit bench 57
-core-minutes against 34, and by the pattern runs, each about two minutes longer than in the run
-before under the same eight-at-once load although their operating point now takes seconds.
+Memory
+------
+
+``make`` and ``make test`` give signoff ``-j`` from ``tools/jobs.py``: one run a core, and no
+more runs than the free memory holds at 3 GB a run after 1.5 GB kept back. On a machine with 24
+GB and nothing else running that is seven runs on eight cores, and two on two cores.
+
+The 2.87 GB peak and the 200 s before the first time point that were measured on the sf_cold
+pattern deck came from ngspice started without signoff's start-up file. The same ten-cycle
+pattern deck at tt (``build/exp/cost.sp``, ``python3 tools/write_memory_benches.py cost``), run
+by ngspice in its signoff run folder with and without that file, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - start-up file
+     - subcircuit and parameter expansion, s
+     - peak, MB
+     - analysis, s
+   * - signoff's (``ngbehavior=hsa``, ``ng_nomodcheck``)
+     - 7.9
+     - 2202
+     - 62.3
+   * - none
+     - 160.6
+     - 2872
+     - 53.1
+
+The analysis times were taken three runs at once and differ by the machine's load, and every
+printed figure was the same. Under signoff a whole-macro run therefore needs about 2.2 GB, and
+its setup is not a lever on its cost. The full checkerboard half peaked at 2167 MB at tt and at
+ff_hot (runs below).
+
+Pattern: iterations, rejected points, bypass
+--------------------------------------------
+
+The rusage of the ten-cycle deck at tt (schematic array, extracted sensor blocks) gave 1448 time
+points, 20 % of them rejected, 4.66 Newton iterations a point and 74 % of the analysis in device
+evaluation. The accepted points crowd into the 2 ns after each clock edge (25 to 34 points a
+nanosecond, steps of 20 to 40 ps) and reach the 2 ns maximum step in between, so the step
+follows the edges of the circuit. Each option below was added to the ten-cycle deck, or to the
+access deck (eight cycles of the same circuit, ``benches/access.sp``), and run in the same signoff
+run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - option
+     - iterations
+     - rejected points
+     - effect on the figures
+   * - ten cycles
+     - none
+     - 6755
+     - 288
+     -
+   * - ten cycles
+     - ``itl4=20`` or ``itl4=5``
+     - 6755
+     - 288
+     - none, so no time point fails to converge within the iteration limit and every rejected
+       point is a truncation-error rejection
+   * - ten cycles
+     - ``bypass=1``
+     - 6753
+     - 287
+     - bounces within 0.45 mV; device evaluation 22 % shorter on the same iterations; kept
+   * - access
+     - none
+     - 5556
+     - 240
+     - read access 1.7738 ns
+   * - access
+     - ``bypass=1`` with ``abstol=1e-10``, ``vntol=1e-5`` or both
+     - 5410 to 5547
+     - 236 to 241
+     - read access 1.7727 ns in each; at most 3 % fewer iterations, not kept
+   * - access
+     - ``bypass=1 chgtol=1e-13``
+     - 4443
+     - 44
+     - read access 1.4747 ns: the charge tolerance hides the bit lines' edges, not kept
+
+Bypass skips the evaluation of a device whose terminal voltages moved less than the tolerances
+since its last evaluation, which the idle cells of the array do in most iterations. Full
+checkerboard halves (``benches/pattern.sp``) with and without it, four runs at once through
+``signoff sim`` on a scratch configuration, schematic array and extracted sensor blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bypass
+     - s
+     - errors
+     - false flags
+     - p-well, mV
+     - n-well, mV
+     - p-well tap, mV
+     - n-well tap, mV
+     - supply, uA
+   * - tt
+     - no
+     - 1373
+     - 0
+     - 0
+     - 53.997
+     - 17.499
+     - 21.785
+     - 6.821
+     - 103.244
+   * - tt
+     - yes
+     - 1180
+     - 0
+     - 0
+     - 53.653
+     - 17.051
+     - 21.412
+     - 6.821
+     - 103.266
+   * - ff_hot
+     - no
+     - 1319
+     - 0
+     - 0
+     - 60.092
+     - 16.444
+     - 21.570
+     - 6.272
+     - 123.699
+   * - ff_hot
+     - yes
+     - 1154
+     - 0
+     - 0
+     - 59.818
+     - 16.536
+     - 21.567
+     - 6.268
+     - 123.747
+
+The bounces moved by 0.45 mV at most and every bit read right, so both pattern decks now set
+``.option bypass=1``. The run took 13 to 14 % less time (beside other jobs on the machine). The
+tolerances stay at their defaults, which the design notes showed the pattern needs.
+
+Hit bench: transients
+---------------------
+
+The search now bisects the codes: code 15, then code 0, then halves, six transients where the
+walk from code 0 took up to fifteen at the slow corners. A code above a flagging one flags too,
+since it has fewer legs against the same reference. The read upset threshold is bisected first
+between a quarter of the idle one and 1.1 times it, and the detection threshold at the held code
+first between a sixteenth of the upset threshold and the upset threshold; a bound that fails its
+check falls back to the wide bracket. Both versions through ``signoff sim`` on a scratch
+configuration (extracted sensor blocks, two runs at once beside other jobs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - version
+     - transients
+     - s
+     - code
+     - ratio_pwell
+     - ratio_nwell
+     - flag_delay_pwell_ns
+   * - tt
+     - before
+     - 92
+     - 910
+     - 13
+     - 0.14457
+     - 0.1356
+     - 10.652
+   * - tt
+     - now
+     - 76
+     - 807
+     - 13
+     - 0.14547
+     - 0.13339
+     - 10.655
+   * - ff_hot
+     - before
+     - 90
+     - 505
+     - 11
+     - 0.13578
+     - 0.17941
+     - 9.0809
+   * - ff_hot
+     - now
+     - 76
+     - 429
+     - 11
+     - 0.13339
+     - 0.18065
+     - 9.0125
+
+Every figure stays within the 3 % resolution of the bisections behind it.
 
 Before this change
 ------------------

@@ -163,3 +163,48 @@ so and the item stands in ``signoff/pending``.
      - medium
      - Core-minutes per bench in the CI cost chapter; explicit steps on the slow ramps.
      - the CI cost table of each clean-clone run; ``ci/budget`` stays listed while over.
+
+Review of the drawn sensor
+--------------------------
+
+Findings C1 to C12 come from a reading and a run of the tree with the sensor blocks drawn and
+extracted: a clean-clone run of ``.ci/run``, ``make`` on a fresh clone, rest and hit runs of the
+hit bench's deck, the hit bench at the low-resistor crossings, and the rusage and peak memory of
+a pattern run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ``make`` on a fresh clone built the tables and the RTL but not the GDS that the layout
+       keys name, so every bench stopped and every row printed "not measured".
+     - high
+     - ``typical`` builds the GDS, runs every bench of the main configuration at tt, prints
+       the table, and fails with the rows' names when a row is not measured.
+     - ``tests/test_make.py`` checks that ``make -n -B typical`` and ``make -n -B test`` build
+       every file under build/ that a configuration or a deck names; ``make`` on a fresh clone
+       (see the README for its run).
+   * - C2
+     - A whole-macro run outside signoff peaked at 2.87 GB, and eight at once beside other jobs
+       lost four pattern runs to the memory killer.
+     - high
+     - ``tools/jobs.py`` sets signoff's ``-j`` to the cores or to what the free memory holds at
+       3 GB a run (1.5 GB kept back), whichever is less, for ``make`` and ``make test``. Under
+       signoff's own start-up file a pattern run peaks at 2.17 GB and spends 8 s before its
+       first time point; the 2.87 GB and 200 s were ngspice without that file.
+     - ``tests/test_jobs.py``; the peak memory of every bench in the CI cost chapter, from
+       each run's own rusage.
+   * - C3
+     - 321 core-minutes: a two-core machine would take over 160 minutes against CI's
+       120-minute limit.
+     - high
+     - The pattern decks bypass idle devices (13 % less time, bounces within 0.45 mV), and the
+       hit bench bisects its codes and brackets two bisections from earlier thresholds (76
+       transients a corner against 90 to 92). The budget is not met (listed as ``ci/budget``).
+     - the CI cost chapter's table of the last clean-clone run.
