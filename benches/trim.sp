@@ -178,5 +178,6 @@ let search_time_us = time[last] * 1e6
 print bench_code done_seen fail_seen entry_flag_seen search_time_us
 print code
 print search_ok
+rusage all
 .endc
 .end
