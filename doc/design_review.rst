@@ -208,3 +208,22 @@ a pattern run.
        hit bench bisects its codes and brackets two bisections from earlier thresholds (76
        transients a corner against 90 to 92). The budget is not met (listed as ``ci/budget``).
      - the CI cost chapter's table of the last clean-clone run.
+   * - C9
+     - ``gw_trimctl`` loaded code 8 at every reset and had no input for a stored code, so a part
+       in service ran at code 8 instead of its trimmed code.
+     - high
+     - Inputs CODE_IN and CODE_VALID (fuses or OTP): TRIM and CODE follow the stored code from
+       the reset on, and 8 only when no code is stored.
+     - logic bench (row ``logic_bench``): reset with CODE_VALID low and high at codes 11, 0 and
+       15, and reset after a search with and without a stored code.
+   * - C12
+     - TEST dropped mid-search left the latch set in service, and the search ran two more cycles
+       and could fire the injector; TEST raised cleared a standing alarm and set code 0 at once.
+     - medium
+     - The injector enables are gated by the first synchroniser stage of TEST, and leaving test
+       passes through a clear step (TRIM at the held code, sensor reset for four cycles). A FLAG
+       high when a search starts is latched as FLAG_AT_ENTRY with FAIL and code 15, and no pulse
+       is fired.
+     - logic bench: TEST dropped in clear, in every cycle of settle, pulse and wait at code 1,
+       in finish and in hold; a latch set before TEST and a FLAG stuck high at entry. The trim
+       run on transistors at tt still holds its code (row ``trim_search``).
