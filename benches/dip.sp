@@ -22,13 +22,16 @@ RT1 t1 vdd 1k
 RT2 t2 vdd 1k
 RT3 t3 vdd 1k
 RAI ain vss 1k
+RIP injp vss 1k
 RIN injn vss 1k
 VRST rsts 0 pwl(0 0 0.1u 0 0.1001u {vdd} 0.2u {vdd} 0.2001u 0 {trst} 0 {trst+100p} {vdd} {trst+100n} {vdd} {trst+100.1n} 0)
 RRST rsts rst 1k
 
-* hits: the injector's p-well reference pulse of the production test, before the dip and at dhit after it
-VINJ injps 0 pwl(0 0 {tset} 0 {tset+100p} {vdd} {tset+50n} {vdd} {tset+50.1n} 0 {thit} 0 {thit+100p} {vdd} {thit+50n} {vdd} {thit+50.1n} 0)
-RIP injps injp 1k
+* hits into the p-well tap, 50 ns at half height with 1 ns edges, before the dip and at dhit after it
+* 35 uA is about the p-well's read upset threshold in the hit bench at tt; the injector's reference pulse is
+* not used, because at 85 C it stays under the p-well's detection threshold at every code
+.param ahit=35u
+IHIT vss pwtap pwl(0 0 {tset} 0 {tset+1n} {ahit} {tset+50n} {ahit} {tset+51n} 0 {thit} 0 {thit+1n} {ahit} {thit+50n} {ahit} {thit+51n} 0)
 
 X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
 
@@ -52,7 +55,8 @@ save v(flag) v(alarm) v(vdd)
 * Every trial is a whole run with a single hit after the dip, because a hit during the power-up hold
 * charges PWREF and would shorten the settling that follows. The run starts from the operating
 * point at full VDD, where the latch is undefined, so a reset pulse at 0.1 us defines it first.
-* A flag is the largest value in a window of the run; a window without samples marks the search broken.
+* The hit counts when FLAG is still high at the end of the run, 1 us after it: during the hold a
+* large hit pulls FLAG up for its own length at -40 C without setting the latch.
 foreach level 1.0 1.2
   if $level lt 1.1
     set tag = "1v0"
@@ -85,16 +89,17 @@ foreach level 1.0 1.2
     tran 10n $&tstopv 0 50n
     let half = vfull / 2
 
-    * flag after the hit, and quiet from the reset to the hit
-    let inside = (time ge thitv) and (time le tstopv)
+    * flag latched 1 us after the hit, and quiet from the reset to the hit
+    let last = length(time) - 1
+    let late = abs(time[last] - tstopv) lt 1n
+    let hit = v(flag)[last]
     let before = (time ge trstv + 0.2u) and (time le thitv - 10n)
-    let hit = vecmax(v(flag) * inside)
     let quiet = vecmax(v(flag) * before)
-    let count = mean(inside) * length(inside) * mean(before) * length(before)
-    if count lt 1
+    let count = mean(before) * length(before)
+    if (count lt 1) or (late eq 0)
       set broken = 1
     end
-    let flagged = (hit gt half) and (quiet lt half) and (count ge 1)
+    let flagged = (hit gt half) and (quiet lt half) and (count ge 1) and late
 
     if $trial eq 0
       let stood_before = vecmax(v(alarm) * (time ge tdipv - 0.2u) * (time le tdipv - 0.1u)) gt half
@@ -133,7 +138,7 @@ foreach level 1.0 1.2
   echo alarm_after_dip_$tag = $alarm_after
   if $broken
     echo hit_flagged_after_dip_$tag = 0
-    echo note: a flag window of the $tag search held no sample
+    echo note: a run of the $tag search ended early or had no sample before its hit
   else
     echo hit_flagged_after_dip_$tag = $seen
   end
