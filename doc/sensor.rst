@@ -492,6 +492,98 @@ ss_cold, 34.0 uA at fs_hot and 35.1 uA at tt.
      - 31.5 and 23.6 (fs_hot sample 11)
      -
 
+Supply dip
+----------
+
+A dip of VDD below the trip point of gw_porhold discharges its delay capacitor at once. POR then
+resets the latch, which clears a standing alarm, and holds it after VDD is back until the
+capacitor has recharged from I_R. A hit inside that hold is not latched. A dip that stays above
+the trip point leaves the latch as it was. A standing alarm is therefore lost in a dip below the
+trip point, and a system that must keep it has to capture ALARM outside the macro.
+
+The dip bench (``benches/dip.sp``) runs gw_sensor at code 15 with the array's junctions on its
+taps. Two off transistors carry gw_cell_load's junction areas and perimeters summed over the 272
+cells, each at the node it sits on in the array, and the well-to-well and deep n-well junctions
+are the capacitors of the power-up bench. A hit is 35 uA into PWTAP for 50 ns at half height with
+1 ns edges, about the p-well read upset threshold of the hit bench at tt (35.1 uA). The
+injector's reference pulse is not used, because at fs_hot it did not set the latch at code 15 in
+the bench's first version (commit 316e2a7).
+
+.. list-table:: dip bench timeline, from the operating point at full VDD
+   :header-rows: 1
+
+   * - time
+     - event
+   * - 0.1 us
+     - RST for 0.1 us, which defines the latch
+   * - 1 us
+     - hit, which sets the alarm
+   * - 3 us
+     - VDD falls in 1 us to 1.0 V or 1.2 V, stays there 1 us and returns in 1 us
+   * - 6 us
+     - VDD is back (t_back)
+   * - t_back + 0.3 us
+     - ALARM read (``alarm_after_dip_1v0``, ``alarm_after_dip_1v2``)
+   * - t_back + 0.4 us
+     - RST for 0.1 us
+   * - t_back + delay
+     - hit; the trial flags when FLAG is high 1 us after it and was low from 0.2 us after the reset up to it
+
+Every trial is a run of its own with a single hit after the dip, because hits during the hold
+would charge PWREF while it settles. The first trial puts the hit 60 us after VDD is back and must
+flag (rows ``dip_detects_after_1v0`` and ``dip_detects_after_1v2``). The delay is then bisected
+between 1 us and 60 us to 0.25 us, and the blind window (``blind_window_us_1v0``,
+``blind_window_us_1v2``) is the least delay found to flag. A window of 1 us means that the first
+hit after the reset was flagged. The alarm must stand before the dip (rows ``dip_latch_set_1v0``
+and ``dip_latch_set_1v2``), since otherwise the alarm after the dip says nothing.
+
+.. list-table:: dip bench, extracted sensor blocks
+   :header-rows: 1
+
+   * - corner
+     - alarm after the dip, 1.0 V and 1.2 V
+     - blind window, 1.0 V (us)
+     - blind window, 1.2 V (us)
+     - wall time (s)
+   * - tt
+     - 0, 1
+     - 9.8
+     - 1 or less
+     - 16.8
+   * - ss_cold
+     - 0, 0
+     - 13.0
+     - 12.8
+     - 21.9
+   * - ff_hot
+     - 0, 1
+     - 7.5
+     - 1 or less
+     - 17.3
+   * - sf_cold
+     - 0, 1
+     - 8.6
+     - 1 or less
+     - 18.0
+   * - fs_hot
+     - 0, 1
+     - 12.3
+     - 1 or less
+     - 18.2
+
+The figures are from ``signoff sim signoff/grey-well.toml dip --corner C -j 1`` at commit
+d4439e4, tt alone and the other corners two at a time, with the four sensor blocks extracted and
+the two kit inverters that load FLAG and ALARM from their schematic. Every row was met. The dip to
+1.0 V passes below the trip point at every corner, so the alarm is cleared and the latch is
+held for 7.5 to 13.0 us after VDD is back. The dip to 1.2 V stays above the trip point except at
+ss_cold, where the trip point is about 1.2 V and the dip acts as the one to 1.0 V. Each corner
+takes 10 runs for the 1.0 V dip and 2 for the 1.2 V dip where the alarm stands, and under a third
+of a core-minute in all.
+
+A probe run of the same deck at ss_cold with the hit 1 us after VDD was back showed FLAG high for
+the length of the pulse, with PWTAP at 0.72 V, and low again after it. MN2 overpowers MP3 while a
+large hit lasts at -40 C, but the latch is not set, so ALARM can pulse during the hold.
+
 Open items
 ----------
 
