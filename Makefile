@@ -9,7 +9,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 # every bench of the main configuration, for the typical run
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/grey-well.toml", "rb"))["bench"]))')
 
-.PHONY: all tables rtl gds picture benches flow pytest jobs typical test clean
+.PHONY: all tables rtl gds picture benches flow pytest jobs typical test crossings clean
 
 all: typical
 
@@ -61,6 +61,25 @@ typical: tables rtl gds jobs
 test: tables rtl gds pytest jobs
 	status=0; for config in $(RUNS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# The hit bench once at every crossing of tools/crossings.toml, outside CI. A missed row is printed
+# and listed in signoff/pending by hand; a row not measured fails the target.
+CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("tools/crossings.toml", "rb"))["corner"]))')
+CROSSING_JOBS ?= 6
+
+crossings: tables rtl gds
+	rm -rf build/crossings
+	mkdir -p build
+	status=0; $(SIGNOFF) sim tools/crossings.toml hit --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings -j $(CROSSING_JOBS) > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	table=build/crossings/spec/table.md; \
+	if [ ! -f $$table ]; then echo "signoff sim wrote no table (exit $$status)" >&2; exit 1; fi; \
+	cat $$table; \
+	if grep -q "not measured" $$table; then \
+	    echo "rows not measured, with the reasons in the logs under build/crossings:" >&2; \
+	    grep "not measured" $$table | cut -d'|' -f2 >&2; exit 1; fi; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: the rows above marked as missed are not met"; fi
 
 clean:
 	rm -rf build

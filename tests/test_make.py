@@ -40,7 +40,7 @@ def test_the_inputs_are_found():
     assert "build/rtl/gw_trimctl.vvp" in names
 
 
-@pytest.mark.parametrize("target", ["typical", "test"])
+@pytest.mark.parametrize("target", ["typical", "test", "crossings"])
 def test_target_builds_what_its_benches_simulate(target):
     commands = planned(target)
     missing = [path for path in built_inputs() if not builds(commands, path)]
