@@ -29,7 +29,7 @@ RRST rsts rst 1k
 
 * hits into the p-well tap, 50 ns at half height with 1 ns edges, before the dip and at dhit after it
 * 35 uA is about the p-well's read upset threshold in the hit bench at tt; the injector's reference pulse is
-* not used, because at 85 C it stays under the p-well's detection threshold at every code
+* not used, because at fs_hot it stays under the p-well's detection threshold even at code 15
 .param ahit=35u
 IHIT vss pwtap pwl(0 0 {tset} 0 {tset+1n} {ahit} {tset+50n} {ahit} {tset+51n} 0 {thit} 0 {thit+1n} {ahit} {thit+50n} {ahit} {thit+51n} 0)
 
