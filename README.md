@@ -84,6 +84,7 @@ off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 ```
 make         # builds the sizing tables and the test control, runs the typical-corner benches, prints the table
 make flow    # the stock OpenROAD flow of the test control, prints route violations and worst slacks
+make crossings  # the hit bench once at six crossings outside the locked corners, not in CI (doc/crossings.rst)
 make test    # what CI runs: unit tests, the sensor's layout, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
