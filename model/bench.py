@@ -26,23 +26,30 @@ SAMPLES = 8
 FIRST_SEED = 1001
 RESOLUTION = 1.03
 UPSET_RESOLUTION = 1.15
-# the transistor bisection starts this far either side of the model's threshold
-BRACKET = 1.25
+# the transistor bisection starts this far either side of the model's threshold, three steps from 3 %
+BRACKET = 1.12
 EXPANSIONS = 3
+# the upset bisection stops once a quiet read bounds p_miss below this
+MISS_FLOOR = 1e-12
 NOISE_BAND = (1e3, 1e9)
 JUNCTION_SWEEP = (0.0, 8e-6, 0.5e-6)
 # a 5 ns pull on OUTA, after the sensor deck's reset and before its ramp
 LATCH_START, LATCH_WIDTH = 0.7e-6, 5e-9
 LATCH_RANGE = (0.25e-6, 64e-6)
+# the ramp trips by 4.2 us at every corner; a run that has not tripped by then is repeated to the ramp's end
+RAMP_STOPS = (6e-6, 10e-6)
+# ngspice drops the names past about a thousand characters of one save line
+SAVE_CHUNK = 8
 
 
 def slice_deck(header, netlist):
     """The hit bench's deck of gw_slice and gw_sensor, without KLU (it breaks .noise), with DC currents
-    into the tap and into the hit span."""
+    into the tap and into the hit span, and the n-well reference pulse's start as a parameter."""
     text = hit_deck(header, netlist)
     edits = [
         (".option klu\n", ""),
         ("IACP 0 pwtap DC 0 AC {acp}", "IACP 0 pwtap DC 0 AC {acp}\nIWELL 0 xs.s4pwa0 DC 0"),
+        ("VIN injnd 0 PULSE(0 {in*vdd} 140n", ".param nstart=140n\nVIN injnd 0 PULSE(0 {in*vdd} {nstart}"),
     ]
     for old, new in edits:
         if old not in text:
@@ -91,25 +98,43 @@ def seeded_header(text, seed):
     return result
 
 
+def save(spice, names):
+    for start in range(0, len(names), SAVE_CHUNK):
+        spice.command("save " + " ".join(names[start:start + SAVE_CHUNK]))
+
+
 class Sensor:
     """Slow-ramp trips of gw_sensor alone: nominal, and over fixed-seed mismatch samples."""
 
     def __init__(self, spice, header, netlist, folder):
         self.spice, self.header, self.netlist, self.folder = spice, Path(header), netlist, Path(folder)
+        resolver = Resolver(Path(netlist).read_text(), {"x1": "gw_sensor"})
+        self.trigger = resolver.names("@m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]")
+        self.hold = resolver.names("@m.x1.xbbics.xmph.msky130_fd_pr__pfet_01v8_lvt[id]")
 
-    def trip(self, vdd, temperature):
-        """Absolute tap voltage and rise above rest when FLAG passes VDD/2 on the ramp."""
-        self.spice._reset({"vdd": vdd}, temperature)
-        self.spice.command("save time v(flag) v(pwtap)")
-        self.spice.command("tran 10n 10u")
-        time_, flag, tap = (self.spice.vector(name) for name in ("time", "v(flag)", "v(pwtap)"))
-        if window_max(time_, flag, 0.6e-6, 0.95e-6) > vdd / 2:
-            raise SimulationError("FLAG was high before the ramp")
-        when = crossing(time_, flag, vdd / 2, 1e-6)
-        if not math.isfinite(when):
+    def trip(self, vdd, temperature, currents=False):
+        """Absolute tap voltage and rise above rest when FLAG passes VDD/2 on the ramp, and with currents,
+        MN2's and MPH's currents at that moment."""
+        for stop in RAMP_STOPS:
+            self.spice._reset({"vdd": vdd}, temperature)
+            save(self.spice, ["time", "v(flag)", "v(pwtap)"] + (self.trigger + self.hold if currents else []))
+            self.spice.command(f"tran 10n {stop:g}")
+            time_, flag, tap = (self.spice.vector(name) for name in ("time", "v(flag)", "v(pwtap)"))
+            if window_max(time_, flag, 0.6e-6, 0.95e-6) > vdd / 2:
+                raise SimulationError("FLAG was high before the ramp")
+            when = crossing(time_, flag, vdd / 2, 1e-6)
+            if math.isfinite(when):
+                break
+        else:
             raise SimulationError("the ramp did not set FLAG")
         level = value_at(time_, tap, when)
-        return level, level - value_at(time_, tap, 0.9e-6)
+        trip = (level, level - value_at(time_, tap, 0.9e-6))
+        if not currents:
+            return trip
+
+        def current(names):
+            return sum(abs(value_at(time_, self.spice.vector(name), when)) for name in names)
+        return trip + (current(self.trigger), current(self.hold))
 
     def pulls(self, amplitude, vdd, temperature):
         """Whether a 5 ns current pulled from OUTA sets FLAG, with the well at rest."""
@@ -137,7 +162,7 @@ class Sensor:
         self.spice.load(sensor_deck(header, self.netlist))
         if seed is not None:
             self.spice.command("alterparam mc_mm_switch=1")
-        trips = [self.trip(vdd, temperature) for vdd, temperature in conditions]
+        trips = [self.trip(vdd, temperature, currents=seed is None) for vdd, temperature in conditions]
         if seed is None:
             trips = [trip + (self.latch_pull(vdd, temperature),) for trip, (vdd, temperature) in zip(trips, conditions)]
         self.spice.command("remcirc")
@@ -147,28 +172,59 @@ class Sensor:
 class Slice(Bench):
     """The hit bench's circuit with the model's block simulations."""
 
-    def flags(self, code):
-        """Search step at one code: both references flagged and FLAG low before each."""
+    def values(self, **params):
+        return super().values(**({"nstart": 140e-9} | params))
+
+    def flags(self, code, well):
+        """Search step at one code: one reference pulse after the reset sets FLAG within the window,
+        FLAG low before it. Each well runs alone from 30 ns, as the test control's second pulse does
+        after its own reset."""
         self.code = code
-        time_, wave = self.run(240e-9, ip=1, trst2=120e-9, **{"in": 1})
+        stop = HIT_START + forms.FLAG_WINDOW
+        pulse = {"ip": 1} if well == "pwell" else {"in": 1, "nstart": HIT_START}
+        time_, wave = self.spice.transient(0.5e-9, stop, self.values(**pulse), self.temp, ["v(flag)"])
         flag = wave["v(flag)"]
-        quiet = max(window_max(time_, flag, 20e-9, 29e-9), window_max(time_, flag, 128e-9, 139e-9)) < self.vdd / 2
-        both = window_max(time_, flag, 30e-9, 120e-9) > self.vdd / 2 and window_max(time_, flag, 140e-9, 240e-9) > self.vdd / 2
-        print(f"search code {code}: flagged {int(both)} quiet {int(quiet)}", flush=True)
-        return both and quiet
+        quiet = window_max(time_, flag, 20e-9, HIT_START - 1e-9) < self.vdd / 2
+        flagged = window_max(time_, flag, HIT_START, stop) > self.vdd / 2
+        print(f"search code {code}, {well}: flagged {int(flagged)} quiet {int(quiet)}", flush=True)
+        return flagged and quiet
 
     def search(self):
-        """The least code that flags, by bisection over the codes (code - 1 quiet, code flagged)."""
-        if not self.flags(15):
-            return None
-        quiet, flagged = -1, 15
-        while flagged - quiet > 1:
-            middle = (quiet + flagged) // 2
-            if self.flags(middle):
-                flagged = middle
+        """The least code at which both references flag. A code above a flagging one flags too, so
+        the n-well's least code is bisected, and the p-well's pulse is checked from there upward."""
+        def nwell(code):
+            return self.flags(code, "nwell")
+        quiet, held = -1, 15
+        while held - quiet > 1:
+            middle = (quiet + held) // 2
+            if nwell(middle):
+                held = middle
             else:
                 quiet = middle
-        return flagged
+        # code 15 is run only when every code below it stayed quiet
+        if held == 15 and not nwell(15):
+            return None
+        while not self.flags(held, "pwell"):
+            if held == 15:
+                return None
+            held += 1
+            if not nwell(held):
+                raise SimulationError(f"code {held} does not flag the n-well reference, while code {held - 1} does")
+        return held
+
+    def detects(self, amplitude):
+        """Whether a p-well hit sets FLAG within the window, FLAG low before it. The run stops at the
+        window's end, since the cell's state is not needed."""
+        key = ("detect", amplitude, self.code, self.vdd, self.temp)
+        if key not in self.cache:
+            stop = HIT_START + forms.FLAG_WINDOW
+            time_, wave = self.spice.transient(0.5e-9, stop, self.values(ap=amplitude, trst=10e-9), self.temp, ["v(flag)"])
+            flag = wave["v(flag)"]
+            flagged = window_max(time_, flag, HIT_START, stop) > self.vdd / 2
+            quiet = window_max(time_, flag, 20e-9, HIT_START) < self.vdd / 2
+            self.cache[key] = flagged and quiet
+            print(f"trial pwell code {self.code} {amplitude * 1e6:.4g} ua: flag {int(flagged)}", flush=True)
+        return self.cache[key]
 
     def leg(self, code):
         """R_leg at 1 kHz: voltage across the legs per ampere into the tap."""
@@ -190,17 +246,26 @@ class Slice(Bench):
         return tap[0], tap - tap[0], injected - (reached - reached[0])
 
     def rest(self, code):
-        """MN2's id / gm (n kT/q in subthreshold) and its current, at rest."""
+        """At rest: MN2's id / gm (n kT/q in subthreshold) and its current, MNR's current, and PWREF less
+        the tap's level."""
         self.code = code
         trigger_id = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]")
         trigger_gm = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]")
+        replica = sorted({name for unit in range(25)
+                          for name in self.resolver.names(f"@m.xsen.xwellbias.xmnr{unit}.msky130_fd_pr__nfet_01v8_lvt[id]")})
+        nodes = ["v(pwtap)", "v(xsen.pwref)"]
         # a transient after the reset, because the operating point leaves the latch's state undefined
-        time_, wave = self.spice.transient(0.5e-9, HIT_START - 5e-9, self.values(), self.temp, trigger_id + trigger_gm)
+        when = HIT_START - 5e-9
+        self.spice._reset(self.values(), self.temp)
+        save(self.spice, ["time"] + nodes + trigger_id + trigger_gm + replica)
+        self.spice.command(f"tran 0.5n {when:g}")
+        time_ = self.spice.vector("time")
 
         def level(names):
-            return sum(abs(value_at(time_, wave[name], HIT_START - 5e-9)) for name in names)
+            return sum(abs(value_at(time_, self.spice.vector(name), when)) for name in names)
         current, gm = level(trigger_id), level(trigger_gm)
-        return current / gm, current
+        offset = level(["v(xsen.pwref)"]) - level(["v(pwtap)"])
+        return {"slope": current / gm, "trigger": current, "replica": level(replica), "offset": offset}
 
     def noise_at(self, code):
         """Input-referred noise density of the well current at the tap (A/sqrt(Hz)), without KLU."""
@@ -225,6 +290,19 @@ class Slice(Bench):
         rest, rise, lost = self.junctions()
         return {"z_ref": abs(reference["v(xsen.pwref)"]), "c_pw": capacitance, "v_rest": rest, "rise": rise, "lost": lost}
 
+    def slid(self, trial, low, high, resolution):
+        """Bisection from a bracket that moves by its own width, a few times, until its bounds hold.
+        A bound that failed becomes the other end of the next bracket."""
+        ratio = high / low
+        for _ in range(EXPANSIONS + 1):
+            if trial(low):
+                low, high = low / ratio, low
+            elif not trial(high):
+                low, high = high, high * ratio
+            else:
+                return bisect(trial, low, high, steps_to_resolve(low, high, resolution))[1]
+        raise BoundError(f"no bracket between {low:g} and {high:g} A")
+
     def bracketed(self, trial, low, high, resolution, factor):
         """Bisection whose bracket widens by factor at either end, a few times, until its bounds hold."""
         for _ in range(EXPANSIONS + 1):
@@ -248,11 +326,13 @@ def spread(values):
     return float(np.std(values, ddof=1))
 
 
-def parameters(bench, code, trip, trips, pull, noise):
-    """Model parameters from the block simulations at the bench's present conditions."""
+def parameters(bench, code, nominal, trips, noise):
+    """Model parameters from the block simulations at the bench's present conditions; nominal is the
+    ramp's (level, rise, MN2's current, MPH's current, pull on OUTA)."""
     legs = [bench.leg(0)] + [bench.leg(1 << bit) for bit in range(4)]
     block = bench.block(code)
-    slope, rest = bench.rest(code)
+    rest = bench.rest(code)
+    level, rise, trip_current, hold, pull = nominal
     values = {
         "temperature": bench.temp,
         "r_leg_all_on": legs[0],
@@ -260,16 +340,18 @@ def parameters(bench, code, trip, trips, pull, noise):
         "z_ref": block["z_ref"],
         "c_pw": block["c_pw"],
         "v_rest": block["v_rest"],
-        "v_trip": trip,
+        "reference_offset": rest["offset"],
+        "replica_current": rest["replica"],
+        "trip_current": trip_current,
+        "hold_current": hold,
         "v_trip_spread": spread(trips),
         "noise_current": noise,
-        "trigger_rest_current": rest,
-        "slope_voltage": slope,
-        "latch_charge": (pull - forms.hold_current(rest, trip - block["v_rest"], slope)) * LATCH_WIDTH,
+        "slope_voltage": rest["slope"],
+        "latch_charge": (pull - hold) * LATCH_WIDTH,
         "junction_rise": block["rise"],
         "junction_current": block["lost"],
     }
-    return Parameters(values) if noise is not None else values
+    return (Parameters(values) if noise is not None else values), rest["trigger"]
 
 
 def main():
@@ -286,20 +368,22 @@ def main():
     samples = [sensor.run(conditions, seed) for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES)]
     print("ramp trip margins at the corner (mV): " + " ".join(f"{sample[0][1] * 1e3:.1f}" for sample in samples))
 
-    # trim search at test conditions
+    # block simulations at test conditions, code 15
     spice.load(slice_deck(header, netlist))
     bench = Slice(spice, Resolver(Path(netlist).read_text(), {"xsen": "gw_sensor"}), TEST_VDD, TEST_TEMP)
+    test, _ = parameters(bench, 15, nominal[1], [sample[1][0] for sample in samples], None)
+    reference = bench.reference_current()
+
+    # trim search at test conditions
     held = bench.search()
     code = 15 if held is None else held
 
-    # block simulations at test conditions and at the corner
-    test = parameters(bench, 15, nominal[1][0], [sample[1][0] for sample in samples], nominal[1][2], None)
-    reference = bench.reference_current()
+    # block simulations and noise at the corner
     bench.conditions(vdd, temp)
     frequency, density = bench.noise_at(code)
     noise = forms.noise_current(frequency, density)
     test["noise_current"] = noise
-    found = parameters(bench, code, nominal[0][0], [sample[0][0] for sample in samples], nominal[0][2], noise)
+    found, trigger_rest = parameters(bench, code, nominal[0], [sample[0][0] for sample in samples], noise)
     found.write(folder / "model_parameters.txt")
     Parameters(test).write(folder / "model_parameters_test.txt")
 
@@ -307,22 +391,32 @@ def main():
     model = ErrorModel(found)
     threshold = model.threshold(code)
     sigma = model.spread(code)
-    worst = forms.worst_threshold(model.threshold(code, sample[0][0] - found["v_rest"]) for sample in samples)
+    worst = forms.worst_threshold(model.threshold(code, model.trip_margin + sample[0][0] - nominal[0][0])
+                                  for sample in samples)
     with open(folder / "model_thresholds.csv", "w") as table:
         table.write("code,threshold_ua\n")
         for each in range(16):
             table.write(f"{each},{model.threshold(each) * 1e6:.4f}\n")
     share = ErrorModel(Parameters(test)).no_code_share(reference)
 
-    # one transistor threshold at the same corner and code, and the read upset threshold
+    # one transistor threshold at the same corner and code
     bench.code = code
-    transistors = bench.bracketed(lambda amplitude: bench.hit("pwell", amplitude)[0],
-                                  threshold / BRACKET, threshold * BRACKET, RESOLUTION, BRACKET ** 2)
-    upset = bench.bracketed(lambda amplitude: bench.hit("pwell", amplitude, read=True)[1],
-                            2 * transistors, 16 * transistors, UPSET_RESOLUTION, 2.0)
+    transistors = bench.slid(bench.detects, threshold / BRACKET, threshold * BRACKET, RESOLUTION)
+
+    # the read upset threshold, bisected only while p_miss needs it
+    def upsets(amplitude):
+        return bench.hit("pwell", amplitude, read=True)[1]
+    floor = 2 * transistors
+    upset, bound = math.nan, math.nan
+    if not upsets(floor) and model.miss_probability(code, floor) < MISS_FLOOR:
+        bound = floor
+        miss = model.miss_probability(code, floor)
+    else:
+        upset = bench.bracketed(upsets, floor, 16 * transistors, UPSET_RESOLUTION, 2.0)
+        miss = model.miss_probability(code, upset)
 
     report("threshold_error_pct", forms.error_pct(threshold, transistors))
-    report("p_miss", model.miss_probability(code, upset))
+    report("p_miss", miss)
     report("no_code_share_pwell", share)
     report("code", held if held is not None else math.nan)
     report("model_threshold_ua", threshold, 1e6)
@@ -330,6 +424,7 @@ def main():
     report("model_threshold_plain_ua", model.threshold(code, form="plain"), 1e6)
     report("transistor_threshold_ua", transistors, 1e6)
     report("upset_read_ua", upset, 1e6)
+    report("upset_read_above_ua", bound, 1e6)
     report("threshold_sigma_ua", sigma, 1e6)
     report("threshold_worst_sample_ua", worst, 1e6)
     report("trip_margin_mv", model.trip_margin, 1e3)
@@ -340,8 +435,10 @@ def main():
     report("z_ref_kohm", found["z_ref"], 1e-3)
     report("c_pw_pf", found["c_pw"], 1e12)
     report("v_rest_mv", found["v_rest"], 1e3)
-    report("v_trip_mv", found["v_trip"], 1e3)
-    report("trigger_rest_na", found["trigger_rest_current"], 1e9)
+    report("reference_offset_mv", found["reference_offset"], 1e3)
+    report("replica_current_na", found["replica_current"], 1e9)
+    report("trigger_rest_na", trigger_rest, 1e9)
+    report("trip_current_ua", found["trip_current"], 1e6)
     report("hold_current_ua", model.hold_current, 1e6)
     report("slope_mv", found["slope_voltage"], 1e3)
     report("latch_charge_fc", found["latch_charge"], 1e15)

@@ -2,6 +2,9 @@
 
 from model import forms
 
+# mnr's 25 units of 4 um against mn2's four
+REPLICA_WIDTH_RATIO = 25 * 4 / 16
+
 
 class ErrorModel:
     def __init__(self, parameters):
@@ -10,11 +13,18 @@ class ErrorModel:
 
     @property
     def trip_margin(self):
-        return self.parameters["v_trip"] - self.parameters["v_rest"]
+        """Tap rise above rest at which MN2 carries the trip current: the architecture's form above PWREF,
+        which holds while MNR is a matched replica of MN2, plus PWREF's offset from the tap's rest."""
+        values = self.parameters
+        temperature = values["temperature"]
+        slope = values["slope_voltage"] / forms.thermal_voltage(temperature)
+        margin = forms.trip_margin_form(slope, temperature, values["trip_current"], values["replica_current"],
+                                        REPLICA_WIDTH_RATIO)
+        return margin + values["reference_offset"]
 
     @property
     def hold_current(self):
-        return forms.hold_current(self.parameters["trigger_rest_current"], self.trip_margin, self.parameters["slope_voltage"])
+        return self.parameters["hold_current"]
 
     def resistance(self, code):
         steps = [self.parameters[f"r_leg_step{bit}"] for bit in range(4)]

@@ -23,11 +23,12 @@ def thermal_voltage(temperature):
     return BOLTZMANN * (temperature + ZERO_CELSIUS) / CHARGE
 
 
-def trip_margin_form(slope, temperature, hold_current, reference_current, width_ratio):
-    """Delta V = n (kT/q) ln(I_hold W_R / (I_R W_2)); width_ratio is W_R / W_2."""
-    if min(slope, hold_current, reference_current, width_ratio) <= 0:
+def trip_margin_form(slope, temperature, trip_current, reference_current, width_ratio):
+    """Delta V = n (kT/q) ln(I_hold W_R / (I_R W_2)), with I_hold the current at which MN2 trips;
+    width_ratio is W_R / W_2."""
+    if min(slope, trip_current, reference_current, width_ratio) <= 0:
         raise ValueError("the trip margin form needs positive slope, currents and width ratio")
-    return slope * thermal_voltage(temperature) * math.log(hold_current * width_ratio / reference_current)
+    return slope * thermal_voltage(temperature) * math.log(trip_current * width_ratio / reference_current)
 
 
 def leg_resistance(code, all_on, increments):
@@ -72,15 +73,8 @@ class Junctions:
         return float(np.interp(rise, self.rise, self.current))
 
 
-def hold_current(rest_current, trip_margin, slope_voltage):
-    """The hold current, as MN2's current at the trip: I_2,rest exp(Delta V / (n kT/q))."""
-    if min(rest_current, trip_margin, slope_voltage) <= 0:
-        raise ValueError("the hold current needs a positive rest current, trip margin and slope")
-    return rest_current * math.exp(trip_margin / slope_voltage)
-
-
 def trigger_excess(rise, trip_margin, hold_current, slope_voltage):
-    """MN2's current over the hold: I_hold (exp((v - Delta V) / (n kT/q)) - 1), subthreshold."""
+    """MN2's excess over the hold pmos: I_hold (exp((v - Delta V) / (n kT/q)) - 1), subthreshold."""
     return hold_current * math.expm1((rise - trip_margin) / slope_voltage)
 
 

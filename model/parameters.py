@@ -4,8 +4,8 @@ import math
 import re
 
 SCALARS = ("temperature", "r_leg_all_on", "r_leg_step0", "r_leg_step1", "r_leg_step2", "r_leg_step3",
-           "z_ref", "c_pw", "v_rest", "v_trip", "v_trip_spread", "noise_current", "trigger_rest_current", "slope_voltage",
-           "latch_charge")
+           "z_ref", "c_pw", "v_rest", "reference_offset", "replica_current", "trip_current", "hold_current",
+           "v_trip_spread", "noise_current", "slope_voltage", "latch_charge")
 TABLES = ("junction_rise", "junction_current")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 

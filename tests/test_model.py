@@ -15,8 +15,9 @@ from model.parameters import ParameterError, Parameters  # noqa: E402
 def parameters(**changes):
     values = {
         "temperature": 27, "r_leg_all_on": 30e3, "r_leg_step0": 2.5e3, "r_leg_step1": 5e3, "r_leg_step2": 10e3,
-        "r_leg_step3": 20e3, "z_ref": 10e3, "c_pw": 1e-12, "v_rest": 0.28, "v_trip": 0.40, "v_trip_spread": 4e-3,
-        "noise_current": 2e-9, "trigger_rest_current": 40e-9, "slope_voltage": 0.034, "latch_charge": 30e-15,
+        "r_leg_step3": 20e3, "z_ref": 10e3, "c_pw": 1e-12, "v_rest": 0.28, "reference_offset": 0.0,
+        "replica_current": 250e-9, "trip_current": 1e-6, "hold_current": 1.2e-6, "v_trip_spread": 4e-3,
+        "noise_current": 2e-9, "slope_voltage": 0.034, "latch_charge": 30e-15,
         "junction_rise": [0.0, 0.2], "junction_current": [0.0, 0.0],
     }
     return Parameters(values | changes)
@@ -117,12 +118,26 @@ def test_error_pct_in_both_orders():
         forms.error_pct(5e-6, 0.0)
 
 
+def test_trip_margin_from_the_replica_form():
+    # 1 uA against 250 nA over 25 units of 4 um and four: a current ratio of 25
+    model = ErrorModel(parameters(temperature=27, slope_voltage=0.034))
+    assert model.trip_margin == pytest.approx(0.034 * math.log(25), rel=1e-9)
+    shifted = ErrorModel(parameters(reference_offset=0.01))
+    assert shifted.trip_margin == pytest.approx(0.034 * math.log(25) + 0.01, rel=1e-9)
+    # a replica current above the trip current's share gives a negative margin
+    assert ErrorModel(parameters(replica_current=25e-6)).trip_margin == pytest.approx(-0.034 * math.log(4), rel=1e-9)
+    with pytest.raises(ValueError):
+        ErrorModel(parameters(replica_current=0.0)).trip_margin
+    assert ErrorModel(parameters()).hold_current == 1.2e-6
+
+
 def test_error_model_composes_the_forms():
     model = ErrorModel(parameters())
+    margin = 0.034 * math.log(25)
     resistance = 30e3 + 2.5e3 + 20e3 + 10e3
     assert model.resistance(9) == pytest.approx(resistance)
-    assert model.threshold(9, form="plain") == pytest.approx(forms.detection_threshold(0.12, resistance, 1e-12), rel=1e-9)
-    assert model.threshold(9, form="static") == pytest.approx(forms.detection_threshold(0.12, resistance, 1e-12), rel=1e-5)
+    assert model.threshold(9, form="plain") == pytest.approx(forms.detection_threshold(margin, resistance, 1e-12), rel=1e-9)
+    assert model.threshold(9, form="static") == pytest.approx(forms.detection_threshold(margin, resistance, 1e-12), rel=1e-5)
     assert model.threshold(9) > model.threshold(9, form="static")
     with pytest.raises(ValueError):
         model.threshold(9, form="fast")
@@ -146,12 +161,8 @@ def test_parameters_refuse_a_missing_or_garbled_value():
         Parameters.parse(text.replace("c_pw = 1e-12", "c_pw = one"))
     with pytest.raises(ParameterError):
         Parameters.parse(text.replace("junction_current = 0 0", "junction_current = 0"))
-
-
-def test_hold_current_known_answer():
-    assert forms.hold_current(10e-9, 0.068, 0.034) == pytest.approx(10e-9 * math.e ** 2)
-    with pytest.raises(ValueError):
-        forms.hold_current(10e-9, -0.068, 0.034)
+    with pytest.raises(ParameterError):
+        Parameters.parse(text.replace("replica_current = ", "replica = "))
 
 
 def test_trigger_excess_known_answer():
