@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import numpy as np  # noqa: E402
 
 from hit_bench import HIT_START, Bench, deck as hit_deck  # noqa: E402
-from hitlib import BoundError, bisect, charge, crossing, steps_to_resolve, value_at, window_max  # noqa: E402
+from hitlib import BoundError, bisect, bisect_within, charge, crossing, steps_to_resolve, trim_bits, value_at, window_max  # noqa: E402
 from model import forms  # noqa: E402
 from model.error import ErrorModel  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
@@ -35,7 +35,9 @@ NOISE_BAND = (1e3, 1e9)
 JUNCTION_SWEEP = (0.0, 8e-6, 0.5e-6)
 # a 5 ns pull on OUTA, after the sensor deck's reset and before its ramp
 LATCH_START, LATCH_WIDTH = 0.7e-6, 5e-9
-LATCH_RANGE = (0.25e-6, 64e-6)
+LATCH_RANGE = (1e-6, 32e-6)
+# the pull at test conditions is bisected first within this factor of the corner's
+LATCH_GUESS = 1.5
 # the ramp trips by 4.2 us at every corner; a run that has not tripped by then is repeated to the ramp's end
 RAMP_STOPS = (6e-6, 10e-6)
 # ngspice drops the names past about a thousand characters of one save line
@@ -146,11 +148,11 @@ class Sensor:
             raise SimulationError("FLAG was high before the pull on OUTA")
         return window_max(time_, flag, LATCH_START, LATCH_START + 100e-9) > vdd / 2
 
-    def latch_pull(self, vdd, temperature):
-        """Least pull on OUTA that sets FLAG (A), by bisection to 3 %."""
-        low, high = LATCH_RANGE
-        flipped = bisect(lambda amplitude: self.pulls(amplitude, vdd, temperature), low, high,
-                         steps_to_resolve(low, high, RESOLUTION))[1]
+    def latch_pull(self, vdd, temperature, guess=None):
+        """Least pull on OUTA that sets FLAG (A), by bisection to 3 %, first near the guess if one is given."""
+        bracket = (guess / LATCH_GUESS, guess * LATCH_GUESS) if guess else LATCH_RANGE
+        flipped = bisect_within(lambda amplitude: self.pulls(amplitude, vdd, temperature), bracket, LATCH_RANGE,
+                                lambda low, high: steps_to_resolve(low, high, RESOLUTION))[1]
         self.spice.command("alterparam pull=0")
         return flipped
 
@@ -164,7 +166,10 @@ class Sensor:
             self.spice.command("alterparam mc_mm_switch=1")
         trips = [self.trip(vdd, temperature, currents=seed is None) for vdd, temperature in conditions]
         if seed is None:
-            trips = [trip + (self.latch_pull(vdd, temperature),) for trip, (vdd, temperature) in zip(trips, conditions)]
+            pulls = []
+            for vdd, temperature in conditions:
+                pulls.append(self.latch_pull(vdd, temperature, pulls[0] if pulls else None))
+            trips = [trip + (pull,) for trip, pull in zip(trips, pulls)]
         self.spice.command("remcirc")
         return trips
 
@@ -226,11 +231,19 @@ class Slice(Bench):
             print(f"trial pwell code {self.code} {amplitude * 1e6:.4g} ua: flag {int(flagged)}", flush=True)
         return self.cache[key]
 
-    def leg(self, code):
-        """R_leg at 1 kHz: voltage across the legs per ampere into the tap."""
-        self.code = code
-        nodes = self.spice.ac(1e3, self.values(acp=1), self.temp, ["v(pwtap)", "v(xsen.pwref)"])
-        return (nodes["v(pwtap)"] - nodes["v(xsen.pwref)"]).real
+    def legs(self, codes):
+        """R_leg at 1 kHz at each code: voltage across the legs per ampere into the tap. The trim sources
+        are altered between the runs, because a reset of the slice takes about a second."""
+        self.code = codes[0]
+        self.spice._reset(self.values(acp=1), self.temp)
+        self.spice.command("save v(pwtap) v(xsen.pwref)")
+        legs = []
+        for code in codes:
+            for bit, level in enumerate(trim_bits(code)):
+                self.spice.command(f"alter vt{bit} dc = {level * self.vdd:g}")
+            self.spice.command("ac lin 1 1e3 1e3")
+            legs.append((self.spice.complex_vector("v(pwtap)")[0] - self.spice.complex_vector("v(xsen.pwref)")[0]).real)
+        return legs
 
     def junctions(self):
         """DC sweep of a current into the hit span: tap rise and the current lost to the array's junctions."""
@@ -329,7 +342,7 @@ def spread(values):
 def parameters(bench, code, nominal, trips, noise):
     """Model parameters from the block simulations at the bench's present conditions; nominal is the
     ramp's (level, rise, MN2's current, MPH's current, pull on OUTA)."""
-    legs = [bench.leg(0)] + [bench.leg(1 << bit) for bit in range(4)]
+    legs = bench.legs([0] + [1 << bit for bit in range(4)])
     block = bench.block(code)
     rest = bench.rest(code)
     level, rise, trip_current, hold, pull = nominal
