@@ -46,12 +46,11 @@ SAVE_CHUNK = 8
 
 def slice_deck(header, netlist):
     """The hit bench's deck of gw_slice and gw_sensor, without KLU (it breaks .noise), with DC currents
-    into the tap and into the hit span, and the n-well reference pulse's start as a parameter."""
+    into the tap and into the hit span."""
     text = hit_deck(header, netlist)
     edits = [
         (".option klu\n", ""),
         ("IACP 0 pwtap DC 0 AC {acp}", "IACP 0 pwtap DC 0 AC {acp}\nIWELL 0 xs.s4pwa0 DC 0"),
-        ("VIN injnd 0 PULSE(0 {in*vdd} 140n", ".param nstart=140n\nVIN injnd 0 PULSE(0 {in*vdd} {nstart}"),
     ]
     for old, new in edits:
         if old not in text:
@@ -177,44 +176,30 @@ class Sensor:
 class Slice(Bench):
     """The hit bench's circuit with the model's block simulations."""
 
-    def values(self, **params):
-        return super().values(**({"nstart": 140e-9} | params))
-
-    def flags(self, code, well):
-        """Search step at one code: one reference pulse after the reset sets FLAG within the window,
-        FLAG low before it. Each well runs alone from 30 ns, as the test control's second pulse does
-        after its own reset."""
+    def flags(self, code):
+        """Search step at one code, as the test control runs it: both reference pulses, each after a
+        reset, flagged and FLAG low before each."""
         self.code = code
-        stop = HIT_START + forms.FLAG_WINDOW
-        pulse = {"ip": 1} if well == "pwell" else {"in": 1, "nstart": HIT_START}
-        time_, wave = self.spice.transient(0.5e-9, stop, self.values(**pulse), self.temp, ["v(flag)"])
+        time_, wave = self.spice.transient(0.5e-9, 240e-9, self.values(ip=1, trst2=120e-9, **{"in": 1}), self.temp,
+                                           ["v(flag)"])
         flag = wave["v(flag)"]
-        quiet = window_max(time_, flag, 20e-9, HIT_START - 1e-9) < self.vdd / 2
-        flagged = window_max(time_, flag, HIT_START, stop) > self.vdd / 2
-        print(f"search code {code}, {well}: flagged {int(flagged)} quiet {int(quiet)}", flush=True)
-        return flagged and quiet
+        quiet = max(window_max(time_, flag, 20e-9, 29e-9), window_max(time_, flag, 128e-9, 139e-9)) < self.vdd / 2
+        both = window_max(time_, flag, 30e-9, 120e-9) > self.vdd / 2 and window_max(time_, flag, 140e-9, 240e-9) > self.vdd / 2
+        print(f"search code {code}: flagged {int(both)} quiet {int(quiet)}", flush=True)
+        return both and quiet
 
     def search(self):
-        """The least code at which both references flag. A code above a flagging one flags too, so
-        the n-well's least code is bisected, and the p-well's pulse is checked from there upward."""
-        def nwell(code):
-            return self.flags(code, "nwell")
+        """The least code that flags (code - 1 quiet, code flagged), by bisection over the codes. A code
+        above a flagging one flags too, so code 15 is run only when every code tried below it stayed quiet."""
         quiet, held = -1, 15
         while held - quiet > 1:
             middle = (quiet + held) // 2
-            if nwell(middle):
+            if self.flags(middle):
                 held = middle
             else:
                 quiet = middle
-        # code 15 is run only when every code below it stayed quiet
-        if held == 15 and not nwell(15):
+        if held == 15 and not self.flags(15):
             return None
-        while not self.flags(held, "pwell"):
-            if held == 15:
-                return None
-            held += 1
-            if not nwell(held):
-                raise SimulationError(f"code {held} does not flag the n-well reference, while code {held - 1} does")
         return held
 
     def detects(self, amplitude):
