@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -443,7 +444,10 @@ def main():
     report("junction_loss_at_trip_ua", model.junctions(model.trip_margin), 1e6)
     report("reference_test_ua", reference, 1e6)
     report("threshold_code15_test_ua", ErrorModel(Parameters(test)).threshold(15), 1e6)
+    for every_code in range(16):
+        report(f"model_threshold_code{every_code}_ua", model.threshold(every_code), 1e6)
     report("bench_seconds", time.monotonic() - started)
+    print(f"peak resident memory = {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.1f} MB")
 
 
 if __name__ == "__main__":
