@@ -76,25 +76,33 @@ described with their own runs in `doc/trimctl.rst`. The sensor's figures for eve
 The project needs, on the machine: GNU make, ngspice 45 with its shared library, Icarus
 Verilog, KLayout, Magic and netgen (for the drawn sensor's DRC, LVS and extraction), Yosys with
 read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the test control's
-flow), Python 3 with numpy, scipy, pytest and gdstk (`pip install -r requirements.txt`), the
-SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the
-project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+flow), Python 3 with numpy, scipy, pytest, gdstk and matplotlib (`pip install -r
+requirements.txt`), the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and
+sky130_fd_sc_hd), and `signoff`, the project's sign-off command. Only a run of `signoff` whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 ```
-make         # builds the sizing tables and the test control, runs the typical-corner benches, prints the table
-make flow    # the stock OpenROAD flow of the test control, prints route violations and worst slacks
-make crossings  # the hit bench once at six crossings outside the locked corners, not in CI (doc/crossings.rst)
-make test    # what CI runs: unit tests, the sensor's layout, then signoff run on each configuration in signoff/, then signoff/pending
+make             # tables, test control and sensor layout, then every bench of the main configuration at tt, and its table
+make test        # what CI runs: unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+make flow        # the stock OpenROAD flow of the test control alone
+make crossings   # the hit bench once at six crossings outside the locked corners, not in CI (doc/crossings.rst)
+make waves       # the datasheet's plot of a write and a read with both wells
+make datasheet   # the datasheet's tables and plots from the signoff run in build/signoff/grey-well
 ```
 
-`make` runs every bench of the main configuration once at tt (nine runs, since the checkerboard half
-also runs at 105 C for a stretch row; `JOBS`, by default every core, at once) and prints
-its table whether or not every row is met; a run that writes no table fails. Its longest runs
-are the two pattern halves, which took 17 to 20 minutes each at tt with eight runs at once on 8
-cores in the runs of this change, so `make` takes about 20 to 25 minutes on 8 cores (an estimate
-from those bench times; `make` itself was not timed). `make test` runs every corner and sample
-and takes about as long as CI: 49 minutes on 8 cores in the last clean-clone run (doc/ci_cost.rst).
+`make` builds what its benches simulate (the sizing tables, the test control and the GDS of the
+four drawn sensor blocks), runs every bench of `signoff/grey-well.toml` once at tt without
+mismatch samples (the checkerboard half also at 105 C, for a stretch row), and prints its table
+whether or not every row is met. It fails when the run wrote no table or left a row not
+measured, and names those rows. On a fresh clone at commit 2678d1b it printed every figure of
+the tt table and ended with exit 0 after 33 minutes, with `JOBS=3` on 8 cores beside other jobs;
+its longest runs are the two pattern halves.
+
+`JOBS`, the number of simulations that signoff runs at once, is by default the smaller of the
+cores and the number of whole-macro runs (about 2.2 GB each, 3 GB allowed) that the free memory
+holds (`tools/jobs.py`); `make test` uses the same count. `make test` runs every corner and sample,
+as CI does (doc/ci_cost.rst gives the last run's time and cost).
 
 `.ci/run` installs the Python packages (and the simulators from Debian where the machine lacks
 them) and calls `make test`.
@@ -105,7 +113,8 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`), the logic bench, the flow script (`make flow`) and the CI cost table |
+| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`), the logic bench, the flow script (`make flow`), the crossings configuration, the datasheet generators and the CI cost table |
+| model/ | the error model of the p-well threshold and its bench |
 | flow/ | the stock flow's configuration, constraints and slack report of gw_trimctl |
 | rtl/ | gw_trimctl, the production-test control |
 | signoff/ | the two configurations (grey-well, the macro; sensor, the drawn sensor blocks), the locked limits and the list of open items |
