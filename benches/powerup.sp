@@ -1,5 +1,6 @@
-* gw_sensor power-up, hit and reset with lumped well loads
+* gw_sensor power-up, hit and reset with the array's well junctions
 .include netlist/gw_sensor.sp
+.include netlist/gw_array_load.sp
 
 .param tramp=1u
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
@@ -22,11 +23,10 @@ X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
-* lumped well loads; the junctions sit on off transistors and the p-well to deep n-well junction is its
-* capacitance at 1.8 V reverse bias, as is deep n-well to substrate, because the kit's pw2nd, pw2dn and
-* ps2dn diodes stop ngspice once a well moves
-XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0
-XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0
+* well loads: the array's junctions, the p-well to deep n-well and deep n-well to substrate junctions
+* as their capacitance at 1.8 V reverse bias, because the kit's pw2nd, pw2dn and ps2dn diodes stop
+* ngspice once a well moves
+XARRAY vdd vss nwtap pwtap gw_array_load
 CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
 CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 

@@ -1,5 +1,6 @@
 * gw_sensor trip margins on slow ramps, rest currents against the hold currents, and pwref
 .include netlist/gw_sensor.sp
+.include netlist/gw_array_load.sp
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -19,9 +20,8 @@ X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
-* lumped well loads, as in the power-up bench
-XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0
-XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0
+* well loads: the array's junctions, the p-well to deep n-well and deep n-well to substrate capacitances
+XARRAY vdd vss nwtap pwtap gw_array_load
 CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
 CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 

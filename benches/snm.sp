@@ -1,4 +1,5 @@
 * gw_bitcell read butterfly with the wells biased through gw_bbics at code 8
+.include netlist/gw_array_load.sp
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -23,11 +24,10 @@ XS nwtap pwtap pwref holdp holdn holdr t0 t1 t2 t3 rst por ain flag alarm vdd vs
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
-* lumped well loads; the junctions sit on off transistors and the p-well to deep n-well junction is its
-* capacitance at 1.8 V reverse bias, as is deep n-well to substrate, because the kit's pw2nd, pw2dn and
+* well loads: the array's junctions less the cell above, the p-well to deep n-well and deep n-well to
+* substrate junctions as their capacitance at 1.8 V reverse bias, because the kit's pw2nd, pw2dn and
 * ps2dn diodes stop ngspice once a well moves
-XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0
-XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0
+XARRAY vdd vss nwtap pwtap gw_array_load bitcells=255
 CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
 CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 
