@@ -29,12 +29,17 @@ CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/
 IRP vss pwtap pwl(0 0 1u 0 10u 8u 10.01u 0)
 IRN nwtap vss pwl(0 0 12u 0 21u 100u 21.01u 0)
 
+* sense nodes forced to mid-rail for the hold currents, open otherwise
+VMID mid 0 {vdd/2}
+RFA mid x1.xbbics.outa 1e12
+RFB mid x1.xbbics.outb 1e12
+
 .control
 * tools/sensor_bench.py runs this deck and maps each device probe onto the netlist in use
 save v(flag) v(pwtap) v(nwtap) v(x1.pwref) v(vdd)
-+ @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id]
-+ @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xbbics.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xbbics.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xbbics.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xbbics.xmph.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xbbics.xmnh.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xbbics.xmnhr0.msky130_fd_pr__nfet_01v8[id] @m.x1.xbbics.xmnhr1.msky130_fd_pr__nfet_01v8[id] @m.x1.xbbics.xmnhr2.msky130_fd_pr__nfet_01v8[id] @m.x1.xbbics.xmnhr3.msky130_fd_pr__nfet_01v8[id]
 tran 10n 21u
 meas tran vdd_v find v(vdd) at=0.5u
 let half = vdd_v / 2
@@ -47,48 +52,59 @@ meas tran nw_trip find v(nwtap) when v(flag)=$halfv rise=1 from=12u to=21u
 let pwell_trip_mv = 1000 * (pw_trip - pw_rest)
 let nwell_trip_mv = 1000 * (nw_rest - nw_trip)
 let pwref_mv = 1000 * pwref_v
+
+* rest currents of the triggers at 85 c and 105 c after a reset, then the hold currents with the
+* sense nodes at mid-rail; tools/sensor_bench.py sums the devices and takes the ratios
 set ptrip = $&pwell_trip_mv
 set ntrip = $&nwell_trip_mv
 set pref = $&pwref_mv
+foreach hot 85 105
+  option temp=$hot
+  alter rfa = 1e12
+  alter rfb = 1e12
+  tran 10n 1u
+  let mn2_id = @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+  meas tran mn2 find mn2_id at=0.99u
+  echo "device $hot rest mn2 $&mn2"
+  let mp2a_id = @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran mp2a find mp2a_id at=0.99u
+  echo "device $hot rest mp2a $&mp2a"
+  let mp2b_id = @m.x1.xbbics.xmp2b.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran mp2b find mp2b_id at=0.99u
+  echo "device $hot rest mp2b $&mp2b"
+  let mp2c_id = @m.x1.xbbics.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran mp2c find mp2c_id at=0.99u
+  echo "device $hot rest mp2c $&mp2c"
+  let mp2d_id = @m.x1.xbbics.xmp2d.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran mp2d find mp2d_id at=0.99u
+  echo "device $hot rest mp2d $&mp2d"
 
-* rest currents of the triggers at 85 c and 105 c after a reset, against the hold currents,
-* which are the mirror outputs' design multiples of their references (9 i_r on the p side, one master unit and four replica units on the n side, against four mp2 units)
-option temp=85
-tran 10n 1u
-let mn2_id = @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran mn2 find mn2_id at=0.99u
-let mp2_id = @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran mp2 find mp2_id at=0.99u
-let mpr_id = @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran mpr find mpr_id at=0.99u
-let mnd_id = @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id]
-meas tran mnd find mnd_id at=0.99u
-let mnrn_id = @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
-meas tran mnrn find mnrn_id at=0.99u
-let rest_ratio_p_85c = 9 * abs(mpr) / abs(mn2)
-let rest_ratio_n_85c = (abs(mnd) + 4 * abs(mnrn)) / (4 * abs(mp2))
-set p85 = $&rest_ratio_p_85c
-set n85 = $&rest_ratio_n_85c
-option temp=105
-tran 10n 1u
-let mn2_id = @m.x1.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran mn2 find mn2_id at=0.99u
-let mp2_id = @m.x1.xbbics.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran mp2 find mp2_id at=0.99u
-let mpr_id = @m.x1.xwellbias.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran mpr find mpr_id at=0.99u
-let mnd_id = @m.x1.xwellbias.xmnd0.msky130_fd_pr__nfet_01v8[id]
-meas tran mnd find mnd_id at=0.99u
-let mnrn_id = @m.x1.xwellbias.xmnrn.msky130_fd_pr__nfet_01v8[id]
-meas tran mnrn find mnrn_id at=0.99u
-let rest_ratio_p_105c = 9 * abs(mpr) / abs(mn2)
-let rest_ratio_n_105c = (abs(mnd) + 4 * abs(mnrn)) / (4 * abs(mp2))
-let rest_ratio_p_85c = $p85
-let rest_ratio_n_85c = $n85
+  alter rfa = 1e-3
+  alter rfb = 1e-3
+  tran 10n 1u
+  let mph_id = @m.x1.xbbics.xmph.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran mph find mph_id at=0.99u
+  echo "device $hot hold mph $&mph"
+  let mnh_id = @m.x1.xbbics.xmnh.msky130_fd_pr__nfet_01v8[id]
+  meas tran mnh find mnh_id at=0.99u
+  echo "device $hot hold mnh $&mnh"
+  let mnhr0_id = @m.x1.xbbics.xmnhr0.msky130_fd_pr__nfet_01v8[id]
+  meas tran mnhr0 find mnhr0_id at=0.99u
+  echo "device $hot hold mnhr0 $&mnhr0"
+  let mnhr1_id = @m.x1.xbbics.xmnhr1.msky130_fd_pr__nfet_01v8[id]
+  meas tran mnhr1 find mnhr1_id at=0.99u
+  echo "device $hot hold mnhr1 $&mnhr1"
+  let mnhr2_id = @m.x1.xbbics.xmnhr2.msky130_fd_pr__nfet_01v8[id]
+  meas tran mnhr2 find mnhr2_id at=0.99u
+  echo "device $hot hold mnhr2 $&mnhr2"
+  let mnhr3_id = @m.x1.xbbics.xmnhr3.msky130_fd_pr__nfet_01v8[id]
+  meas tran mnhr3 find mnhr3_id at=0.99u
+  echo "device $hot hold mnhr3 $&mnhr3"
+end
 let pwell_trip_mv = $ptrip
 let nwell_trip_mv = $ntrip
 let pwref_mv = $pref
-print pwell_trip_mv nwell_trip_mv pwref_mv rest_ratio_p_85c rest_ratio_n_85c rest_ratio_p_105c rest_ratio_n_105c
+print pwell_trip_mv nwell_trip_mv pwref_mv
 rusage all
 .endc
 .end
