@@ -21,6 +21,9 @@ STEPS = 6
 # the thresholds behind the rows are resolved to 3 %; the untrimmed code 8 is printed at STEPS
 RESOLUTION = 1.03
 
+# slow ramp into the p-well tap at the sensor bench's 0.89 uA/us, for the trip margin on the slice
+RAMP_START, RAMP_STOP, RAMP_TOP, RAMP_STEP = 1e-6, 28e-6, 24e-6, 20e-9
+
 # brackets of the bisections (A)
 UPSET_RANGE = {"pwell": (5e-6, 320e-6), "nwell": (20e-6, 1.28e-3)}
 DETECT_LOW = 0.5e-6
@@ -37,7 +40,7 @@ def deck(header, netlist):
         f".include {netlist}",
         f".include {ROOT}/netlist/gw_slice.sp",
         f".include {ROOT}/netlist/gw_sensor.sp",
-        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0",
+        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0 ar=0 lp=0 rdper=20n",
         "VDD vdd 0 {vdd}",
         "",
         "* array side: bit lines held at VDD through the precharge devices' resistance, word lines low",
@@ -47,7 +50,7 @@ def deck(header, netlist):
     lines += [f"RWL{r} wl{r} 0 200" for r in range(16) if r != 8]
     lines += [
         "RRWL rwl 0 200",
-        "VWL8 wl8d 0 PULSE(0 {rd*vdd} 5n 100p 100p 1.8n 20n)",
+        "VWL8 wl8d 0 PULSE(0 {rd*vdd} 5n 100p 100p 1.8n {rdper})",
         "RWL8 wl8d wl8 200",
         "XS " + " ".join(f"bl{c}" for c in range(16)),
         "+ " + " ".join(f"blb{c}" for c in range(16)),
@@ -67,9 +70,10 @@ def deck(header, netlist):
         "XSEN nwtap pwtap trim0 trim1 trim2 trim3 rst injp injn alarmin flag alarm vdd 0 gw_sensor",
         "CFLAG flag 0 10f",
         "",
-        "* small-signal probes of the p-well tap and of pwref",
+        "* small-signal probes of the p-well tap and of pwref, and the slow ramp into the tap",
         "IACP 0 pwtap DC 0 AC {acp}",
         "IACR 0 xsen.pwref DC 0 AC {acr}",
+        f"IRAMP 0 pwtap PWL(0 0 {RAMP_START:g} 0 {RAMP_STOP:g} {{ar}})",
         "CALARM alarm 0 10f",
         "",
         "* photocurrent: 50 ns at half height with 1 ns edges, from the '1' node into the p-well or from the n-well into the '0' node",
@@ -81,6 +85,12 @@ def deck(header, netlist):
         "* each Newton iteration of the operating point many times slower",
         "VPRESET preset 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
         ".model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12",
+        "",
+        "* the hit trials start the latch out of alarm with OUTB held low in the same way, instead of a reset",
+        "* pulse whose edges still move OUTA and HOLDR at the pulse; OUTA is left free, because holding it at",
+        "* VDD moved HOLDP by 0.25 mV for about 100 ns after the release",
+        "VLATCH latchpreset 0 PWL(0 {lp*vdd} 1n {lp*vdd} 1.1n 0)",
+        "SLB xsen.xbbics.outb 0 latchpreset 0 preset_switch",
     ]
     for row, column in CELLS:
         one = (row, column) == (8, 1) or (row + column) % 2
@@ -99,7 +109,8 @@ class Bench:
         self.vdd, self.temp = vdd, temp
 
     def values(self, **params):
-        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0}
+        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0,
+                  "ar": 0, "lp": 0, "rdper": 20e-9}
         values |= dict(zip(("tb0", "tb1", "tb2", "tb3"), trim_bits(self.code)))
         return values | params
 
@@ -109,10 +120,10 @@ class Bench:
         return self.spice.transient(0.5e-9, stop, values, self.temp, saves)
 
     def hit(self, well, amplitude, read=False):
-        """One pulse after a reset: (flagged, upset, time, vectors)."""
+        """One pulse on the idle sensor, its latch started out of alarm: (flagged, upset, time, vectors)."""
         key = (well, amplitude, read, self.code, self.vdd, self.temp)
         if key not in self.cache:
-            time, wave = self.run(SETTLED + 10e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 10e-9})
+            time, wave = self.run(SETTLED + 10e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 2.0, "lp": 1})
             flagged = window_max(time, wave["v(flag)"], HIT_START, SETTLED) > self.vdd / 2
             upset = value_at(time, wave["v(xs.xr8.xc1.q)"], SETTLED) < self.vdd / 2
             quiet = window_max(time, wave["v(flag)"], 20e-9, HIT_START) < self.vdd / 2
@@ -146,6 +157,21 @@ class Bench:
         except BoundError as error:
             print(f"note: {kind} threshold, {well}{' read' if read else ''}: {error}")
             return math.nan
+
+    def trip_margin(self):
+        """Rise of the p-well tap above its rest level when FLAG passes VDD/2, on the slow ramp."""
+        # the idle word line's source still breaks the run every 10 ns unless its period is taken out
+        time, wave = self.spice.transient(RAMP_STEP, RAMP_STOP, self.values(ar=RAMP_TOP, lp=1, trst=2.0, rdper=1.0), self.temp,
+                                          ["v(flag)", "v(pwtap)"])
+        if window_max(time, wave["v(flag)"], 0.1e-6, RAMP_START) > self.vdd / 2:
+            print("note: trip margin on the slice: FLAG was high before the ramp")
+            return math.nan
+        trip = crossing(time, wave["v(flag)"], self.vdd / 2, RAMP_START)
+        if not math.isfinite(trip):
+            print(f"note: trip margin on the slice: no flag up to {RAMP_TOP * 1e6:g} uA")
+            return math.nan
+        rest = value_at(time, wave["v(pwtap)"], RAMP_START - 0.1e-6)
+        return value_at(time, wave["v(pwtap)"], trip) - rest
 
     def reference(self, well):
         """Mean current of the injector leg over its 50 ns pulse.
@@ -206,6 +232,8 @@ def main():
     for code in (0, 15):
         bench.code = code
         figures[f"c_pw_code{code}_pf"] = bench.well_capacitance() * 1e12
+    bench.code = 15
+    figures["pwell_trip_slice_mv"] = bench.trip_margin() * 1e3
     if held is not None:
         bench.code = held
         leg, reference = bench.leg_and_reference()
