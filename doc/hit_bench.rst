@@ -15,7 +15,16 @@ A hit is a 50 ns current pulse (50 ns at half height, 1 ns edges) from a storage
 hit cell (row 8, column 1) into its span's well node: from the '1' node into the p-well, or
 from the n-well into the '0' node. The hit span is the centre of a strap span, where the well
 resistance to the straps is highest. Every bit line is held at VDD through 2 kohm and every
-other word line is low through 200 ohm. Each transistor bitcell starts from a stored value.
+other word line is low through 200 ohm. Each transistor bitcell starts from a stored value, held
+by a switch through the operating point that opens at 1 ns.
+
+Every trial of the thresholds, the flag delay and the tap share starts with the sensor idle and
+out of alarm: a switch of the same kind holds OUTB low through the operating point and opens at
+1 ns, and RST stays low. The bias and the wells therefore start from their operating point, and
+at 30 ns every node of the latch and its bias is within 0.06 mV of its settled level (probe runs
+at tt and fs_hot, in the sensor chapter). OUTA is left free, because holding it at VDD as well
+moved HOLDP by 0.25 mV for about 100 ns after the release. Only the search pulses RST, as the
+test control does.
 
 Sequence
 --------
@@ -26,18 +35,23 @@ Sequence
    and does the same for the n-well. The first code at which both references flagged is held.
    If no code flags, ``code`` prints as nan and every figure that rests on the held code has no
    value, which fails its row.
-2. At the corner's temperature and supply, with the held code: the upset threshold of each
+2. At the corner's temperature and supply, at code 15: the p-well trip margin on a slow ramp of
+   current into PWTAP (0 to 24 uA from 1 us to 28 us, the sensor bench's 0.89 uA/us), as the rise
+   of PWTAP above its level at 0.9 us when FLAG passes VDD/2. The read word line's source is given
+   no period in this run, since its idle edges every 20 ns otherwise cut the steps to tens of ps
+   and the run took 196 s instead of 11 s (fs_hot).
+3. At the corner's temperature and supply, with the held code: the upset threshold of each
    well by bisection, once with the cell idle and once while word line 8 is pulsed for 2 ns
    every 20 ns (a read at 50 MHz, the bit lines held high). The lower of the two is the upset
    threshold.
-3. The detection threshold of each well by bisection, at the held code and at code 8.
-4. The flag delay: pulse start to FLAG at VDD/2, for a pulse at the upset threshold.
-5. The reference current: the charge through the injector leg's switch over the pulse, divided
+4. The detection threshold of each well by bisection, at the held code and at code 8.
+5. The flag delay: pulse start to FLAG at VDD/2, for a pulse at the upset threshold.
+6. The reference current: the charge through the injector leg's switch over the pulse, divided
    by 50 ns. The supply charge is not used, because it also carries the latch's hold currents
    once the pulse has set the alarm.
-6. The tap share: the charge through the strap columns into the tap, over the hit charge, at
+7. The tap share: the charge through the strap columns into the tap, over the hit charge, at
    the detection threshold.
-7. Small-signal figures: C_pw at PWTAP at 30 MHz for codes 0 and 15, R_leg at 1 kHz and the
+8. Small-signal figures: C_pw at PWTAP at 30 MHz for codes 0 and 15, R_leg at 1 kHz and the
    magnitude of PWREF's impedance at 1 / (2 pi 50 ns), at the held code.
 
 The temperature of each run is set after the reset that restores the deck (the deck's own
@@ -77,6 +91,8 @@ Printed figures
      - small-signal p-well capacitance at the tap
    * - ``r_leg_kohm``, ``z_ref_kohm``
      - leg resistance and PWREF impedance at the held code
+   * - ``pwell_trip_slice_mv``
+     - p-well trip margin on the slow ramp at code 15, on the slice's junctions
 
 Results
 -------

@@ -160,7 +160,7 @@ class Bench:
 
     def trip_margin(self):
         """Rise of the p-well tap above its rest level when FLAG passes VDD/2, on the slow ramp."""
-        # the idle word line's source still breaks the run every 10 ns unless its period is taken out
+        # the idle word line's source still breaks the run every 20 ns unless its period is taken out
         time, wave = self.spice.transient(RAMP_STEP, RAMP_STOP, self.values(ar=RAMP_TOP, lp=1, trst=2.0, rdper=1.0), self.temp,
                                           ["v(flag)", "v(pwtap)"])
         if window_max(time, wave["v(flag)"], 0.1e-6, RAMP_START) > self.vdd / 2:
