@@ -400,10 +400,243 @@ signoff/grey-well.toml trim --corner tt -j 1``, extracted) ends with search_ok =
 after 13.06 us, the n-well reference deciding the code, exactly as the same run with
 ``--schematic`` does.
 
+Bench loads and hold currents
+-----------------------------
+
+The sensor, snm and powerup benches run the sensor without the array, so the array's well
+junctions are a load of their own, ``gw_array_load``. It holds one kit device for each device of
+a cell at that device's bias, with nf set to the number of cells (256 bitcells and 16 replica
+cells, or 255 bitcells in the snm bench, whose cell under test is the 256th). Every bitcell
+holds a '0' on one side and a '1' on the other, so the count does not depend on the data.
+Widths, areas and perimeters are those of gw_bitcell times the count, with the '0' nodes and
+sources at VSS, the '1' nodes and the bit lines at VDD, and the pull-up sources at VDD. The
+kit's devices count the gate edge in pd and ps (permod 1) and take the width off again, so one
+device of nf fingers carries exactly the sidewall of the separate devices. The p-well to deep
+n-well and deep n-well to substrate junctions stay the benches' capacitors.
+
+.. list-table:: array well current at fs and 85 C, no mismatch (scratch DC sweep)
+   :header-rows: 1
+
+   * - well bias
+     - cells as transistors
+     - gw_array_load
+     - 272 gw_cell_load
+     - former lumped devices
+   * - p-well 0.2 V
+     - 53.7 nA
+     - 55.0 nA
+     - 72.5 nA
+     - 18.7 nA
+   * - p-well 0.3 V
+     - 0.680 uA
+     - 0.681 uA
+     - 0.911 uA
+     - 0.231 uA
+   * - p-well 0.4 V
+     - 8.36 uA
+     - 8.35 uA
+     - 11.2 uA
+     - 2.81 uA
+   * - n-well 0.4 V below VDD
+     - 2.49 uA
+     - 2.49 uA
+     - 3.32 uA
+     - 0.0028 uA
+
+The transistor column is one gw_bitcell and one gw_replica_cell with their storage nodes forced
+by sources, scaled by 256 and 16. The former lumps had 75 um2 of n+ and 30 um2 of p+ without
+sidewall, so they carried a third of the array's p-well current and about a thousandth of its
+n-well current. gw_cell_load, which the hit bench's slice uses, carries a third more than the
+transistors, because each of its narrow devices takes only 0.42 um of gate edge off a whole
+cell's perimeter. The transistor cells also show about 2 nA out of the p-well at 0 V, which is
+the simulator's gmin across their roughly 1,050 reverse-biased junctions.
+
+The sensor bench now measures both hold currents. After each rest run at 85 C and at 105 C it
+connects OUTA and OUTB to a VDD/2 source (a resistor altered from 1e12 to 1e-3 ohm) and reads
+the current of MPH on the p side and of MNH and the four MNHR units on the n side. The rest
+currents are those of MN2 and of the four MP2 units, 0.49 us after a reset.
+``tools/sensor_bench.py`` adds each side's devices as magnitudes and prints the hold and rest
+currents and their ratios (``tests/test_sensor_bench.py``). The bench used to take the p-side
+hold as nine times MPR's current. At fs_hot without mismatch MPH holds 0.950 uA at 85 C, which
+is 6.7 times the 0.142 uA of MPR in the former deck's run.
+
+.. list-table:: sensor, snm and powerup, 30 samples, extracted sensor blocks, least to greatest
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - fs_hot, before
+     - fs_hot, after
+   * - p-well trip margin (mV)
+     - 115.9 to 128.3
+     - 118.9 to 129.8
+     - 142.9 to 154.3
+     - 160.8 to 172.1
+   * - n-well drop at the trip (mV)
+     - 361.9 to 386.4
+     - 360.7 to 386.5
+     - 225.9 to 260.6
+     - 225.0 to 258.8
+   * - PWREF (mV)
+     - 279.9 to 289.5
+     - 279.4 to 289.6
+     - 227.4 to 238.1
+     - 212.9 to 224.0
+   * - p-side hold over rest, 85 C and 105 C, least
+     - 33.3, 39.7
+     - 31.2, 43.9
+     - 39.4, 47.3
+     - 41.8, 61.3
+   * - n-side hold over rest, 85 C and 105 C, least
+     - 198, 122
+     - 194, 119
+     - 31.5, 23.6
+     - 29.9, 22.7
+   * - p-side hold at 85 C (uA)
+     -
+     - 0.995 to 1.384
+     -
+     - 0.815 to 1.140
+   * - n-side hold at 85 C (uA)
+     -
+     - 0.988 to 1.474
+     -
+     - 2.80 to 3.93
+   * - read SNM (mV)
+     -
+     -
+     - 349.3 to 429.9
+     - 350.3 to 431.0
+   * - alarms after the ramps and after the reset
+     -
+     -
+     - 0, 0
+     - 0, 0
+
+The runs are ``signoff sim signoff/grey-well.toml sensor --corner C --samples 30 -j 2`` and
+``signoff sim signoff/grey-well.toml snm powerup --corner fs_hot --samples 30 -j 2``, before at
+819306c and after at 4ee071e, with the four sensor blocks extracted and the rest from the
+schematics. The other corners after the change are in the next table. The time per sample did
+not change beyond the noise of a loaded machine: 3.2 and 3.0 s for the sensor bench at fs_hot,
+2.8 and 3.1 s at tt, 7.3 and 6.6 s for snm and 6.1 and 5.7 s for powerup (ngspice's elapsed
+time, before and after).
+
+.. list-table:: sensor bench after the change, other corners, 30 samples, least to greatest
+   :header-rows: 1
+
+   * - corner
+     - p-well trip (mV)
+     - n-well drop (mV)
+     - PWREF (mV)
+     - p-side hold over rest, 85 C and 105 C
+     - n-side hold over rest, 85 C and 105 C
+   * - ss_cold
+     - 101.6 to 114.9
+     - 597.1 to 618.8
+     - 371.6 to 381.8
+     - 42.6, 65.6
+     - 357, 166
+   * - ff_hot
+     - 138.1 to 150.1
+     - 326.7 to 357.6
+     - 196.6 to 206.3
+     - 22.2, 25.0
+     - 154, 99.6
+   * - sf_cold
+     - 100.1 to 114.7
+     - 663.4 to 683.7
+     - 322.5 to 333.1
+     - 26.9, 34.0
+     - 1151, 439
+
+These come from ``signoff sim signoff/grey-well.toml sensor --corner ff_hot,ss_cold,sf_cold
+--samples 30 -j 2`` at 4ee071e. Its table marks the n-well row of 450 mV as missed at sf_cold,
+because one run over several corners holds every row at all of them; that row applies at tt,
+ff_hot and fs_hot only, where it is met. The measured p-side hold makes ff_hot the closest
+corner for the rest ratio, 22.2 at 85 C against 20 (25.8 with the nominal nine I_R in the CI
+run at 760a431). ``signoff sim signoff/grey-well.toml powerup --corner ff_hot --samples 30 -j 2``
+raised no alarm after either ramp or after the reset.
+
+The p-well trip margin at fs_hot now misses its 160 mV limit in every sample, and the sensor
+configuration (``signoff sim signoff/sensor.toml sensor --corner fs_hot --samples 30 -j 2``,
+161.1 to 172.5 mV) misses with it. In sample 9 PWREF falls from 238.1 to 224.0 mV and PWTAP at
+rest from 235.7 to 218.7 mV, while the level at which FLAG rises stays at 390.1 and 390.8 mV. At
+rest the array's n+ junctions draw about 75 nA out of PWREF through the legs, half of I_R, so
+MNR runs at less than I_R and PWREF sits below its replica level, and the legs drop 5 mV more.
+MN2 trips where its current passes the hold, which does not follow PWREF, so the whole shift
+adds to the margin. The design is unchanged here. This is the p-well at 85 C of the
+architecture's revision B as drawn, and the row is listed in ``signoff/pending``.
+
+Hit bench start and slice trip margin
+-------------------------------------
+
+The hit bench's trials used to reset the sensor at 10 ns and fire the pulse at 30 ns. Probe runs
+of its deck without a pulse (scratch script, 600 ns, extracted sensor blocks, no mismatch, the
+held code) gave the offsets below from each node's level at 590 ns. The reset's edges move HOLDP
+by about 3 mV at 16 ns, and at 30 ns OUTA is still 1.2 to 1.8 mV high, OUTB 0.3 to 1.3 mV low
+and HOLDR up to 0.44 mV off, while HOLDP is within 0.1 mV. The figures of 4 to 9 mV in the
+earlier notes came from schematic probes with the first hold pmos. The trials now hold OUTB low
+by a switch through the operating point, as the cells are held, and RST stays low.
+
+.. list-table:: offset from the settled level (mV), reset at 10 ns or OUTB held
+   :header-rows: 1
+
+   * - node
+     - tt, reset, 16 ns
+     - tt, reset, 30 ns
+     - tt, OUTB held, 30 ns
+     - fs_hot, reset, 16 ns
+     - fs_hot, reset, 30 ns
+     - fs_hot, OUTB held, 30 ns
+   * - HOLDP
+     - +3.23
+     - -0.10
+     - 0.00
+     - +2.78
+     - +0.05
+     - -0.01
+   * - HOLDR
+     - -6.59
+     - +0.08
+     - +0.02
+     - -7.01
+     - +0.44
+     - +0.05
+   * - OUTA
+     - +27.3
+     - +1.17
+     - 0.00
+     - +24.4
+     - +1.76
+     - +0.01
+   * - OUTB
+     - -40.6
+     - -1.29
+     - 0.00
+     - -39.7
+     - -0.30
+     - -0.01
+
+``signoff sim signoff/grey-well.toml hit --corner C -j 1`` before (819306c) and after (33f4512,
+the bench of 4ee071e less a comment) gave the same figures at tt and fs_hot except the flag
+delays and the p-well tap share, which moved by 0.06 % or less: the p-well delay went from
+10.655 to 10.654 ns at tt and from 24.207 to 24.196 ns at fs_hot, the n-well delay from 4.985 to
+4.985 ns and from 4.842 to 4.839 ns. On the drawn sensor the reset 20 ns before the pulse thus
+shortened the p-well delay by 0.05 % at most, not by 0.3 to 0.6 ns. The bench's wall time was
+443 and 428 s at tt, and 484 and 392 s at fs_hot, on a machine with a load near 12.
+
+The hit bench also prints ``pwell_trip_slice_mv``, the slow-ramp trip margin of the p-well at
+code 15 on the slice that the hits see. It gave 124.1 mV at tt and 172.9 mV at fs_hot (the runs
+above), against 118.9 to 129.8 and 160.8 to 172.1 mV for the sensor bench on gw_array_load. At
+fs_hot the slice's gw_cell_load draws a third more junction current, which lowers the rest level
+further. The ramp takes about 11 s of the run.
+
 Figures
 -------
 
-The figures are from the clean-clone run of ``.ci/run`` at commit 760a431 on 2026-12-23, with
+The figures below are from the clean-clone run of ``.ci/run`` at commit 760a431 on 2026-12-23,
+before the array's junctions and the measured holds came into the sensor bench (above), with
 the four sensor blocks extracted from their drawing and the array and periphery from their
 schematics: the hit bench one run a corner, the sensor bench the worst of 30 samples at each
 corner. The schematic figures of the same sizes stand in brackets; they come from ``signoff sim
@@ -502,11 +735,9 @@ Open items
   one, at ss_cold and sf_cold.
 * The read upset threshold of the p-well is 12.0 uA at sf_cold and 16.6 uA at ss_cold; the cell
   has not been hardened.
-* The hit bench fires its pulse 20 ns after the reset, while HOLDP is still about 4 mV (ss_cold)
-  to 9 mV (fs_hot) above its settled level, so the hold is weaker than at rest and the p-well
-  flag delays read short by 0.3 to 0.6 ns (schematic probe runs with the pulse 400 ns after the
-  reset).
-* The sensor bench takes the p-side hold as nine I_R, while the hold pmos gives about 6.6 I_R
-  against MPR in the operating point, so its p-side hold over rest probably reads a third high.
+* With the array's junctions on the wells the p-well trip margin at fs_hot is 160.8 to
+  172.1 mV against 160 mV (sensor bench) and 172.9 mV on the hit bench's slice.
+* gw_cell_load, the slice's load cells, carries about a third more junction current than the
+  transistor cells at 85 C, so the hit bench's hot corners see slightly too much bypass.
 * C_pw at the held code at ss_cold is 1.23 pF against the 1.14 pF budget, and the tap share at
   85 C is below the 0.9 budget.
