@@ -427,6 +427,7 @@ still hold with a settled HOLDP, but the bench has not been changed. The sensor 
 p-side hold as nine times the current of MPR, the mirror's nominal ratio, while an operating
 point of the mirror alone and the hit waveform at ss_cold (0.867 uA against I_R = 0.132 uA) put
 it near 6.6 I_R, so the printed p-side hold-over-rest ratio is probably a third too high.
+Both are closed in "The sensor benches saw a third of the array's junctions" below.
 
 The drawn latch is slower than the schematic's
 ----------------------------------------------
@@ -481,3 +482,49 @@ powerup --corner tt --samples 0`` on a patched copy failed on "no such vector" i
 the row. The patch now moves MN2's gate in ``tools/draw_sensor.py`` as well, and the fault entry
 rebuilds the drawing (``make gds``); reset_quiet then fails on the patched copy, as it did in the
 clean-clone run at 760a431. The gap in signoff is listed as a 'tool:' row.
+
+The sensor benches saw a third of the array's junctions
+--------------------------------------------------------
+
+The sensor, snm and powerup benches loaded the wells with one off nfet of 75 um2 of n+ and one
+off pfet of 30 um2 of p+, both without perimeter. A scratch DC sweep at fs and 85 C (no
+mismatch) of one gw_bitcell and one gw_replica_cell with forced storage nodes, scaled to the
+array, drew 2.9 to 3.0 times their p-well current between 0.2 and 0.4 V and about 900 times
+their n-well current 0.4 V below VDD, because the sidewall carries most of it. The benches now
+load the wells with gw_array_load, one kit device per cell device and bias with nf the cell
+count, which matches the transistor cells within 2.5 % over that range (sensor chapter, "Bench
+loads and hold currents").
+
+With these loads the p-well trip margin at fs_hot went from 142.9 to 154.3 mV to 160.8 to 172.1
+mV over 30 samples (``signoff sim signoff/grey-well.toml sensor --corner fs_hot --samples 30 -j
+2``, extracted sensor blocks), over its 160 mV limit. In sample 9, the worst both times, PWREF
+fell from 238.1 to 224.0 mV and PWTAP at rest from 235.7 to 218.7 mV, while PWTAP when FLAG rose
+stayed at 390.1 and 390.8 mV. The array's rest current, about 75 nA or half of I_R, leaves PWREF
+through the legs, so MNR runs below I_R. MN2 trips where its current passes the hold, which does
+not follow PWREF, and the whole shift adds to the margin. The sensor was not changed, and the
+row stands in ``signoff/pending`` with the p-well at 85 C. The same sweep showed that
+gw_cell_load, the slice's load cell, draws about a third more than the transistor cells, because
+each of its narrow devices takes only its own 0.42 um of gate edge off a whole cell's perimeter
+under the kit's permod 1. The hit bench has not been changed for that.
+
+The bench's hold-over-rest ratios took the p-side hold as nine times MPR's current and the
+n-side hold as the sum of the mirror inputs. The bench now switches OUTA and OUTB to a VDD/2
+source after each rest run and reads the hold devices there; ``tools/sensor_bench.py`` adds them
+up and takes the ratios. MPH holds 0.950 uA at fs_hot and 85 C without mismatch, 6.7 times MPR's
+0.142 uA, and the least p-side ratio at ff_hot and 85 C is now 22.2 against the limit of 20.
+
+The hit bench's trials reset the sensor 20 ns before the pulse. Probe runs of its deck at tt and
+fs_hot (extracted sensor blocks, no pulse) showed the reset's edges moving HOLDP by about 3 mV
+at 16 ns, but by 0.1 mV or less at the pulse, where OUTA was still up to 1.8 mV high and OUTB up
+to 1.3 mV low. The trials now hold OUTB low by a switch through the operating point and leave
+RST low, so every node is within 0.06 mV of its settled level at the pulse. The p-well flag
+delay moved from 10.655 to 10.654 ns at tt and from 24.207 to 24.196 ns at fs_hot, so on the
+drawn sensor the reset did not read it short by the 0.3 to 0.6 ns of the schematic probes.
+Holding OUTA at VDD as well was tried first and left HOLDP 0.25 to 0.43 mV low for about 100 ns
+after the release, because OUTA rests 2 to 4 mV below VDD.
+
+The slice's slow-ramp trip margin, now printed by the hit bench, first took 196 s at fs_hot. The
+read word line's source, idle at zero amplitude, still set breakpoints every 20 ns, and the
+steps fell to a median of 64 ps (a probe at tt). The ramp run gives that source no period and
+takes about 11 s. The hit trials keep the 20 ns period, so their figures are unchanged, although
+the idle trials pay for the same breakpoints.
