@@ -48,14 +48,14 @@ set ustart = -$&umax
 
 alter rfq = 1e-3
 alter rfqb = 1e12
-dc vu $ustart $ustop 5m
+dc vu $ustart $ustop 10m
 let va = (v(x1.q) + v(x1.qb)) / 1.41421356
 let ua = v(u)
 set plot_a = $curplot
 
 alter rfq = 1e12
 alter rfqb = 1e-3
-dc vu $ustart $ustop 5m
+dc vu $ustart $ustop 10m
 let vb = (v(x1.q) + v(x1.qb)) / 1.41421356
 
 * lobes on either side of u = 0, diagonal over root 2 is the square's side

@@ -213,6 +213,18 @@ configuration (extracted sensor blocks, two runs at once beside other jobs):
 
 Every figure stays within the 3 % resolution of the bisections behind it.
 
+Read SNM: sweep step
+--------------------
+
+Each DC point of the butterfly sweeps takes about 25 Newton iterations, because the sensor that
+biases the wells is solved with the cell at every point, so the sweeps' cost follows their number
+of points. On a copy of the run deck of tt sample 1, 5, 10 and 20 mV steps gave read SNMs of
+354.263, 354.243 and 354.162 mV in 11.8, 5.6 and 3.1 s of analysis. ``signoff sim`` on a scratch
+configuration with both decks, 30 samples at sf_cold, eight runs at once (schematic cell,
+extracted sensor blocks, the array's junctions as well loads): the worst sample stayed sample 29,
+256.324 mV at 5 mV and 256.272 mV at 10 mV; no sample moved by more than 0.09 mV; the 30 samples
+took 253 s against 127 s. The deck now sweeps at 10 mV.
+
 Before this change
 ------------------
 
