@@ -208,6 +208,48 @@ a pattern run.
        hit bench bisects its codes and brackets two bisections from earlier thresholds (76
        transients a corner against 90 to 92). The budget is not met (listed as ``ci/budget``).
      - the CI cost chapter's table of the last clean-clone run.
+   * - C4
+     - At fs_hot the array's forward-biased n+ junctions clamp PWTAP at 0.43 V, 50 mV above MN2's
+       trip point: the p-well flag takes 24.2 ns and 0.26 of the hit charge reaches the tap. At
+       rest they draw 80 to 105 nA through the legs at 85 and 105 C, over half of I_R.
+     - high
+     - None yet. The benches now see the array's junctions (C11), which moves the fs_hot trip
+       margin over its 160 mV limit as well. The redesign of the p-well at 85 C (trip margin,
+       slewing current, OUTA load) is open.
+     - hit bench at every corner (``flag_delay_pwell``, ``tap_share_pwell``,
+       ``pwell_trip_slice_mv``) and the sensor bench on the array's junctions; both misses are
+       listed in ``signoff/pending``.
+   * - C5
+     - With low resistors and capacitors at fs, 1.62 V, 85 C the trimmed p-well ratio is 0.474.
+     - medium
+     - ``make crossings`` runs the hit bench at six crossings from ``tools/crossings.toml``,
+       outside CI, and the crossings chapter records every figure, misses too.
+     - ``make crossings`` at 84002a6: ratio_pwell 0.469 and a p-well flag delay of 23.97 ns at fs
+       with low passives (the delay is listed with the fs_hot miss).
+   * - C6
+     - The sensor bench took the p-side hold as nine times MPR's current and the n-side hold as a
+       sum of mirror inputs, figures not taken from the simulation.
+     - medium
+     - Both hold currents are measured with the sense nodes held at mid-rail after each rest run,
+       and ``tools/sensor_bench.py`` forms the ratios.
+     - sensor bench rows ``sensor_rest_*`` over 30 samples at every corner;
+       ``tests/test_sensor_bench.py``. The measured p-side hold is 0.950 uA at fs_hot and 85 C,
+       about 6.7 times MPR's current.
+   * - C7
+     - The hit pulse started 20 ns after the reset, before HOLDP had settled.
+     - low
+     - Hit trials start with OUTB held low by a switch through the operating point and no reset
+       before the pulse. On the drawn sensor HOLDP was only about 0.1 mV off, and the p-well flag
+       delay at fs_hot moved from 24.207 to 24.196 ns.
+     - hit bench at every corner.
+   * - C8
+     - A supply dip to 1.0 V was claimed as supported but not benched; gw_porhold clears a
+       standing alarm and blinds the sensor for some microseconds.
+     - medium
+     - The dip bench (VDD to 1.0 V and to 1.2 V for 1 us, a hit before and hits after) prints the
+       alarm after the dip and the blind window; the datasheet states both.
+     - dip bench at every corner, rows ``dip_latch_set_1v0``, ``dip_latch_set_1v2``,
+       ``dip_detects_after_1v0`` and ``dip_detects_after_1v2``.
    * - C9
      - ``gw_trimctl`` loaded code 8 at every reset and had no input for a stored code, so a part
        in service ran at code 8 instead of its trimmed code.
@@ -216,6 +258,22 @@ a pattern run.
        the reset on, and 8 only when no code is stored.
      - logic bench (row ``logic_bench``): reset with CODE_VALID low and high at codes 11, 0 and
        15, and reset after a search with and without a stored code.
+   * - C10
+     - On the extracted sensor the search lands on code 15 at ss_cold and sf_cold, so slow dies
+       with mismatch may find no code.
+     - medium
+     - None yet: the trim window is not re-centred. The error model prints the share of dies
+       whose p-well reference finds no code (``no_code_share_pwell``).
+     - hit and model benches at every corner (held code); listed as ``trim/window``.
+   * - C11
+     - The sensor, snm and power-up benches loaded the wells with lumped junctions of zero
+       perimeter, a third of the array's p-well current at fs and 85 C.
+     - medium
+     - ``netlist/gw_array_load.sp``: one kit device per cell device and bias with the array's
+       areas and perimeters, within 2.5 % of the transistor cells' current in a DC sweep at fs
+       and 85 C.
+     - sensor, snm and powerup benches over 30 samples at every corner. With these loads the
+       p-well trip margin at fs_hot is 160.8 to 172.1 mV against 160 mV (listed).
    * - C12
      - TEST dropped mid-search left the latch set in service, and the search ran two more cycles
        and could fire the injector; TEST raised cleared a standing alarm and set code 0 at once.
