@@ -213,6 +213,13 @@ configuration (extracted sensor blocks, two runs at once beside other jobs):
 
 Every figure stays within the 3 % resolution of the bisections behind it.
 
+The trials with the cell idle and the search runs also take the period out of the word-line
+source, whose zero-amplitude pulses still broke each run every 20 ns. Both versions at tt and
+fs_hot, four runs at once (extracted sensor blocks, the trials started without a reset): every
+figure was the same but the p-well flag delay at fs_hot (24.196 against 24.174 ns) and the
+p-well tap share at tt (0.63696 against 0.63686), and the runs took 324 and 348 s against 371
+and 380 s.
+
 Read SNM: sweep step
 --------------------
 

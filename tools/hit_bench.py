@@ -123,7 +123,9 @@ class Bench:
         """One pulse on the idle sensor, its latch started out of alarm: (flagged, upset, time, vectors)."""
         key = (well, amplitude, read, self.code, self.vdd, self.temp)
         if key not in self.cache:
-            time, wave = self.run(SETTLED + 10e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 2.0, "lp": 1})
+            time, wave = self.run(SETTLED + 10e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 2.0, "lp": 1,
+                                                    # an idle trial's word-line source would still break the run every 20 ns
+                                                    "rdper": 20e-9 if read else 1.0})
             flagged = window_max(time, wave["v(flag)"], HIT_START, SETTLED) > self.vdd / 2
             upset = value_at(time, wave["v(xs.xr8.xc1.q)"], SETTLED) < self.vdd / 2
             quiet = window_max(time, wave["v(flag)"], 20e-9, HIT_START) < self.vdd / 2
@@ -137,7 +139,7 @@ class Bench:
         the codes are bisected instead of walked from 0 as the test control does."""
         def flags_both(code):
             self.code = code
-            time, wave = self.run(240e-9, ip=1, trst2=120e-9, **{"in": 1})
+            time, wave = self.run(240e-9, ip=1, trst2=120e-9, rdper=1.0, **{"in": 1})
             flag = wave["v(flag)"]
             quiet = max(window_max(time, flag, 20e-9, 29e-9), window_max(time, flag, 128e-9, 139e-9)) < self.vdd / 2
             flagged_p = window_max(time, flag, 30e-9, 120e-9) > self.vdd / 2
