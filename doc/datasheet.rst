@@ -137,6 +137,30 @@ thresholds include the drift of a part trimmed once on the tester.
    p-well and n-well at their taps and at every strap-span centre (``make waves``, one ``signoff
    sim`` run at tt, schematic array, extracted sensor blocks).
 
+Error model
+-----------
+
+The error model (the error model document, ``model/``) gives the p-well's detection threshold
+against trim code from block simulations at each corner: the return resistance R_leg(code) +
+Z_ref, the well capacitance C_pw, the trip margin from the replica's form, the latch's charge,
+and the spread of the trip margin over fixed-seed mismatch samples. Its noise is an estimate
+from ``.noise`` of the well current at PWTAP, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The table above compares the model's threshold with one
+transistor threshold at the held code and gives the missed-detection probability p_miss for a
+hit at the read upset threshold, which is an upper bound taken at twice the transistor threshold
+wherever no read at that amplitude upset the cell. The n-well is not modelled; its upset
+threshold is 6 to 30 times the p-well's.
+
+Supply dip
+----------
+
+A dip of VDD to 1.0 V for 1 us trips gw_porhold at every corner. The latch is reset, so a
+standing alarm is cleared, and the sensor stays blind while the power-up hold runs after VDD is
+back (the blind window in the table above). A dip to 1.2 V trips the hold only at the slow
+corner. A system that must keep an alarm through a supply dip has to capture ALARM outside the
+macro. During the hold, a hit can drive FLAG high for the length of its pulse without setting
+the latch, so ALARM must not be read as an edge.
+
 Production test
 ---------------
 
