@@ -134,8 +134,8 @@ thresholds include the drift of a part trimmed once on the tester.
 .. figure:: datasheet_pattern.png
 
    A write and a read of address 5 in the pattern run's circuit at tt, with the excursion of the
-   p-well and n-well at their taps and at every strap-span centre (``make waves``, one ``signoff
-   sim`` run at tt, schematic array, extracted sensor blocks).
+   p-well and n-well at their taps and at every strap-span centre (``make waves`` at commit
+   e9e5aa9, one ``signoff sim`` run at tt, schematic array, extracted sensor blocks).
 
 Error model
 -----------
@@ -184,7 +184,10 @@ against the transistor sensor and slice through ngspice's ``d_cosim``. The hit b
 search bisects the codes instead of walking them, since a code above a flagging one flags too,
 and reaches the same first code where flagging is monotonic in the code, as it is by
 construction. Where the two held codes differ, the datasheet's held code is the one of the trim
-search, because that is the procedure the tester runs.
+search, because that is the procedure the tester runs. In the clean-clone CI run at b439841 both
+held code 13 at tt (extracted sensor blocks), as they did in the ``make`` run on a fresh clone at
+2678d1b. The first cut of the trim bench held 14 against the hit bench's 13; that run's output is
+not kept, so the cause of the difference was not traced.
 
 Layout
 ------

@@ -95,3 +95,13 @@ def test_garbled_values_fail(tmp_path):
     path.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(DatasheetError):
         datasheet.values(path)
+
+
+def test_netlist_label_names_the_extracted_cells(tmp_path):
+    configuration = tmp_path / "main.toml"
+    configuration.write_text('[[cell]]\nname = "gw_bbics"\nlayout = "build/gds/gw_bbics.gds"\n\n[[cell]]\nname = "gw_other"\n')
+    drawn = datasheet.drawn_cells(configuration)
+    assert drawn == ["gw_bbics"]
+    assert datasheet.netlist_label("schematic", drawn) == "extracted gw_bbics; the rest schematic"
+    assert datasheet.netlist_label("schematic", []) == "schematic"
+    assert datasheet.netlist_label("layout", drawn) == "extracted"

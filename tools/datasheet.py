@@ -109,8 +109,21 @@ def list_table(title, header, rows):
     return "\n".join(lines) + "\n"
 
 
+def drawn_cells(configuration):
+    """Cells that the configuration simulates from their layout's extraction."""
+    return [cell["name"] for cell in tomllib.loads(Path(configuration).read_text()).get("cell", []) if cell.get("layout")]
+
+
+def netlist_label(netlist, drawn):
+    """signoff calls a run "schematic" when any of its cells is; name the extracted ones too."""
+    if netlist == "schematic" and drawn:
+        return "extracted " + ", ".join(drawn) + "; the rest schematic"
+    return NETLIST.get(netlist, netlist)
+
+
 def row_table(run, configuration, title):
     specs, found = limits(configuration), values(run / "spec" / "values.csv")
+    drawn = drawn_cells(configuration)
     rows = []
     for name, (figure, minimum, maximum, unit, stretch, about) in specs.items():
         entries = [entry for entry in found if entry[0] == name]
@@ -123,7 +136,7 @@ def row_table(run, configuration, title):
         held = (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
         status = ("met" if held else "missed") + (", stretch" if stretch else "")
         rows.append([name, about, f"{limit} {unit}".strip(), f"{number(value, 4)} {unit_seen}".strip(), where,
-                     f"{NETLIST.get(netlist, netlist)}, {status}"])
+                     f"{netlist_label(netlist, drawn)}, {status}"])
     return list_table(title, ["row", "what", "limit", "worst", "where", "netlist, status"], rows)
 
 
