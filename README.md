@@ -36,40 +36,47 @@ fuses, or at 8 when it has none.
 ## Results
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
-ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each binding row, in the
-signoff run of `.ci/run` on a clean clone on 2026-12-23 at commit 760a431. The four sensor blocks
+ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each row, in the signoff run
+of `.ci/run` on a clean clone on 2026-12-24 at commit b439841. The four sensor blocks
 (gw_wellbias, gw_bbics, gw_porhold, gw_injector) are drawn, and every bench simulates their
-Magic extraction; the array and the periphery are simulated from their schematics. The main
-configuration ended in SIGNOFF OPEN, and the sensor configuration (DRC, LVS and the trip margin
-of the drawn sensor) in SIGNOFF PASS. The macro is not signed off: every miss stands in
-`signoff/pending`.
+Magic extraction; the array and the periphery are simulated from their schematics. Both
+configurations ended in SIGNOFF OPEN with every planted fault caught, so the macro is not signed
+off: every miss stands in `signoff/pending`. The datasheet (doc/datasheet.rst) gives every row
+and the thresholds of both wells at every corner, from the same run.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| detection over upset threshold, p-well | at most 0.5 | 0.431 (fs_hot); 0.145 at tt | met |
-| detection over upset threshold, n-well | at most 0.5 | 0.179 (ff_hot) | met |
-| flag delay, p-well | at most 20 ns | 24.2 ns (fs_hot); 10.7 ns at tt; 16.5 ns at fs_hot on the schematic | missed, listed |
-| flag delay, n-well | at most 20 ns | 7.3 ns (ss_cold) | met |
-| reference over upset threshold, p-well | at most 1 | 0.52 (sf_cold) | met |
-| reference over upset threshold, n-well | at most 1 | 0.17 (fs_hot) | met |
+| detection over upset threshold, p-well | at most 0.5 | 0.430 (fs_hot); 0.145 at tt | met |
+| detection over upset threshold, n-well | at most 0.5 | 0.181 (ff_hot) | met |
+| flag delay, p-well | at most 20 ns | 24.17 ns (fs_hot); 10.65 ns at tt | missed, listed |
+| flag delay, n-well | at most 20 ns | 7.33 ns (ss_cold) | met |
+| reference over upset threshold, p-well | at most 1 | 0.524 (sf_cold) | met |
+| reference over upset threshold, n-well | at most 1 | 0.173 (fs_hot) | met |
 | bits read wrong, both halves, every corner | 0 | 0 | met |
 | false flags, both halves, and at 105 C (stretch) | 0 | 0 | met |
 | p-well bounce, any well node, both halves | at most 100 mV | 61.4 mV (ff_hot, inverse half) | met |
 | n-well bounce, any well node, both halves | at most 100 mV | 18.3 mV (tt, inverse half) | met |
-| supply current at tt | at most 300 uA | 103.2 uA (104.2 uA inverse half) | met |
-| read SNM, 30 samples a corner | at least 120 mV | 256 mV (sf_cold sample 29) | met |
+| supply current at tt | at most 300 uA | 103.3 uA (104.2 uA inverse half) | met |
+| read SNM, 30 samples a corner | at least 120 mV | 256.3 mV (sf_cold sample 29) | met |
 | read access | at most 5 ns | 3.01 ns (ss_cold) | met |
 | alarm after power-up, 30 samples a corner | 0 | 0 | met |
 | alarm after reset | 0 | 0 | met |
 | trim search at tt | 1 | 1 (code 13) | met |
-| sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | p-well trip margin 99.0 to 154.3 mV; n-well drop 698.9 mV at sf_cold (700 mV); hold over rest at least 23.6 | met |
-| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 98.95 to 155.53 mV (fs_hot sample 9) | met |
-| stretch: detection over upset threshold, p-well | at most 0.3 | 0.431 (fs_hot) | printed, not binding |
+| model agreement | at most 20 % | 13.2 % (ss_cold) | met |
+| logic bench failures, reset unknowns | 0 | 0, 0 | met |
+| flow: route violations, setup and hold slack | 0, at least 0 ns | 0; 11.61 ns; 0.103 ns | met |
+| supply dip: latch set before, hit flagged after (project rows) | 1 | 1 at every corner | met |
+| p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 100.1 to 172.1 mV (fs_hot sample 9, all 30 fs_hot samples over) | missed, listed |
+| other sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | n-well drop 386.5 mV (450) and 683.7 mV cold (700); PWREF 196.6 to 381.8 mV; hold over rest at least 22.2 | met |
+| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 100.1 to 172.5 mV (fs_hot sample 9) | missed, listed |
+| stretch: detection over upset threshold, p-well | at most 0.3 | 0.430 (fs_hot) | printed, not binding |
 
-The error model, the cell hardening and the later faults are listed in `signoff/pending`. The
-logic bench and the stock flow of gw_trimctl, whose rows are not in the table above, are
-described with their own runs in `doc/trimctl.rst`. The sensor's figures for every corner are in
-`doc/sensor.rst`, and the drawn blocks in its Layout section.
+The p-well trip margin now misses at fs_hot because the benches load the wells with the array's
+junctions (finding C11), which draw half of I_R out of PWREF at 85 C; with the flag delay at
+fs_hot it waits on the redesign of the p-well at 85 C. The sensor's figures for every corner are
+in `doc/sensor.rst`, the error model's in `doc/model.rst`, the test control's logic bench and
+flow in `doc/trimctl.rst`, and the CI cost of the run in `doc/ci_cost.rst` (261.3 core-minutes
+against a budget of 200, 47 minutes of wall time on 8 cores, listed).
 
 ## Setting up and running
 
