@@ -29,12 +29,14 @@ test control does.
 Sequence
 --------
 
-1. Search at the corner's process with 27 C and 1.8 V. For each code from 0 (least sensitive)
-   upwards, one run resets the sensor, checks FLAG low, fires the p-well reference for 50 ns,
-   reads FLAG as its largest value over the following 90 ns, resets, checks FLAG low again,
-   and does the same for the n-well. The first code at which both references flagged is held.
-   If no code flags, ``code`` prints as nan and every figure that rests on the held code has no
-   value, which fails its row.
+1. Search at the corner's process with 27 C and 1.8 V. For a code, one run resets the sensor,
+   checks FLAG low, fires the p-well reference for 50 ns, reads FLAG as its largest value over
+   the following 90 ns, resets, checks FLAG low again, and does the same for the n-well. A code
+   above a flagging one flags too (fewer legs against the same reference), so the codes are
+   bisected: code 15, then code 0, then halves, six runs at most where the test control walks up
+   from code 0. The least code at which both references flagged is held. If code 15 does not
+   flag, ``code`` prints as nan and every figure that rests on the held code has no value, which
+   fails its row.
 2. At the corner's temperature and supply, at code 15: the p-well trip margin on a slow ramp of
    current into PWTAP (0 to 24 uA from 1 us to 28 us, the sensor bench's 0.89 uA/us), as the rise
    of PWTAP above its level at 0.9 us when FLAG passes VDD/2. The read word line's source is given
@@ -44,7 +46,11 @@ Sequence
    well by bisection, once with the cell idle and once while word line 8 is pulsed for 2 ns
    every 20 ns (a read at 50 MHz, the bit lines held high). The lower of the two is the upset
    threshold.
-4. The detection threshold of each well by bisection, at the held code and at code 8.
+4. The detection threshold of each well by bisection, at the held code and at code 8. The read
+   upset bisection first tries the bracket from a quarter of the idle upset threshold to 1.1
+   times it, and the held code's detection bisection the bracket from a sixteenth of the upset
+   threshold to the upset threshold; a bound that fails its check falls back to the wide
+   bracket. Trials with the cell idle run without the read word line's pulses.
 5. The flag delay: pulse start to FLAG at VDD/2, for a pulse at the upset threshold.
 6. The reference current: the charge through the injector leg's switch over the pulse, divided
    by 50 ns. The supply charge is not used, because it also carries the latch's hold currents
