@@ -635,7 +635,10 @@ further. The ramp takes about 11 s of the run.
 Figures
 -------
 
-The figures below are from the clean-clone run of ``.ci/run`` at commit 760a431 on 2026-12-23,
+The hit bench's figures of the later clean-clone run at b439841 (2026-12-24), with the array's
+junctions on the sensor bench and the hit trials started without a reset, are in the
+datasheet's tables. The figures below are from the clean-clone run of ``.ci/run`` at commit
+760a431 on 2026-12-23,
 before the array's junctions and the measured holds came into the sensor bench (above), with
 the four sensor blocks extracted from their drawing and the array and periphery from their
 schematics: the hit bench one run a corner, the sensor bench the worst of 30 samples at each
@@ -820,13 +823,12 @@ large hit lasts at -40 C, but the latch is not set, so ALARM can pulse during th
 Open items
 ----------
 
-* On the extracted blocks the p-well flag delay at fs_hot is 24.2 ns against 20 ns, and at
-  ss_cold and sf_cold (17.8 and 18.3 ns) it no longer holds a quarter of margin, so the cell
-  hardening is needed after all. The n-well drop at the trip at sf_cold is 698.9 mV against
-  700 mV. Both come from the drawn latch's slower OUTA. The extraction holds code 15, the last
-  one, at ss_cold and sf_cold.
-* The read upset threshold of the p-well is 12.0 uA at sf_cold and 16.6 uA at ss_cold; the cell
-  has not been hardened.
+* On the extracted blocks the p-well flag delay at fs_hot is 24.17 ns against 20 ns, and at
+  ss_cold and sf_cold (18.03 and 18.91 ns) it no longer holds a quarter of margin, so the cell
+  hardening is needed after all (clean-clone CI run at b439841). The search holds code 15, the
+  last one, at ss_cold and sf_cold.
+* The read upset threshold of the p-well is 12.0 uA at sf_cold and 16.9 uA at ss_cold (same
+  run); the cell has not been hardened.
 * With the array's junctions on the wells the p-well trip margin at fs_hot is 160.8 to
   172.1 mV against 160 mV (sensor bench) and 172.9 mV on the hit bench's slice.
 * gw_cell_load, the slice's load cells, carries about a third more junction current than the
