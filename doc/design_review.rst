@@ -151,7 +151,9 @@ so and the item stands in ``signoff/pending``.
      - medium
      - A 45 um square mim capacitor on PWREF; Z_ref enters the forms and the printed figures.
      - hit bench prints ``r_leg_kohm`` and ``z_ref_kohm`` at the held code: Z_ref 9.6 to
-       11.3 kohm against 0.25 R_leg(15) of about 17 kohm (schematic, all corners).
+       11.3 kohm against 0.25 R_leg(15) of about 17 kohm (schematic, all corners). The error
+       model takes R_leg(code) + Z_ref in every form; row ``model_agreement`` at every corner,
+       worst 13.2 % at ss_cold in the clean-clone CI run at b439841 (extracted sensor blocks).
    * - B5
      - C_pw at ss_cold 1.22 to 1.46 pF puts the flag-delay floor at 15 to 18 ns.
      - medium
