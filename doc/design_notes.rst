@@ -526,5 +526,59 @@ after the release, because OUTA rests 2 to 4 mV below VDD.
 The slice's slow-ramp trip margin, now printed by the hit bench, first took 196 s at fs_hot. The
 read word line's source, idle at zero amplitude, still set breakpoints every 20 ns, and the
 steps fell to a median of 64 ps (a probe at tt). The ramp run gives that source no period and
-takes about 11 s. The hit trials keep the 20 ns period, so their figures are unchanged, although
-the idle trials pay for the same breakpoints.
+takes about 11 s. The idle trials and the search runs later lost the period too (CI cost, "Hit
+bench: transients"), with the figures unchanged; the read trials keep it.
+
+The p-well flag at fs_hot: two probes of the trigger's current
+----------------------------------------------------------------
+
+In the clean-clone CI run at b439841 the p-well flag takes 24.17 ns at fs_hot against 20 ns
+(extracted sensor blocks). The hit bench there prints a tap share of 0.26 at the detection
+threshold and a slice trip margin of 172.9 mV, so the array's n+ junctions take most of the hit
+charge before MN2 trips, and the waveforms recorded for finding C4 (tap stalled below 0.434 V,
+OUTA 11 ns from 1.5 to 1.0 V) put the rest of the time in OUTA's slew on the small excess of
+MN2's current over the hold. Two changes that give OUTA more current were tried on scratch copies
+of the schematics only (``signoff sim signoff/grey-well.toml hit --corner fs_hot --schematic``,
+one run each, three at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - schematic
+     - held code
+     - C_pw code 15 (pF)
+     - trip margin on the slice (mV)
+     - p-well ratio
+     - p-well flag delay (ns)
+     - p-well tap share
+   * - as drawn
+     - 11
+     - 1.219
+     - 173.0
+     - 0.377
+     - 17.66
+     - 0.286
+   * - I_R, the hold, MNR and MN2 doubled (same current densities)
+     - 11
+     - 1.275
+     - 163.6
+     - 0.361
+     - 16.24
+     - 0.294
+   * - MN2 and MNR at 0.5 um instead of 1 um
+     - 11
+     - 1.195
+     - 170.1
+     - 0.346
+     - 16.28
+     - 0.298
+
+Each gained about 1.4 ns on the schematic, whose flag is 6.5 ns faster than the drawn latch's at
+this corner, so neither would bring the drawn sensor under 20 ns, and neither was drawn or
+committed. These are attempts 2 and 3 on the row (attempt 1 was the one-finger hold pmos). Since
+the tap share stays near 0.3, the flag waits on the well reaching a trip point that the array's
+junctions clamp; what remains is to lower the trip point at 85 C (a hold-to-replica ratio that
+falls with temperature, so that the trip margin stops growing with absolute temperature), to
+reduce the junction area on the p-well, or to harden the cell so that the upset current drives
+the tap further. Each is a redesign of the p-well at 85 C, which stays open.
+
