@@ -472,7 +472,7 @@ values describe one finger too. The drawn sensor then gave 98.9 to 155.5 mV over
 OUTB.
 
 The planted circuit fault stopped reaching the simulated circuit
------------------------------------------------------------------
+----------------------------------------------------------------
 
 Once the main configuration simulated the extracted sensor blocks, the planted fault
 ``trigger_on_wrong_tap``, which changed only the schematic of gw_bbics, no longer changed the
@@ -484,7 +484,7 @@ rebuilds the drawing (``make gds``); reset_quiet then fails on the patched copy,
 clean-clone run at 760a431. The gap in signoff is listed as a 'tool:' row.
 
 The sensor benches saw a third of the array's junctions
---------------------------------------------------------
+-------------------------------------------------------
 
 The sensor, snm and powerup benches loaded the wells with one off nfet of 75 um2 of n+ and one
 off pfet of 30 um2 of p+, both without perimeter. A scratch DC sweep at fs and 85 C (no
@@ -530,7 +530,7 @@ takes about 11 s. The idle trials and the search runs later lost the period too 
 bench: transients"), with the figures unchanged; the read trials keep it.
 
 The p-well flag at fs_hot: two probes of the trigger's current
-----------------------------------------------------------------
+--------------------------------------------------------------
 
 In the clean-clone CI run at b439841 the p-well flag takes 24.17 ns at fs_hot against 20 ns
 (extracted sensor blocks). The hit bench there prints a tap share of 0.26 at the detection
