@@ -1,5 +1,6 @@
 * gw_sensor alarm through a VDD dip to 1.0 V and to 1.2 V, and the blind window after it
 .include netlist/gw_sensor.sp
+.include netlist/gw_array_load.sp
 
 * timeline
 .param vdip=1.0 dhit=1u
@@ -39,13 +40,9 @@ X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
-* lumped well loads
-* the array's junctions are gw_cell_load's areas and perimeters summed over 272 cells, each on the node
-* it sits at in the array (n+ '1' nodes and bit lines at VDD, n+ sources and '0' nodes at VSS, p+ '0'
-* nodes at VSS, p+ pull-up sources at VDD); the well junctions are capacitors at 1.8 V reverse bias, as
-* in the power-up bench, because the kit's pw2nd, pw2dn and ps2dn diodes stop ngspice once a well moves
-XJPW vdd vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=119.95 as=167.93 pd=1599.4 ps=2056.3
-XJNW vss vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=23.99 as=71.97 pd=342.7 ps=1028.2
+* well loads: the array's junctions, the p-well to deep n-well and deep n-well to substrate
+* capacitances at 1.8 V reverse bias, as in the sensor and power-up benches
+XARRAY vdd vss nwtap pwtap gw_array_load
 CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
 CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 

@@ -582,3 +582,14 @@ falls with temperature, so that the trip margin stops growing with absolute temp
 reduce the junction area on the p-well, or to harden the cell so that the upset current drives
 the tap further. Each is a redesign of the p-well at 85 C, which stays open.
 
+
+The model and dip benches kept the old well loads
+-------------------------------------------------
+
+When the sensor, snm and power-up benches moved to gw_array_load (finding C11), the model
+bench's slow-ramp deck still carried the zero-perimeter lumps, and the dip bench, written at the
+same time, summed gw_cell_load's junctions onto two devices of its own. The model's trip current
+and the dip's rest level were therefore taken on other well loads than the sensor bench's. Both
+decks now instantiate gw_array_load. The model's error moved from 8.1 to 5.5 % at tt and from 0
+to 5.8 % at ff_hot and stayed at the other corners, and the dip's blind window after 1.0 V moved
+by 0.23 us at ss_cold and sf_cold (error model and sensor chapters).

@@ -63,7 +63,7 @@ the hit bench (sensor blocks extracted, array from its schematic).
      - DC sweep of a current into the hit span (0 to 8 uA): PWTAP's level and the current that
        does not reach the tap through the straps
    * - I_trip, I_hold
-     - gw_sensor alone on lumped well loads, slow ramp of the sensor bench, MN2's and MPH's
+     - gw_sensor alone on the array's junctions (gw_array_load), slow ramp of the sensor bench, MN2's and MPH's
        currents when FLAG passes VDD/2
    * - σ_ΔV
      - the same ramp over 8 mismatch samples (seeds 1001 to 1008), spread of the tap level
@@ -153,6 +153,14 @@ Printed figures
 
 Results
 -------
+
+The ramp deck first loaded the wells with the zero-perimeter lumps that the sensor bench had
+before finding C11, and the clean-clone CI run at b439841 ran it so. With gw_array_load, as the
+sensor bench now has, ``signoff sim signoff/grey-well.toml dip model --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 8`` (extracted sensor blocks) gave threshold errors of 5.5 %
+at tt (8.1 % in that CI run), 13.2 % at ss_cold and sf_cold, 5.8 % at ff_hot (0 %) and 8.9 % at
+fs_hot, and the circuit fault (MNR drawn 4 um long) still read 57.4 % at fs_hot on a patched copy.
+The tables below are from the earlier runs named under them.
 
 .. list-table:: model bench, one run a corner, extracted sensor blocks
    :header-rows: 1

@@ -738,9 +738,13 @@ the trip point leaves the latch as it was. A standing alarm is therefore lost in
 trip point, and a system that must keep it has to capture ALARM outside the macro.
 
 The dip bench (``benches/dip.sp``) runs gw_sensor at code 15 with the array's junctions on its
-taps. Two off transistors carry gw_cell_load's junction areas and perimeters summed over the 272
-cells, each at the node it sits on in the array, and the well-to-well and deep n-well junctions
-are the capacitors of the power-up bench. A hit is 35 uA into PWTAP for 50 ns at half height with
+taps (gw_array_load, as in the sensor and power-up benches), and the well-to-well and deep
+n-well junctions are the capacitors of the power-up bench. Its first version carried
+gw_cell_load's areas and perimeters summed over the 272 cells on two off transistors; with
+gw_array_load the blind window after a 1.0 V dip moved from 12.98 to 12.75 us at ss_cold and
+from 8.61 to 8.38 us at sf_cold and stayed the same at the other corners (``signoff sim
+signoff/grey-well.toml dip model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`` at 6fd489f with the
+change, extracted sensor blocks). A hit is 35 uA into PWTAP for 50 ns at half height with
 1 ns edges, about the p-well read upset threshold of the hit bench at tt (35.1 uA). The
 injector's reference pulse is not used, because at fs_hot it did not set the latch at code 15 in
 the bench's first version (commit 316e2a7).

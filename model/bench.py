@@ -61,12 +61,13 @@ def slice_deck(header, netlist):
 
 
 def sensor_deck(header, netlist):
-    """gw_sensor alone on lumped well loads, code 15, with the sensor bench's slow ramp into the p-well."""
+    """gw_sensor alone on the array's junctions (gw_array_load), code 15, with the sensor bench's slow ramp into the p-well."""
     return "\n".join([
         "* grey-well model bench, p-well trip on a slow ramp",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/netlist/gw_sensor.sp",
+        f".include {ROOT}/netlist/gw_array_load.sp",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
         "RT0 t0 vdd 1k",
@@ -81,8 +82,7 @@ def sensor_deck(header, netlist):
         "X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor",
         "CFLAG flag vss 10f",
         "CALARM alarm vss 10f",
-        "XJPW vss vss vss pwtap sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=75 as=75 pd=0 ps=0",
-        "XJNW vdd vdd vdd nwtap sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=30 as=30 pd=0 ps=0",
+        "XARRAY vdd vss nwtap pwtap gw_array_load",
         "CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}",
         "CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}",
         "IRP vss pwtap pwl(0 0 1u 0 10u 8u 10.01u 0)",
