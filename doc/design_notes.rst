@@ -593,3 +593,102 @@ and the dip's rest level were therefore taken on other well loads than the senso
 decks now instantiate gw_array_load. The model's error moved from 8.1 to 5.5 % at tt and from 0
 to 5.8 % at ff_hot and stayed at the other corners, and the dip's blind window after 1.0 V moved
 by 0.23 us at ss_cold and sf_cold (error model and sensor chapters).
+
+
+The p-well at 85 C: OUTA's wiring, a wider trigger and the search's timing
+-------------------------------------------------------------------------
+
+What failed: in the clean-clone CI run at b439841 the p-well flag took 24.17 ns at fs_hot against
+20 ns, and the slow-ramp trip margin reached 172.1 mV there against 160 mV (extracted sensor
+blocks, finding C4).
+
+What the waveforms showed. A probe transient of the hit bench's deck (``build/`` scratch script
+around ``tools/hit_bench.py``, one p-well hit at the read upset threshold of 33.9 uA, code 12,
+fs_hot, extracted blocks of the CI run) reproduced 24.17 ns. PWTAP passed 0.38 V at 8.2 ns and
+0.41 V at 10.8 ns and then stalled below 0.434 V, where the array's n+ junctions take the hit
+current. OUTA left 1.57 V at 10.8 ns but reached 1.2 V only at 22.2 ns: 11 ns of slew on the small
+excess of MN2's current over the hold. The same deck on the schematic flagged at 17.54 ns with the
+same tap waveform, and OUTA reached 1.2 V at 16.4 ns. With 13 fF from OUTA to ground and 4.2 fF
+from OUTA to OUTB added to the schematic (the extracted wiring was 17.5 fF, 4.2 fF of it to OUTB)
+the schematic flagged at 23.32 ns. The drawn OUTA track, 47 um long past the n-side holds, was
+therefore about 6 ns of the miss, and MN2's small overdrive below the junction knee the rest.
+
+Probes on the extracted blocks, one transient each (the hit bench's deck, upset thresholds of the
+CI run, schematic edits applied to the extracted netlists where a size changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - flag at fs_hot (ns)
+     - flag at sf_cold (ns)
+     - flag at ss_cold (ns)
+     - slice trip margin at fs_hot (mV)
+   * - as in the CI run
+     - 24.17
+     - 18.91
+     - 18.03
+     - 172.9
+   * - MN2 and MNR twice as wide, latch between MN2's halves
+     - 19.76
+     - 20.29
+     - 19.16
+     - 153.2
+   * - the same, OUTB's devices ahead of the trigger row (OUTA wiring 18.2 to 14.9 fF), both at
+       the same leg resistance
+     - 19.91 to 19.52
+     - 20.43 to 20.07
+     - not run
+     - not run
+   * - and the flag inverter's pmos 3 um, its nfet 0.5 um long
+     - 18.46
+     - 19.70
+     - 18.80
+     - 153.6
+   * - MN2 as first drawn (16 um) with the new layout and flag inverter
+     - 22.71
+     - 18.49
+     - 17.87
+     - 172.7
+
+MN2 at twice the width carries the hold about 28 mV lower at 85 C, so the tap reaches the trip
+with more of the junction knee left and OUTA slews on more current; the extra 16 um2 of gate on the
+well costs about 1.3 ns at -40 C, where the tap's rise sets the time. The trip margin falls too,
+because the lower rest level draws less junction current from PWREF. Changes that did not help
+and were not kept (same probes): a cascode on MN2's drain with its gate at VDD, at HOLDN or at two
+diode drops (flag 20.3 to 23.4 ns at fs_hot, trip margin up 8 to 20 mV), MNA at 1.5 or 3 um, MPB at
+4 um, the flag nfet 1 um long, the hold pmos at 1 or 0.5 um length, and MN2 and MNR at 0.5 um
+(24.3 ns at fs_hot).
+
+The wider MN2 exposed a bench fault: the hit bench's search reset the latch 40 ns after the
+p-pulse and looked for FLAG low 8 ns later, while gw_trimctl waits four cycles, resets for four and
+settles for eight (400 ns). At ff and 27 C the well was still at 0.40 V, above the lower trip, when
+the bench released the reset, so the latch set again and the search found no code. The search step
+now follows the control's counts (``search_step`` in ``tools/hit_bench.py``, used by the error
+model's bench too), and a test reads the counts from the RTL.
+
+The trim window (finding C10). The search holds the first code at which both wells flag, and the
+search lines of the CI run show that the n-well, not the p-well, set it (the p-well flagged from
+code 0 at four corners). The n-well's injector leg was made three chains of four units (4/3 of a
+unit, 1.5 times the current), which moved the held codes from 11 to 15 down to 7 to 12. The
+p-well legs were then re-cut so that its resistance at those codes stays where it was: a base of
+21 units and legs of 4, 2, 1 and 0.5 units (21 to 28.5 units). A base of 17 with the old legs (32
+units at code 15) left the well above the trip 40 ns after the search's p-pulse at ff (at code 13
+too), before the search's timing was corrected.
+
+The rest ratio at ff_hot. With the wider MN2 the sensor bench (30 samples, every corner) met the
+trip margin (99.4 to 157.2 mV) but gave a p-side hold of 19.3 and 18.4 times MN2's rest current at
+ff_hot, 85 and 105 C, against 20. At ff_hot MN2 rests at 64 nA against about 27 nA from its share
+of I_R, because its drain sits at 1.98 V and MNR's at PWREF; at fs_hot (1.62 V) the same ratio is
+about 1.4. A larger hold alone would move the fs_hot trip margin over 160 mV. MPQ now gives 2 I_R
+into 96 MNR units, so that the array's junction current is a smaller share of the replica's at
+fs_hot, and the hold pmos is 4.4 um wide: 99.5 to 153.5 mV, and 20.6 and 20.4 at ff_hot (sensor
+bench, 150 samples, extracted blocks, this design). A cascode that holds MN2's drain off VDD would
+remove the cause, but it slowed the flag (above).
+
+With all of it the hit bench gave p-well flag delays of 18.47 ns at fs_hot, 19.56 ns at sf_cold,
+18.95 ns at ss_cold and 7.91 ns at ff_hot (extracted blocks, this design), and the tap share at
+the detection threshold at fs_hot rose from 0.26 to 0.37; the aim of 0.5 is not reached. The
+quarter of margin under 20 ns at fs_hot, ss_cold and sf_cold is not reached either: the cold
+corners wait on the tap's rise under a 12.3 and 16.9 uA read upset threshold, which only the cell
+hardening would raise.

@@ -215,12 +215,17 @@ a pattern run.
        trip point: the p-well flag takes 24.2 ns and 0.26 of the hit charge reaches the tap. At
        rest they draw 80 to 105 nA through the legs at 85 and 105 C, over half of I_R.
      - high
-     - None yet. The benches now see the array's junctions (C11), which moves the fs_hot trip
-       margin over its 160 mV limit as well. The redesign of the p-well at 85 C (trip margin,
-       slewing current, OUTA load) is open.
+     - MN2 twice as wide (32 um) and MNR at 96 units on 2 I_R, so the trigger trips about 28 mV
+       lower and the junctions take a smaller share of the replica's current; the latch between
+       MN2's halves, so OUTA's wiring is shorter (17.5 to 15.0 fF); a flag inverter that switches
+       after a smaller fall of OUTA; a hold pmos of 4.4 um for the rest ratio at ff_hot. The hit
+       bench's search now follows gw_trimctl's counts, without which the wider MN2 found no code
+       at ff (design notes, "The p-well at 85 C"). The tap share at fs_hot is 0.37, under the aim
+       of 0.5.
      - hit bench at every corner (``flag_delay_pwell``, ``tap_share_pwell``,
-       ``pwell_trip_slice_mv``) and the sensor bench on the array's junctions; both misses are
-       listed in ``signoff/pending``.
+       ``pwell_trip_slice_mv``) and the sensor bench on the array's junctions
+       (``sensor_pwell_trip``, ``sensor_rest_p_85c``, ``sensor_rest_p_105c``), 30 samples a
+       corner; ``tests/test_hit_bench.py`` holds the search step to the RTL's counts.
    * - C5
      - With low resistors and capacitors at fs, 1.62 V, 85 C the trimmed p-well ratio is 0.474.
      - medium
@@ -264,9 +269,13 @@ a pattern run.
      - On the extracted sensor the search lands on code 15 at ss_cold and sf_cold, so slow dies
        with mismatch may find no code.
      - medium
-     - None yet: the trim window is not re-centred. The error model prints the share of dies
-       whose p-well reference finds no code (``no_code_share_pwell``).
-     - hit and model benches at every corner (held code); listed as ``trim/window``.
+     - The n-well's reference sets the held code, so its injector leg carries 1.5 times the
+       current (three chains of four units): the search holds 7 to 12 over the corners. The
+       p-well legs were re-cut (a base of 21 units and legs of 4, 2, 1 and 0.5 units) so that
+       the p-well keeps its resistance at the held codes and code 15 stays near 27 units. The
+       error model prints the share of dies whose p-well reference finds no code
+       (``no_code_share_pwell``); the n-well's share is not modelled.
+     - hit and model benches at every corner (held code), trim bench at tt.
    * - C11
      - The sensor, snm and power-up benches loaded the wells with lumped junctions of zero
        perimeter, a third of the array's p-well current at fs and 85 C.

@@ -30,8 +30,13 @@ Sequence
 --------
 
 1. Search at the corner's process with 27 C and 1.8 V. For a code, one run resets the sensor,
-   checks FLAG low, fires the p-well reference for 50 ns, reads FLAG as its largest value over
-   the following 90 ns, resets, checks FLAG low again, and does the same for the n-well. A code
+   checks FLAG low, fires the p-well reference for 50 ns (two cycles of the 40 MHz test clock),
+   reads FLAG as its largest value until gw_trimctl samples it four cycles after the pulse,
+   resets there, checks FLAG low over the control's four reset and eight settling cycles, and
+   does the same for the n-well (a 640 ns run). The counts are the RTL's defaults, which
+   ``tests/test_hit_bench.py`` reads from ``rtl/gw_trimctl.sv``. A search that reset 40 ns after
+   the pulse found no code at ff once MN2 was twice as wide, because the well had not yet
+   decayed below the trip (design notes, "The p-well at 85 C"). A code
    above a flagging one flags too (fewer legs against the same reference), so the codes are
    bisected: code 15, then code 0, then halves, six runs at most where the test control walks up
    from code 0. The least code at which both references flagged is held. If code 15 does not

@@ -101,10 +101,11 @@ Bench sequence
 2. The slice with gw_sensor (the hit bench's deck without KLU, which breaks ``.noise``): block
    simulations at 27 C and 1.8 V at code 15, and the injector's reference current.
 3. Trim search at the corner's process with 27 C and 1.8 V, in the test control's sequence (the
-   p-well reference pulse, a reset, the n-well reference pulse, 240 ns), by bisection over the
-   codes, so the held code has flagged and the code below has not. Code 15 is run only when every
-   code tried below it stayed quiet. Running each pulse alone from the first reset would be
-   cheaper, but it held code 12 at ff_hot, where the sequence holds 11.
+   p-well reference pulse, a reset, the n-well reference pulse, 640 ns at the test control's
+   counts), by bisection over the codes, so the held code has flagged and the code below has
+   not. Code 15 is run only when every code tried below it stayed quiet. Running each pulse
+   alone from the first reset would be cheaper, but with the first sensor it held a code one
+   above the sequence's at ff_hot.
 4. Block simulations and ``.noise`` at the corner and the held code; the model. The leg
    resistances come from one reset, with the trim sources altered between the AC runs.
 5. The transistor threshold at the corner and held code: bisection to 3 % of the least 50 ns
@@ -277,7 +278,7 @@ Limits
   density at the same gate voltage. I_trip is taken where FLAG passes VDD/2, when OUTA has
   already fallen and MN2's current is below its peak, which offsets most of it.
 * The bench takes about 2 minutes a corner on one core (113 to 139 s in the runs above, under a
-  load from other jobs). The search's 240 ns runs and the transistor bisection take most of it.
+  load from other jobs). The search's 640 ns runs and the transistor bisection take most of it.
 * Q_latch is taken from a fast pull on OUTA. MN2's excess discharges OUTA over tens of
   nanoseconds, while the hold pmos leaves triode. The model reads low at tt and at the cold
   corners, where the junctions take nothing and the latch's charge carries the whole difference

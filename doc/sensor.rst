@@ -84,9 +84,12 @@ Bias
 
 A master current of about 4.6 uA at 1.8 V runs from VDD through eight res_high_po segments
 (about 31 kohm each) into sixteen diode-connected nfet_01v8 units (HOLDN). One unit of twice the
-length (MNS) takes about 1/32 of it as I_R (about 0.2 uA at tt), which a 1 um / 4 um lvt pmos
-diode (MPR, HOLDP) mirrors into MNR, 25 diode-connected nfet_01v8_lvt units of 4 um / 1 um. Their
-gate is PWREF: about 0.29 V at tt, 0.38 V at ss and -40 C, 0.22 V at ff and 85 C. A 45 um square
+length (MNS) takes about 1/32 of it as I_R (about 0.2 uA at tt) through a 1 um / 4 um lvt pmos
+diode (MPR, HOLDP). MPQ, two MPR units, mirrors 2 I_R into MNR, 96 diode-connected nfet_01v8_lvt
+units of 4 um / 1 um that sit in gw_bbics beside MN2. Their gate is PWREF: about 0.26 V at tt,
+0.36 V at ss and -40 C, 0.18 V at ff and 85 C and 0.21 V at fs and 85 C (sensor bench). The
+array's n+ junctions draw tens of nA from PWREF through the legs at 85 C, and 2 I_R leaves them a
+smaller share of the replica's current than I_R did. A 45 um square
 mim capacitor on PWREF keeps its impedance near 10 kohm over a 50 ns pulse, because the hit
 current returns through it. I_R itself needs to be known only roughly, since both the p-well
 trip margin and the hold ratios are ratios of matched devices.
@@ -95,20 +98,27 @@ p-well trigger
 --------------
 
 The p-well legs run from PWTAP to PWREF, so the p-well rests at PWREF. They are a series chain of
-res_high_po units (0.35 um / 1.6 um, about 2.5 kohm): a base of 12 units and binary legs of 1, 2,
-4 and 8 units, each shorted by an nfet_01v8 switch (MN1, 2 um / 0.15 um) when its bit is 0. Code
-15 is 27 units (about 67 kohm) and code 0 is the base alone. Poly keeps the gate area of the legs
-off the p-well and tracks the injector's poly over process.
+res_high_po units (0.35 um / 1.6 um, about 2.5 kohm): a base of 21 units and legs of 4, 2 and 1
+units and of two units in parallel (half a unit), each shorted by an nfet_01v8 switch (MN1,
+2 um / 0.15 um) when its bit is 0. Code 15 is 28.5 units (about 71 kohm) and code 0 is the base
+alone, in steps of about 2 %. The n-well sets the held code (7 to 12 over the corners), and at
+those codes the p-well keeps the 23 to 27 units that the first legs (a base of 12 and binary legs
+of 1 to 8 units) gave at the codes they held. Poly keeps the gate area of the legs off the p-well
+and tracks the injector's poly over process.
 
-MN2 is four MNR units (16 um / 1 um lvt) on the p-well tap and pulls OUTA low. At rest it carries
-about 1/30 of the hold current, which a 3.8 um / 2 um lvt pmos mirror of MPR (nominally nine I_R,
-about 6.5 I_R in the operating point) sources into OUTA. The hold pmos is 2 um long because at
+MN2 is eight MNR units (32 um / 1 um lvt) on the p-well tap and pulls OUTA low. At rest it carries
+its share of 2 I_R (32 of 384 um, I_R / 6) lifted by its drain voltage, which a 4.4 um / 2 um lvt
+pmos mirror of MPR (nominally 8.8 I_R) sources into OUTA: 20.6 to 40 times MN2's rest current at
+85 C over the corners and samples. At 16 um, the first width, MN2 carried the hold about 28 mV
+higher at 85 C, so a hit at fs_hot found the tap clamped by the array's junctions only about
+50 mV above the trip and OUTA slewed for 11 ns (design notes, "The p-well at 85 C"). The hold pmos is 2 um long because at
 rest it sits in triode, where its drain takes half of the channel charge: a 9 um / 4 um device
 loads OUTA with about 60 fF over the first 0.1 V of its fall. MN2 flips the latch when its
 current passes the hold, that is when the p-well has risen
 n (kT/q) ln(I_hold W_R / (I_R W_2)) plus its drain-induced offset above PWREF: about 0.1 V at
 -40 C and 0.15 V at 85 C. The drain of MN2 sits near VDD and that of MNR at PWREF, which makes MN2
-rest at about 1.7 times its share of I_R at 1 um length (0.15 um would give about six times).
+rest at about 1.4 times its share at 1.62 V and 2.4 times at 1.98 V (ff_hot), so the rest ratio
+is least at ff_hot and the trip margin greatest at fs_hot.
 
 n-well trigger
 --------------
@@ -128,7 +138,9 @@ OUTA and OUTB carry only the trigger drains, the hold mirrors, the reset devices
 minimum-size feedback pair. The feedback is lvt and 0.5 um long (MNA 0.42 um, MPB 2 um wide), so
 regeneration starts after about 0.4 V of swing. MP3 and MN3 force the latch to no alarm while RST
 or POR is high (sky130_fd_sc_hd nor2 and inverter). FLAG is OUTA through an inverter of an lvt
-pmos (1.5 um / 0.35 um) and a minimum nfet, which switches at 49 to 65 % of VDD over the corners.
+pmos (3 um / 0.35 um) and a weak nfet (0.42 um / 0.5 um), so that FLAG rises after a smaller fall
+of OUTA (0.45 ns sooner at sf_cold and 0.9 ns at fs_hot than with a 1.5 um pmos and a minimum
+nfet, extracted probe); the nfet only clears FLAG at reset.
 The kit's inv_1 has an hvt pmos and switches at 0.61 V at sf and -40 C, where OUTA reaches that
 level only at the end of the regeneration. ALARM is an or2 of FLAG and ALARM_IN.
 
@@ -145,8 +157,10 @@ Injector
 --------
 
 gw_injector switches twelve res_high_po units (0.69 um / 37.5 um, about 18.2 kohm) from VDD to
-PWTAP and two units from NWTAP to VSS, for reference currents near 6.4 uA and 40 uA at tt. The
-ratio of six is near the ratio of the two wells' upset thresholds at tt.
+PWTAP and three parallel chains of four units (4/3 of a unit) from NWTAP to VSS, for reference
+currents near 7.5 uA and 60 uA at tt. The n-well's reference decides the held code, and with
+the first two-unit n-leg the search held code 15, the last one, at ss_cold and sf_cold (finding
+C10); with 1.5 times the current it holds 7 to 12.
 
 Layout
 ------
@@ -163,21 +177,24 @@ cells sit between two ``tapvpwrvgnd_1`` cells. Every port is labelled on its met
 
 The matched parts are drawn from one unit each, in rows with a dummy at both ends:
 
-* MNR is one device of 25 unit fingers (4 um / 1 um lvt), and MN2 is one device of four of the
-  same fingers, two to a drain. The dummies are shorted units of the same size.
-* The p-well legs are one chain of 27 res_high_po units, the four leg switches one row, and the
-  fifteen n-well leg units one row of single pmos devices.
-* The fourteen injector units are one row.
+* MN2 and MNR are one row, common centroid: a dummy, 48 MNR fingers, four MN2 fingers, the
+  devices on OUTA, four MN2 fingers, 48 MNR fingers and a dummy, all of one 4 um / 1 um lvt unit.
+  The dummies are shorted units of the same size.
+* The p-well legs are one chain of 28 res_high_po units and a parallel pair, the four leg
+  switches one row, and the fifteen n-well leg units one row of single pmos devices.
+* The 24 injector units are one row.
 
-MN2 and MNR sit in different blocks, so they share the unit, its orientation and its
-surroundings but are not interdigitated.
+The devices on OUTA (MNA, the flag inverter, MP3, MPH, MPB) sit between MN2's halves, and the
+devices only on OUTB (the n-side holds, MN3 and MP2) ahead of the trigger row, so that OUTA spans
+its own devices and MN2; its metal 3 track and OUTB's each have an empty track above them. The
+extracted OUTA wiring went from 17.5 fF (47 um track past the n-side holds, next to OUTB's) to
+15.0 fF, 2.1 fF of it to OUTB, while OUTB's grew from 14.0 to 23.9 fF, under the 25 fF of the
+architecture's budget (Magic's extraction of this drawing in ``signoff sim signoff/grey-well.toml
+sensor``).
 
-The hold pmos MPH is one 3.8 um finger, as simulated in the schematic. Two 1.9 um fingers
-extract as two narrow devices that hold more current. At fs_hot without mismatch they gave a trip
-margin of 156.0 mV against 149.8 mV on the schematic, and the same deck with one 3.8 um device in
-their place gave 149.8 mV. With two fingers, sample 9 at fs_hot came to 161.3 mV. The flag
-inverter's nfet follows the kit cells and its lvt pmos is the first device of the latch well, so
-the OUTA track starts where the kit inverter's input was.
+The hold pmos MPH is one 4.4 um finger, as simulated in the schematic. Two narrow fingers
+extract as two narrow devices that hold more current (at 3.8 um: a trip margin of 156.0 mV
+against 149.8 mV at fs_hot without mismatch).
 
 .. list-table:: drawn blocks (``signoff run signoff/sensor.toml``)
    :header-rows: 1

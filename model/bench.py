@@ -180,12 +180,8 @@ class Slice(Bench):
     def flags(self, code):
         """Search step at one code, as the test control runs it: both reference pulses, each after a
         reset, flagged and FLAG low before each."""
-        self.code = code
-        time_, wave = self.spice.transient(0.5e-9, 240e-9, self.values(ip=1, trst2=120e-9, **{"in": 1}), self.temp,
-                                           ["v(flag)"])
-        flag = wave["v(flag)"]
-        quiet = max(window_max(time_, flag, 20e-9, 29e-9), window_max(time_, flag, 128e-9, 139e-9)) < self.vdd / 2
-        both = window_max(time_, flag, 30e-9, 120e-9) > self.vdd / 2 and window_max(time_, flag, 140e-9, 240e-9) > self.vdd / 2
+        flagged_p, flagged_n, quiet = self.search_step(code)
+        both = flagged_p and flagged_n
         print(f"search code {code}: flagged {int(both)} quiet {int(quiet)}", flush=True)
         return both and quiet
 
@@ -250,8 +246,8 @@ class Slice(Bench):
         self.code = code
         trigger_id = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]")
         trigger_gm = self.resolver.names("@m.xsen.xbbics.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]")
-        replica = sorted({name for unit in range(25)
-                          for name in self.resolver.names(f"@m.xsen.xwellbias.xmnr{unit}.msky130_fd_pr__nfet_01v8_lvt[id]")})
+        replica = sorted({name for unit in range(96)
+                          for name in self.resolver.names(f"@m.xsen.xbbics.xmnr{unit}.msky130_fd_pr__nfet_01v8_lvt[id]")})
         nodes = ["v(pwtap)", "v(xsen.pwref)"]
         # a transient after the reset, because the operating point leaves the latch's state undefined
         when = HIT_START - 5e-9

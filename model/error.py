@@ -2,8 +2,8 @@
 
 from model import forms
 
-# mnr's 25 units of 4 um against mn2's four
-REPLICA_WIDTH_RATIO = 25 * 4 / 16
+# mnr's 96 units of 4 um against mn2's eight
+REPLICA_WIDTH_RATIO = 96 * 4 / 32
 
 
 class ErrorModel:

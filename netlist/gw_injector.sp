@@ -16,9 +16,21 @@ XRP10 P9 P10 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 XRP11 P10 P11 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 XRP12 P11 PWTAP VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 
-* n-leg, n-well tap to vss, two units for about 40 ua: a sixth of the p-leg, near the ratio of
-* the two wells' upset thresholds at tt
-XRN1 NWTAP NL1 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-XRN2 NL1 NL VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
-XMN NL INJ_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2% of r_inj,n
+* n-leg, n-well tap to vss: three chains of four units in parallel, 4/3 of a unit for about 60 ua,
+* 1.5 times the first two-unit leg; with two units the search held code 15, the last code, at
+* ss_cold and sf_cold, and with 4/3 it holds 6 to 11 over the five corners (schematic probe),
+* since the n-well, not the p-well, sets the held code
+XRN00 NWTAP NL01 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN01 NL01 NL02 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN02 NL02 NL03 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN03 NL03 NL VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN10 NWTAP NL11 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN11 NL11 NL12 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN12 NL12 NL13 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN13 NL13 NL VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN20 NWTAP NL21 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN21 NL21 NL22 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN22 NL22 NL23 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XRN23 NL23 NL VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
+XMN NL INJ_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3% of r_inj,n
 .ends gw_injector

@@ -119,13 +119,13 @@ def test_error_pct_in_both_orders():
 
 
 def test_trip_margin_from_the_replica_form():
-    # 1 uA against 250 nA over 25 units of 4 um and four: a current ratio of 25
+    # 1 uA against 250 nA over 96 units of 4 um and eight: a current ratio of 48
     model = ErrorModel(parameters(temperature=27, slope_voltage=0.034))
-    assert model.trip_margin == pytest.approx(0.034 * math.log(25), rel=1e-9)
+    assert model.trip_margin == pytest.approx(0.034 * math.log(48), rel=1e-9)
     shifted = ErrorModel(parameters(reference_offset=0.01))
-    assert shifted.trip_margin == pytest.approx(0.034 * math.log(25) + 0.01, rel=1e-9)
+    assert shifted.trip_margin == pytest.approx(0.034 * math.log(48) + 0.01, rel=1e-9)
     # a replica current above the trip current's share gives a negative margin
-    assert ErrorModel(parameters(replica_current=25e-6)).trip_margin == pytest.approx(-0.034 * math.log(4), rel=1e-9)
+    assert ErrorModel(parameters(replica_current=48e-6)).trip_margin == pytest.approx(-0.034 * math.log(4), rel=1e-9)
     with pytest.raises(ValueError):
         ErrorModel(parameters(replica_current=0.0)).trip_margin
     assert ErrorModel(parameters()).hold_current == 1.2e-6
@@ -133,7 +133,7 @@ def test_trip_margin_from_the_replica_form():
 
 def test_error_model_composes_the_forms():
     model = ErrorModel(parameters())
-    margin = 0.034 * math.log(25)
+    margin = 0.034 * math.log(48)
     resistance = 30e3 + 2.5e3 + 20e3 + 10e3
     assert model.resistance(9) == pytest.approx(resistance)
     assert model.threshold(9, form="plain") == pytest.approx(forms.detection_threshold(margin, resistance, 1e-12), rel=1e-9)

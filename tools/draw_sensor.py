@@ -13,7 +13,8 @@ SIZES = {
     "inj.mn": dict(w=2, l=0.15),
     "inj.unit": dict(w=0.69, l=37.5),
     "inj.p_units": 12,
-    "inj.n_units": 2,
+    "inj.n_units": 4,
+    "inj.n_chains": 3,
     # gw_porhold
     "por.divider": dict(w=0.35, l=400, segments=16),
     "por.md": dict(w=1, l=1),
@@ -31,26 +32,27 @@ SIZES = {
     "bias.mpr": dict(w=1, l=4),
     "bias.mprn": dict(w=4, l=1),
     "bias.mnrn": dict(w=0.5, l=2),
-    "bias.mnr": dict(w=4, l=1),
-    "bias.mnr_units": 25,
     "bias.cd": dict(w=45, l=45),
     # gw_bbics
     "bbics.leg": dict(w=0.35, l=1.6),
-    "bbics.leg_units": [12, 8, 4, 2, 1],
+    "bbics.leg_units": [21, 4, 2, 1],
+    "bbics.leg0_parallel": 2,  # leg 0, half a unit
     "bbics.mn1": dict(w=2, l=0.15),
     "bbics.mp1b": dict(w=0.42, l=0.22),
     "bbics.mp1": dict(w=0.42, l=1.8),
     "bbics.mp1_units": [1, 2, 4, 8],
-    "bbics.mn2": dict(w=4, l=1, fingers=4),
+    "bbics.mn2": dict(w=4, l=1, fingers=8),
+    "bbics.mnr": dict(w=4, l=1),  # mnr, mn2's replica, in the same unit
+    "bbics.mnr_units": 96,
     "bbics.mp2": dict(w=4, l=1),
-    "bbics.mph": dict(w=3.8, l=2),  # one finger, as simulated: two 1.9 um fingers hold more and trip 6 mV later
+    "bbics.mph": dict(w=4.4, l=2),  # one finger, as simulated: two 1.9 um fingers hold more and trip 6 mV later
     "bbics.mnh": dict(w=0.5, l=2),
     "bbics.mna": dict(w=0.42, l=0.5),
     "bbics.mpb": dict(w=2, l=0.5),
     "bbics.mp3": dict(w=1, l=0.15),
     "bbics.mn3": dict(w=1, l=0.15),
-    "bbics.mflp": dict(w=1.5, l=0.35),  # lvt, so the flag switches near half of vdd at -40 c
-    "bbics.mfln": dict(w=0.42, l=0.15),
+    "bbics.mflp": dict(w=3, l=0.35),  # lvt, so the flag switches near half of vdd at -40 c
+    "bbics.mfln": dict(w=0.42, l=0.5),
 }
 
 LAYERS = {
@@ -170,7 +172,8 @@ class Block:
         self.x += 0.6
 
     # poly resistors: a row of bars, joined into chains by li1 bridges at their heads;
-    # chains list (units, nets at the nodes, numbered from the start of the chain)
+    # chains list (units, nets at the nodes, numbered from the start of the chain), or
+    # (units, [net, net], "parallel") for bars in parallel
     def resistors(self, w, l, chains, dummies=1, y=0.0):
         pitch = 1.0 if w < 0.5 else 1.4
         x0 = self.x + 1.2
@@ -193,7 +196,22 @@ class Block:
             self.rect("li", outer - 0.085, y + 0.7, xc, y + 1.4)
             self.pin(outer, y + 1.05, "VSS")
             index += 1
-        for units, nets in chains:
+        for chain in chains:
+            units, nets = chain[:2]
+            if len(chain) > 2 and chain[2] == "parallel":
+                # bars side by side, joined at both heads: nets[0] at the first bar's foot, nets[1]
+                # at the last bar's head
+                for unit in range(units):
+                    xc = bar(index)
+                    if unit + 1 < units:
+                        for level in (y + l + 2.7, y + 0.7):
+                            self.rect("li", xc, level, xc + pitch, level + 0.7)
+                    if unit == 0:
+                        self.pin(xc, y + 1.05, nets[0])
+                    if unit + 1 == units:
+                        self.pin(xc, y + l + 3.1, nets[1])
+                    index += 1
+                continue
             for unit in range(units):
                 xc = bar(index)
                 top = unit % 2 == 0
@@ -246,8 +264,9 @@ class Block:
         self.caps.append((w, l, net))
 
     # every pin rises on second metal to its net's third-metal track above the devices; a track
-    # spans only its own pins, and the nets in first get the lowest tracks
-    def route(self, ports, first=()):
+    # spans only its own pins, the nets in first get the lowest tracks, and a net in spaced has an
+    # empty track above it
+    def route(self, ports, first=(), spaced=()):
         risers = sorted(self.pins)
         for a in range(len(risers)):
             for b in range(a + 1, len(risers)):
@@ -271,7 +290,10 @@ class Block:
 
         nets = sorted(spans, key=lambda net: (net == "VSS", net not in first, net))
         base = self.top + 1.0
-        tracks = {net: base + index * 0.75 for index, net in enumerate(nets)}
+        tracks, index = {}, 0
+        for net in nets:
+            tracks[net] = base + index * 0.75
+            index += 2 if net in spaced else 1
         for net, ty in tracks.items():
             low, high = spans[net]
             self.rect("met3", low - 0.3, ty - 0.17, max(high + 0.3, low + 0.7), ty + 0.17)
@@ -312,10 +334,8 @@ def injector(block):
     block.end_well()
     unit = size["inj.unit"]
     p_units, n_units = size["inj.p_units"], size["inj.n_units"]
-    block.resistors(unit["w"], unit["l"], [
-        (p_units, {0: "PL", p_units: "PWTAP"}),
-        (n_units, {0: "NWTAP", n_units: "NL"}),
-    ])
+    block.resistors(unit["w"], unit["l"], [(p_units, {0: "PL", p_units: "PWTAP"})]
+                    + [(n_units, {0: "NWTAP", n_units: "NL"})] * size["inj.n_chains"])
     block.mos("n", size["inj.mn"]["w"], size["inj.mn"]["l"], ["NL", "VSS"], "INJ_N")
     block.route(["NWTAP", "PWTAP", "INJ_P", "INJ_N", "VDD", "VSS"])
 
@@ -355,14 +375,8 @@ def wellbias(block):
     block.mos("n", size["bias.mns"]["w"], size["bias.mns"]["l"], ["HOLDP", "VSS"], "HOLDN")
     block.mos("n", size["bias.mnrn"]["w"], size["bias.mnrn"]["l"], ["HOLDR", "VSS"], "HOLDR")
 
-    # mnr, the replica of mn2: unit fingers between dummies
-    mnr = size["bias.mnr"]
-    block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
-    block.mos("n", mnr["w"], mnr["l"], alternate(size["bias.mnr_units"], "VSS", "PWREF"), "PWREF", lvt=True)
-    block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
-
     block.well()
-    block.mos("p", size["bias.mpr"]["w"], size["bias.mpr"]["l"], ["HOLDP", "VDD", "PWREF"], "HOLDP", lvt=True)
+    block.mos("p", size["bias.mpr"]["w"], size["bias.mpr"]["l"], ["HOLDP", "VDD", "PWREF", "VDD"], "HOLDP", lvt=True)
     block.mos("p", size["bias.mprn"]["w"], size["bias.mprn"]["l"], ["HOLDR", "VDD"], "RM2", lvt=True)
     block.end_well()
     block.mim(size["bias.cd"]["w"], size["bias.cd"]["l"], "PWREF")
@@ -377,8 +391,8 @@ def bbics(block):
     leg = size["bbics.leg"]
     units = size["bbics.leg_units"]
     nodes = ["PWTAP", "PL3", "PL2", "PL1", "PL0", "PWREF"]
-    ends = {sum(units[:index]): node for index, node in enumerate(nodes)}
-    block.resistors(leg["w"], leg["l"], [(sum(units), ends)])
+    ends = {sum(units[:index]): node for index, node in enumerate(nodes[:5])}
+    block.resistors(leg["w"], leg["l"], [(sum(units), ends), (size["bbics.leg0_parallel"], ["PL0", "PWREF"], "parallel")])
     mn1 = size["bbics.mn1"]
     block.mos("n", mn1["w"], mn1["l"], ["VSS", "VSS"], "VSS")
     for bit in reversed(bits):
@@ -402,29 +416,36 @@ def bbics(block):
         ("or2_1", {"A": "FLAG", "B": "ALARM_IN", "X": "ALARM"}),
     ])
 
-    # flag inverter, its pmos in the latch well
+    # latch, n side and n-well triggers: OUTB only, ahead of the trigger row
+    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], alternate(4, "VSS", "OUTB"), "HOLDR")
+    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], ["OUTB", "VSS"], "HOLDN")
+    block.mos("n", size["bbics.mn3"]["w"], size["bbics.mn3"]["l"], ["OUTB", "VSS"], "RSTI")
+    block.well()
+    block.mos("p", size["bbics.mp2"]["w"], size["bbics.mp2"]["l"], alternate(4, "VDD", "OUTB"), "NWTAP", lvt=True)
+    block.end_well()
+
+    # mn2 and its replica mnr in one row, common centroid: a dummy, half of mnr, half of mn2, the
+    # devices on OUTA, the other half of mn2, the other half of mnr, a dummy. OUTA spans only its
+    # own devices and mn2 (47 um and 17.5 fF of wire when mn2 sat past the n-side holds)
+    mn2, mnr = size["bbics.mn2"], size["bbics.mnr"]
+    half_mnr = size["bbics.mnr_units"] // 2
+    block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
+    block.mos("n", mnr["w"], mnr["l"], alternate(half_mnr, "VSS", "PWREF"), "PWREF", lvt=True)
+    block.mos("n", mn2["w"], mn2["l"], alternate(mn2["fingers"] // 2, "VSS", "OUTA"), "PWTAP", lvt=True)
+    block.mos("n", size["bbics.mna"]["w"], size["bbics.mna"]["l"], ["OUTA", "VSS"], "OUTB", lvt=True)
     block.mos("n", size["bbics.mfln"]["w"], size["bbics.mfln"]["l"], ["FLAG", "VSS"], "OUTA")
     block.well()
     block.mos("p", size["bbics.mflp"]["w"], size["bbics.mflp"]["l"], ["FLAG", "VDD"], "OUTA", lvt=True)
-
-    # latch: triggers, hold currents, feedback and reset
     block.mos("p", size["bbics.mp3"]["w"], size["bbics.mp3"]["l"], ["OUTA", "VDD"], "RSTB")
-    block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
     block.mos("p", size["bbics.mph"]["w"], size["bbics.mph"]["l"], ["OUTA", "VDD"], "HOLDP", lvt=True)
-    block.mos("p", size["bbics.mp2"]["w"], size["bbics.mp2"]["l"], alternate(4, "VDD", "OUTB"), "NWTAP", lvt=True)
+    block.mos("p", size["bbics.mpb"]["w"], size["bbics.mpb"]["l"], ["OUTB", "VDD"], "OUTA", lvt=True)
     block.end_well()
-    block.mos("n", size["bbics.mna"]["w"], size["bbics.mna"]["l"], ["OUTA", "VSS"], "OUTB", lvt=True)
-    block.mos("n", size["bbics.mn3"]["w"], size["bbics.mn3"]["l"], ["OUTB", "VSS"], "RSTI")
-    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], ["OUTB", "VSS"], "HOLDN")
-    block.mos("n", size["bbics.mnh"]["w"], size["bbics.mnh"]["l"], alternate(4, "VSS", "OUTB"), "HOLDR")
-
-    # mn2, four units of mnr between dummies
-    mn2 = size["bbics.mn2"]
-    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
-    block.mos("n", mn2["w"], mn2["l"], alternate(mn2["fingers"], "VSS", "OUTA"), "PWTAP", lvt=True)
-    block.mos("n", mn2["w"], mn2["l"], ["VSS", "VSS"], "VSS", lvt=True)
+    block.mos("n", mn2["w"], mn2["l"], alternate(mn2["fingers"] // 2, "VSS", "OUTA"), "PWTAP", lvt=True)
+    block.mos("n", mnr["w"], mnr["l"], alternate(half_mnr, "VSS", "PWREF"), "PWREF", lvt=True)
+    block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
     block.route(["NWTAP", "PWTAP", "PWREF", "HOLDP", "HOLDN", "HOLDR"] + [f"TRIM{bit}" for bit in bits]
-                + ["RST", "POR", "ALARM_IN", "FLAG", "ALARM", "VDD", "VSS"], first=["OUTA", "OUTB"])
+                + ["RST", "POR", "ALARM_IN", "FLAG", "ALARM", "VDD", "VSS"], first=["OUTA", "OUTB"],
+                spaced=["OUTA", "OUTB"])
 
 
 BLOCKS = {"gw_injector": injector, "gw_porhold": porhold, "gw_wellbias": wellbias, "gw_bbics": bbics}

@@ -24,6 +24,15 @@ RESOLUTION = 1.03
 # slow ramp into the p-well tap at the sensor bench's 0.89 uA/us, for the trip margin on the slice
 RAMP_START, RAMP_STOP, RAMP_TOP, RAMP_STEP = 1e-6, 28e-6, 24e-6, 20e-9
 
+# the search step follows gw_trimctl's counts at its 40 MHz test clock: the flag is sampled WAIT
+# cycles after a pulse ends, and the next pulse starts after RESET and SETTLE cycles more (at 40 ns
+# after the pulse and 8 ns after a 5 ns reset, as first written here, the well at ff had not decayed
+# below the trip of the wider mn2 and the latch set again, which the control's 400 ns avoid)
+TEST_CLOCK, WAIT_CYCLES, RESET_CYCLES, SETTLE_CYCLES = 25e-9, 4, 4, 8
+SEARCH_P_SAMPLE = HIT_START + HIT_WIDTH + WAIT_CYCLES * TEST_CLOCK
+SEARCH_N_START = SEARCH_P_SAMPLE + (RESET_CYCLES + SETTLE_CYCLES) * TEST_CLOCK
+SEARCH_N_SAMPLE = SEARCH_N_START + HIT_WIDTH + WAIT_CYCLES * TEST_CLOCK
+
 # brackets of the bisections (A)
 UPSET_RANGE = {"pwell": (5e-6, 320e-6), "nwell": (20e-6, 1.28e-3)}
 DETECT_LOW = 0.5e-6
@@ -40,7 +49,7 @@ def deck(header, netlist):
         f".include {netlist}",
         f".include {ROOT}/netlist/gw_slice.sp",
         f".include {ROOT}/netlist/gw_sensor.sp",
-        ".param ap=0 an=0 rd=0 ip=0 in=0 tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0 ar=0 lp=0 rdper=20n",
+        ".param ap=0 an=0 rd=0 ip=0 in=0 tn=140n tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0 ar=0 lp=0 rdper=20n",
         "VDD vdd 0 {vdd}",
         "",
         "* array side: bit lines held at VDD through the precharge devices' resistance, word lines low",
@@ -64,7 +73,7 @@ def deck(header, netlist):
         "RRST rstd rst 1k",
         "VIP injpd 0 PULSE(0 {ip*vdd} 30n 100p 100p 50n 1)",
         "RIP injpd injp 1k",
-        "VIN injnd 0 PULSE(0 {in*vdd} 140n 100p 100p 50n 1)",
+        "VIN injnd 0 PULSE(0 {in*vdd} {tn} 100p 100p 50n 1)",
         "RIN injnd injn 1k",
         "RAIN alarmin 0 1k",
         "XSEN nwtap pwtap trim0 trim1 trim2 trim3 rst injp injn alarmin flag alarm vdd 0 gw_sensor",
@@ -109,7 +118,7 @@ class Bench:
         self.vdd, self.temp = vdd, temp
 
     def values(self, **params):
-        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0,
+        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "tn": 140e-9, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0,
                   "ar": 0, "lp": 0, "rdper": 20e-9}
         values |= dict(zip(("tb0", "tb1", "tb2", "tb3"), trim_bits(self.code)))
         return values | params
@@ -138,16 +147,23 @@ class Bench:
         FLAG is low. A code above a flagging one flags too (fewer legs, the same reference), so
         the codes are bisected instead of walked from 0 as the test control does."""
         def flags_both(code):
-            self.code = code
-            time, wave = self.run(240e-9, ip=1, trst2=120e-9, rdper=1.0, **{"in": 1})
-            flag = wave["v(flag)"]
-            quiet = max(window_max(time, flag, 20e-9, 29e-9), window_max(time, flag, 128e-9, 139e-9)) < self.vdd / 2
-            flagged_p = window_max(time, flag, 30e-9, 120e-9) > self.vdd / 2
-            flagged_n = window_max(time, flag, 140e-9, 240e-9) > self.vdd / 2
+            flagged_p, flagged_n, quiet = self.search_step(code)
             print(f"search code {code}: pwell {int(flagged_p)} nwell {int(flagged_n)} quiet {int(quiet)}", flush=True)
             return quiet and flagged_p and flagged_n
 
         return least_code(flags_both)
+
+    def search_step(self, code):
+        """One code of the test control's search: (p-pulse flagged, n-pulse flagged, FLAG low before
+        each pulse), with the control's reset between the two pulses."""
+        self.code = code
+        time, wave = self.run(SEARCH_N_SAMPLE + 10e-9, ip=1, trst2=SEARCH_P_SAMPLE, tn=SEARCH_N_START, rdper=1.0, **{"in": 1})
+        flag = wave["v(flag)"]
+        quiet = max(window_max(time, flag, 20e-9, HIT_START - 1e-9),
+                    window_max(time, flag, SEARCH_P_SAMPLE + 8e-9, SEARCH_N_START - 1e-9)) < self.vdd / 2
+        flagged_p = window_max(time, flag, HIT_START, SEARCH_P_SAMPLE) > self.vdd / 2
+        flagged_n = window_max(time, flag, SEARCH_N_START, SEARCH_N_SAMPLE) > self.vdd / 2
+        return flagged_p, flagged_n, quiet
 
     def threshold(self, well, kind, low, high, read=False, steps=None, guess=None):
         """Least amplitude that flags (kind "flag") or upsets the cell, by bisection in [low, high],
