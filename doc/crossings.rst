@@ -53,8 +53,115 @@ ss_cold is the locked corner, run again so that the crossings compare with it at
 commit. The kit sets resistors and capacitors together, so a crossing with low resistors has low
 capacitors too.
 
-Hit bench
----------
+Hit bench after the p-well redesign
+-----------------------------------
+
+The figures are from ``make crossings CROSSING_JOBS=4`` on the sources of commit 59563f0 (the p-well at 85 C:
+MN2 at 32 um, the trim window re-centred; design notes, "The p-well at 85 C"), one run a
+crossing, four at once beside four other benches on the 8 cores, 20 minutes of wall time. The
+four sensor blocks are extracted from their drawing and the array from its schematic.
+
+.. list-table:: hit bench at the crossings after the p-well redesign, extracted sensor blocks
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_cold
+     - ff_hot_low_supply
+     - ss_cold_low_passives
+     - sf_cold_low_passives
+     - fs_hot_low_passives
+     - ff_hot_high_passives
+   * - held code
+     -
+     - 12
+     - 7
+     - 8
+     - 10
+     - 5
+     - 10
+   * - p-well ratio
+     - at most 0.5
+     - 0.285
+     - 0.197
+     - 0.310
+     - 0.339
+     - 0.324
+     - 0.098
+   * - p-well flag delay (ns)
+     - at most 20
+     - 18.95
+     - 12.44
+     - 19.03
+     - 19.61
+     - 18.05
+     - 8.98
+   * - p-well tap share
+     -
+     - 0.63
+     - 0.61
+     - 0.69
+     - 0.79
+     - 0.38
+     - 0.55
+   * - slice trip margin (mV)
+     -
+     - 105.2
+     - 138.8
+     - 108.7
+     - 104.9
+     - 153.4
+     - 134.2
+   * - p-well read upset (uA)
+     -
+     - 16.9
+     - 32.4
+     - 16.9
+     - 12.3
+     - 34.1
+     - 59.7
+   * - p-well reference over upset
+     - at most 1
+     - 0.345
+     - 0.239
+     - 0.423
+     - 0.585
+     - 0.226
+     - 0.133
+   * - n-well ratio
+     - at most 0.5
+     - 0.173
+     - 0.193
+     - 0.220
+     - 0.159
+     - 0.220
+     - 0.201
+   * - n-well flag delay (ns)
+     - at most 20
+     - 8.59
+     - 4.79
+     - 8.02
+     - 8.09
+     - 5.46
+     - 5.55
+   * - n-well reference over upset
+     - at most 1
+     - 0.178
+     - 0.251
+     - 0.226
+     - 0.179
+     - 0.295
+     - 0.194
+
+Every row holds at every crossing. The p-well flag delay at fs_hot_low_passives is 18.05 ns
+(24.0 ns before the redesign), and the p-well ratio there is 0.324 at code 5 (0.469 before, the
+case of finding C5). The longest p-well flag delay is 19.61 ns at sf_cold_low_passives, where the
+read upset threshold is the lowest (12.3 uA), so the crossings keep no quarter of margin under
+20 ns at the cold corners either. The held codes run from 5 (fs_hot_low_passives) to 12
+(ss_cold), two or more codes inside either end of the trim range.
+
+Hit bench before the p-well redesign
+------------------------------------
 
 The figures are from ``make crossings`` at commit 84002a6 (the netlists of 819306c), one run a
 crossing, six at once beside other jobs on the 8 cores, 20.6 minutes of wall time for the
