@@ -4,7 +4,7 @@ CI cost
 CI has a hard limit of 120 minutes, and a later machine may have only two cores, so the
 core-minutes of every bench run of ``.ci/run``, summed, must stay at or under 200 (100 minutes
 on two cores). Every ngspice run uses one thread, so a run's core-minutes are its wall time.
-The tables of the last CI run below are written by ``python3 tools/ci_cost.py
+The tables of the CI runs below are written by ``python3 tools/ci_cost.py
 build/signoff/grey-well build/signoff/sensor --title TITLE --detail pattern,pattern_inverse``
 from that run's output folders (each run's time from the creation of its log to its last
 change, and its peak memory from the run's own rusage or the command's printed peak).
@@ -495,6 +495,266 @@ A maximum step of 1 ns in place of 0.5 ns was also tried there: it gave the same
 
 Last CI run
 -----------
+
+The clean-clone run of ``.ci/run`` on 2026-12-24 at commit b9973b2 (empty HOME, ``CI=true``, 8
+cores, ``-j 7`` from ``tools/jobs.py``, nothing else running) took 61 minutes of wall time (06:05
+to 07:06 by the clock; 2906 s for the spec runs of the main configuration and 604 s for its three
+faults) and ended with exit 0: SIGNOFF PASS for both configurations, 41 of 41 rows of the main
+configuration met and every planted fault caught. Its runs (extracted sensor blocks, the rest
+from the schematics), from ``python3 tools/ci_cost.py build/signoff/grey-well
+build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pattern_inverse``:
+
+.. list-table:: clean-clone CI run at b9973b2
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - sum
+     - peak MB
+   * - access
+     - 5
+     - 1.5
+     - 1.9
+     - 1.6
+     - 1.8
+     - 1.4
+     - 8.2
+     - 2188
+   * - dip
+     - 5
+     - 0.3
+     - 0.6
+     - 0.3
+     - 0.4
+     - 0.4
+     - 2.0
+     - 148
+   * - flow
+     - 1
+     - 2.5
+     - 
+     - 
+     - 
+     - 
+     - 2.5
+     - 582
+   * - hit
+     - 5
+     - 7.8
+     - 9.3
+     - 8.1
+     - 9.0
+     - 8.3
+     - 42.6
+     - 862
+   * - logic
+     - 1
+     - 0.0
+     - 
+     - 
+     - 
+     - 
+     - 0.0
+     - 14
+   * - logic, fault flag_sampled_before_synchroniser
+     - 1
+     - 0.0
+     - 
+     - 
+     - 
+     - 
+     - 0.0
+     - 14
+   * - model
+     - 5
+     - 3.1
+     - 3.2
+     - 3.1
+     - 3.1
+     - 3.4
+     - 15.9
+     - 939
+   * - model, fault replica_drawn_long
+     - 5
+     - 2.7
+     - 2.9
+     - 3.9
+     - 3.0
+     - 4.1
+     - 16.6
+     - 939
+   * - pattern
+     - 5
+     - 15.7
+     - 16.9
+     - 14.6
+     - 17.1
+     - 14.0
+     - 78.2
+     - 2198
+   * - pattern (temp 105)
+     - 1
+     - 
+     - 
+     - 14.9
+     - 
+     - 
+     - 14.9
+     - 2197
+   * - pattern_inverse
+     - 5
+     - 15.9
+     - 17.6
+     - 14.9
+     - 17.5
+     - 14.4
+     - 80.3
+     - 2198
+   * - powerup
+     - 5
+     - 0.2
+     - 0.2
+     - 0.3
+     - 0.2
+     - 0.2
+     - 1.0
+     - 148
+   * - powerup (samples)
+     - 150
+     - 6.0
+     - 5.8
+     - 6.6
+     - 5.6
+     - 6.3
+     - 30.3
+     - 148
+   * - powerup, fault trigger_on_wrong_tap
+     - 5
+     - 0.1
+     - 0.1
+     - 0.2
+     - 0.1
+     - 0.1
+     - 0.8
+     - 148
+   * - sensor (samples)
+     - 300
+     - 5.8
+     - 5.7
+     - 5.1
+     - 5.5
+     - 5.7
+     - 27.7
+     - 149
+   * - snm (samples)
+     - 150
+     - 4.4
+     - 4.3
+     - 4.6
+     - 4.0
+     - 3.5
+     - 20.7
+     - 143
+   * - trim
+     - 1
+     - 7.6
+     - 
+     - 
+     - 
+     - 
+     - 7.6
+     - 966
+   * - all
+     - 650
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 349.3
+     - 2198
+
+.. list-table:: clean-clone CI run at b9973b2, pattern, pattern_inverse
+   :header-rows: 1
+
+   * - run
+     - minutes
+     - time points
+     - rejected
+     - iterations a point
+   * - pattern ff hot
+     - 14.6
+     - 16990
+     - 21 %
+     - 4.71
+   * - pattern ff hot temp 105
+     - 14.9
+     - 16681
+     - 20 %
+     - 4.74
+   * - pattern fs hot
+     - 14.0
+     - 16411
+     - 20 %
+     - 4.61
+   * - pattern sf cold
+     - 17.1
+     - 18165
+     - 21 %
+     - 5.46
+   * - pattern ss cold
+     - 16.9
+     - 18867
+     - 23 %
+     - 5.22
+   * - pattern tt
+     - 15.7
+     - 17440
+     - 20 %
+     - 4.84
+   * - pattern_inverse ff hot
+     - 14.9
+     - 17003
+     - 21 %
+     - 4.72
+   * - pattern_inverse fs hot
+     - 14.4
+     - 16415
+     - 20 %
+     - 4.61
+   * - pattern_inverse sf cold
+     - 17.5
+     - 18218
+     - 22 %
+     - 5.46
+   * - pattern_inverse ss cold
+     - 17.6
+     - 18877
+     - 23 %
+     - 5.24
+   * - pattern_inverse tt
+     - 15.9
+     - 17362
+     - 20 %
+     - 4.85
+
+The sum is 349.3 core-minutes against the budget of 200, so CI would take about 175 minutes on
+two cores, over its limit of 120 (listed as ``ci/budget``). Against the run at b439841 below, the
+pattern runs took time points within 0.5 % of the same counts (16411 to 18877), the same
+rejected shares and the same iterations a point to two figures, yet 10 to 20 % more minutes, and the sample benches whose decks did not change
+(snm, powerup) took about twice as long, so this run's machine was slower; those figures are
+taken as measured and not corrected. The changes of this commit add to the hit bench, whose search
+steps now run 640 ns at the test control's counts (240 ns before), and to the sample benches,
+whose extracted gw_bbics holds 96 MNR and eight MN2 fingers (25 and four before). No run was
+made on two cores.
+
+Run at b439841
+--------------
 
 The clean-clone run of ``.ci/run`` on 2026-12-24 at commit b439841 (empty HOME, ``CI=true``, 8
 cores, ``-j 7`` from ``tools/jobs.py``) took 47 minutes of wall time (02:21 to 03:08 by the

@@ -184,10 +184,13 @@ against the transistor sensor and slice through ngspice's ``d_cosim``. The hit b
 search bisects the codes instead of walking them, since a code above a flagging one flags too,
 and reaches the same first code where flagging is monotonic in the code, as it is by
 construction. Where the two held codes differ, the datasheet's held code is the one of the trim
-search, because that is the procedure the tester runs. In the clean-clone CI run at b439841 both
-held code 13 at tt (extracted sensor blocks), as they did in the ``make`` run on a fresh clone at
-2678d1b. The first cut of the trim bench held 14 against the hit bench's 13; that run's output is
-not kept, so the cause of the difference was not traced.
+search, because that is the procedure the tester runs. In the clean-clone CI run at b9973b2 both
+held code 9 at tt (extracted sensor blocks); the trim search took 9.46 us. The hit bench's search
+steps follow the control's counts (four cycles after a pulse before the sample, four of reset and
+eight of settling). Over the five corners the hit bench held codes 7 (ff_hot, fs_hot) to 12
+(ss_cold), and at the six crossings of the crossings chapter 5 to 12, so the search stays two or
+more codes inside either end of the range. The first cut of the trim bench held 14 against the
+hit bench's 13; that run's output is not kept, so the cause of the difference was not traced.
 
 Layout
 ------

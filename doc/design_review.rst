@@ -232,7 +232,8 @@ a pattern run.
      - ``make crossings`` runs the hit bench at six crossings from ``tools/crossings.toml``,
        outside CI, and the crossings chapter records every figure, misses too.
      - ``make crossings`` at 84002a6: ratio_pwell 0.469 and a p-well flag delay of 23.97 ns at fs
-       with low passives (the delay is listed with the fs_hot miss).
+       with low passives; after the p-well redesign (sources of 59563f0) 0.324 and 18.05 ns, and
+       every row met at the six crossings. The crossings are not CI rows (``rows/ratio_low_resistors``).
    * - C6
      - The sensor bench took the p-side hold as nine times MPR's current and the n-side hold as a
        sum of mirror inputs, figures not taken from the simulation.

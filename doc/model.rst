@@ -155,13 +155,67 @@ Printed figures
 Results
 -------
 
+In the clean-clone CI run at b9973b2 (the p-well redesign: MN2 at 32 um, MNR at 96 units on
+2 I_R, the re-cut legs and the search at the test control's counts; extracted sensor blocks) the
+model bench gave:
+
+.. list-table:: model bench, one run a corner, extracted sensor blocks, CI run at b9973b2
+   :header-rows: 1
+
+   * - corner
+     - code
+     - model (uA)
+     - transistors (uA)
+     - error (%)
+     - no-code share
+     - time (s)
+   * - tt
+     - 9
+     - 4.88
+     - 5.17
+     - 5.5
+     - 1e-152
+     - 183
+   * - ss_cold
+     - 12
+     - 4.28
+     - 4.79
+     - 10.7
+     - 4e-36
+     - 193
+   * - ff_hot
+     - 7
+     - 6.18
+     - 6.35
+     - 2.8
+     - 1e-243
+     - 184
+   * - sf_cold
+     - 11
+     - 3.19
+     - 3.78
+     - 15.6
+     - 1e-180
+     - 186
+   * - fs_hot
+     - 7
+     - 10.32
+     - 10.03
+     - 2.9
+     - 3e-48
+     - 201
+
+The planted fault (MNR drawn 4 um long) read 61.9 % at fs_hot and 48.7 % at ff_hot in the same
+run, so the row caught it. The no-code share covers the p-well reference alone; the held code is
+set by the n-well, which is not modelled.
+
 The ramp deck first loaded the wells with the zero-perimeter lumps that the sensor bench had
 before finding C11, and the clean-clone CI run at b439841 ran it so. With gw_array_load, as the
 sensor bench now has, ``signoff sim signoff/grey-well.toml dip model --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot -j 8`` (extracted sensor blocks) gave threshold errors of 5.5 %
 at tt (8.1 % in that CI run), 13.2 % at ss_cold and sf_cold, 5.8 % at ff_hot (0 %) and 8.9 % at
 fs_hot, and the circuit fault (MNR drawn 4 um long) still read 57.4 % at fs_hot on a patched copy.
-The tables below are from the earlier runs named under them.
+The tables below are from the earlier runs named under them, before the redesign.
 
 .. list-table:: model bench, one run a corner, extracted sensor blocks
    :header-rows: 1

@@ -25,9 +25,13 @@ Ports
      - inout
      - array n-well and p-well taps
    * - gw_bbics
-     - PWREF, HOLDP, HOLDN, HOLDR
+     - PWREF
+     - inout
+     - p-well reference: MNR's gate and drain, fed with 2 I_R by MPQ in gw_wellbias
+   * - gw_bbics
+     - HOLDP, HOLDN, HOLDR
      - in
-     - p-well reference and the gate voltages of the three hold mirrors, from gw_wellbias
+     - the gate voltages of the three hold mirrors, from gw_wellbias
    * - gw_bbics
      - TRIM0 to TRIM3
      - in
@@ -77,7 +81,9 @@ The architecture lists gw_wellbias with a POR input and gw_porhold with no bias 
 design inverts this: the hold time of gw_porhold is charged from an I_R mirror, so the hold runs
 only while I_R flows, and it is long enough for PWREF to settle at every corner. gw_wellbias
 needs no start-up aid and has no POR input. HOLDR is a third hold gate that the architecture did
-not list (see the n-well trigger below).
+not list (see the n-well trigger below). The architecture also puts MNR, the replica of MN2, in
+gw_wellbias; it sits in gw_bbics, so that MN2 and MNR are drawn common centroid in one row of one
+leaf, and gw_wellbias feeds it through PWREF.
 
 Bias
 ----
@@ -196,7 +202,7 @@ The hold pmos MPH is one 4.4 um finger, as simulated in the schematic. Two narro
 extract as two narrow devices that hold more current (at 3.8 um: a trip margin of 156.0 mV
 against 149.8 mV at fs_hot without mismatch).
 
-.. list-table:: drawn blocks (``signoff run signoff/sensor.toml``)
+.. list-table:: drawn blocks (the sensor configuration in the clean-clone CI run at b9973b2)
    :header-rows: 1
 
    * - block
@@ -204,21 +210,21 @@ against 149.8 mV at fs_hot without mismatch).
      - area (um2)
      - wiring (fF)
    * - gw_injector
-     - 33.05 x 49.55
-     - 1637.5
-     - 71.4
+     - 47.05 x 49.55
+     - 2331.1
+     - 90.8
    * - gw_porhold
      - 81.03 x 60.23
      - 4880.1
      - 182.6
    * - gw_wellbias
-     - 121.44 x 87.73
-     - 10653
-     - 414.6
+     - 85.60 x 87.73
+     - 7510.1
+     - 325.8
    * - gw_bbics
-     - 175.72 x 28.64
-     - 5033.6
-     - 406.9
+     - 316.05 x 30.14
+     - 9527.2
+     - 636.8
 
 ``signoff/sensor.toml`` checks DRC (the kit's KLayout deck and Magic's full rules) and LVS of
 the four blocks, and holds the p-well trip margin of the extracted sensor (90 to 160 mV, 30
@@ -230,11 +236,12 @@ sample 9) as those of the separate p-well deck it replaced in the clean-clone CI
 
 The trip margin is read on a ramp, so it includes the latch delay, and wiring on OUTA and OUTB
 adds to it. About 20 fF on each raises the margin by about 6 mV at ss_cold, so each is held
-under 25 fF. The extracted gw_bbics carries 17.5 fF of wiring on OUTA and 14.0 fF on OUTB, 4.2 fF
-of it between the two. Magic extracts the poly resistors as the fixed-width models
+under 25 fF. The extracted gw_bbics carried 17.5 fF of wiring on OUTA and 14.0 fF on OUTB, 4.2 fF
+of it between the two, before the redesign, and carries 15.0 and 23.9 fF, 2.1 fF between them,
+after it (above). Magic extracts the poly resistors as the fixed-width models
 res_high_po_0p35 and res_high_po_0p69, which leave the trip margin unchanged.
 
-.. list-table:: p-well trip margin (mV), 30 samples a corner, extracted layout against schematic
+.. list-table:: p-well trip margin (mV), 30 samples a corner, extracted layout against schematic, before the redesign
    :header-rows: 1
 
    * - corner
@@ -649,12 +656,149 @@ above), against 118.9 to 129.8 and 160.8 to 172.1 mV for the sensor bench on gw_
 fs_hot the slice's gw_cell_load draws a third more junction current, which lowers the rest level
 further. The ramp takes about 11 s of the run.
 
-Figures
--------
+The p-well at 85 C
+------------------
 
-The hit bench's figures of the later clean-clone run at b439841 (2026-12-24), with the array's
-junctions on the sensor bench and the hit trials started without a reset, are in the
-datasheet's tables. The figures below are from the clean-clone run of ``.ci/run`` at commit
+In the clean-clone CI run at b439841 the p-well flag took 24.17 ns at fs_hot and the slow-ramp
+trip margin reached 172.1 mV there (finding C4). The design notes ("The p-well at 85 C") give
+the waveforms of that case and every change tried. What was kept: MN2 at 32 um with MNR at 96
+units on 2 I_R, the two in one row of gw_bbics, common centroid, with the devices on OUTA between
+MN2's halves; the hold pmos at 4.4 um; the flag inverter's pmos at 3 um and its nfet 0.5 um long;
+the n-well injector leg at 4/3 of a unit and the p-well legs re-cut (21 units and 4, 2, 1, 0.5), so
+that the held codes run from 7 to 12; and the hit bench's search at the test control's counts.
+
+The figures below are from the clean-clone run of ``.ci/run`` at commit b9973b2 (2026-12-24),
+with the four sensor blocks extracted from their drawing and the array and periphery from their
+schematics; the hit bench one run a corner, the sensor bench 30 samples a corner.
+
+.. list-table:: hit bench, one run a corner, extracted sensor blocks
+   :header-rows: 1
+
+   * - corner
+     - held code
+     - C_pw code 15 (pF)
+     - R_leg, Z_ref (kohm)
+     - slice trip margin (mV)
+     - p-well read upset (uA)
+     - p-well ratio
+     - p-well flag delay (ns)
+     - p-well tap share
+     - n-well ratio
+     - n-well flag delay (ns)
+   * - tt
+     - 9
+     - 1.16
+     - 65.1, 8.4
+     - 120.7
+     - 35.1
+     - 0.145
+     - 10.72
+     - 0.68
+     - 0.206
+     - 5.97
+   * - ss_cold
+     - 12
+     - 1.32
+     - 75.4, 7.9
+     - 105.2
+     - 16.9
+     - 0.285
+     - 18.95
+     - 0.63
+     - 0.173
+     - 8.59
+   * - ff_hot
+     - 7
+     - 1.04
+     - 49.1, 9.0
+     - 137.6
+     - 59.7
+     - 0.110
+     - 7.91
+     - 0.58
+     - 0.250
+     - 4.81
+   * - sf_cold
+     - 11
+     - 0.99
+     - 66.8, 8.4
+     - 102.7
+     - 12.3
+     - 0.324
+     - 19.56
+     - 0.76
+     - 0.149
+     - 8.69
+   * - fs_hot
+     - 7
+     - 1.35
+     - 44.8, 8.5
+     - 151.9
+     - 33.9
+     - 0.304
+     - 18.47
+     - 0.37
+     - 0.197
+     - 5.54
+
+.. list-table:: sensor bench, 30 samples a corner, least to greatest, extracted sensor blocks
+   :header-rows: 1
+
+   * - corner
+     - p-well trip (mV)
+     - PWREF (mV)
+     - p-side hold over rest, 85 C
+     - p-side hold over rest, 105 C
+     - n-well drop at the trip (mV)
+   * - tt
+     - 117.0 to 125.7
+     - 256.7 to 267.7
+     - 26.9 to 33.0
+     - 31.1 to 38.4
+     - 365.8 to 386.3
+   * - ss_cold
+     - 101.5 to 111.3
+     - 353.1 to 364.3
+     - 32.3 to 40.1
+     - 40.5 to 50.4
+     - 608.1 to 626.4
+   * - ff_hot
+     - 130.1 to 140.9
+     - 173.9 to 185.0
+     - 20.6 to 26.0
+     - 20.4 to 26.7
+     - 333.1 to 359.3
+   * - sf_cold
+     - 99.5 to 109.6
+     - 304.5 to 315.5
+     - 26.1 to 32.4
+     - 28.7 to 35.2
+     - 672.2 to 688.4
+   * - fs_hot
+     - 144.6 to 153.5
+     - 201.1 to 213.3
+     - 30.1 to 37.3
+     - 36.4 to 46.1
+     - 232.7 to 261.2
+
+The sensor configuration's run of the same bench on the drawn sensor alone gave 99.5 to
+153.3 mV, and its DRC, LVS and extraction passed (gw_bbics 316.05 um x 30.14 um, 9527 um2,
+636.8 fF of wiring; gw_wellbias 7510 um2, 325.8 fF). The n-side hold over rest is at least 31.9
+at 85 C and 23.8 at 105 C (fs_hot sample 10). Every row is met, with little room in three: the
+p-well flag delay at sf_cold (19.56 ns against 20), the p-side hold over rest at ff_hot and 105 C
+(20.4 against 20) and the n-well drop at sf_cold (688.4 mV against 700). The error model's share
+of dies whose p-well reference finds no code is below 1e-35 at every corner (4.5e-36 at ss_cold,
+1.1e-180 at sf_cold; model bench of the same run), because the p-well flags many codes below the
+held one; the n-well, which sets the held code, is not modelled.
+
+Figures before the redesign
+---------------------------
+
+These figures describe the sensor before the redesign above (MN2 at 16 um, the first legs and
+injector). In the clean-clone run at b439841 (2026-12-24), with the array's junctions on the
+sensor bench and the hit trials started without a reset, the worst hit bench figures were a
+p-well flag delay of 24.17 ns and a p-well ratio of 0.430, both at fs_hot. The figures below are
+from the clean-clone run of ``.ci/run`` at commit
 760a431 on 2026-12-23,
 before the array's junctions and the measured holds came into the sensor bench (above), with
 the four sensor blocks extracted from their drawing and the array and periphery from their
@@ -844,15 +988,14 @@ large hit lasts at -40 C, but the latch is not set, so ALARM can pulse during th
 Open items
 ----------
 
-* On the extracted blocks the p-well flag delay at fs_hot is 24.17 ns against 20 ns, and at
-  ss_cold and sf_cold (18.03 and 18.91 ns) it no longer holds a quarter of margin, so the cell
-  hardening is needed after all (clean-clone CI run at b439841). The search holds code 15, the
-  last one, at ss_cold and sf_cold.
-* The read upset threshold of the p-well is 12.0 uA at sf_cold and 16.9 uA at ss_cold (same
-  run); the cell has not been hardened.
-* With the array's junctions on the wells the p-well trip margin at fs_hot is 160.8 to
-  172.1 mV against 160 mV (sensor bench) and 172.9 mV on the hit bench's slice.
+* The read upset threshold of the p-well is 12.3 uA at sf_cold and 16.9 uA at ss_cold (clean-clone
+  CI run at b9973b2) against the 18 uA of the cell hardening, which is not done; the p-well flag
+  delay there (19.56 and 18.95 ns) keeps no quarter of margin under 20 ns.
+* C_pw at code 15 at ss_cold is 1.32 pF against the 1.14 pF budget, with MN2's larger gate, and
+  the tap share at 85 C (0.37 at fs_hot, 0.58 at ff_hot) is below the 0.9 budget and the issue's
+  aim of 0.5.
+* MN2's rest current follows its drain voltage (VDD), so the p-side hold over rest is least at
+  ff_hot (1.98 V) and the trip margin greatest at fs_hot (1.62 V); both rows hold with little
+  room. A cascode that holds MN2's drain off VDD was tried and slowed the flag.
 * gw_cell_load, the slice's load cells, carries about a third more junction current than the
   transistor cells at 85 C, so the hit bench's hot corners see slightly too much bypass.
-* C_pw at the held code at ss_cold is 1.23 pF against the 1.14 pF budget, and the tap share at
-  85 C is below the 0.9 budget.

@@ -376,7 +376,9 @@ of wall time beside other simulations on the same machine.
      - 13.06
 
 In that run the p-well reference set FLAG at every code from 0 and the n-well reference only
-from code 13, so the n-well leg decided the code and left two codes of margin at typical.
+from code 13, so the n-well leg decided the code and left two codes of margin at typical. After the
+n-well's injector leg was given 1.5 times the current (finding C10, sensor chapter), the same
+bench in the clean-clone CI run at b9973b2 ended with search_ok = 1 at code 9 after 9.46 us.
 
 Stock flow
 ----------

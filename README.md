@@ -37,46 +37,51 @@ fuses, or at 8 when it has none.
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
 ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each row, in the signoff run
-of `.ci/run` on a clean clone on 2026-12-24 at commit b439841. The four sensor blocks
+of `.ci/run` on a clean clone on 2026-12-24 at commit b9973b2. The four sensor blocks
 (gw_wellbias, gw_bbics, gw_porhold, gw_injector) are drawn, and every bench simulates their
 Magic extraction; the array and the periphery are simulated from their schematics. Both
-configurations ended in SIGNOFF OPEN with every planted fault caught, so the macro is not signed
-off: every miss stands in `signoff/pending`. The datasheet (doc/datasheet.rst) gives every row
-and the thresholds of both wells at every corner, from the same run.
+configurations ended in SIGNOFF PASS (41 of 41 rows of the main configuration met, every planted
+fault caught). The project's own list, `signoff/pending`, still holds parts of the specification
+that are not built (the cell hardening, the low-resistor crossings as rows) and the CI budget, so
+the macro is not released. The datasheet (doc/datasheet.rst) gives every row and the thresholds
+of both wells at every corner, from the same run.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| detection over upset threshold, p-well | at most 0.5 | 0.430 (fs_hot); 0.145 at tt | met |
-| detection over upset threshold, n-well | at most 0.5 | 0.181 (ff_hot) | met |
-| flag delay, p-well | at most 20 ns | 24.17 ns (fs_hot); 10.65 ns at tt | missed, listed |
-| flag delay, n-well | at most 20 ns | 7.33 ns (ss_cold) | met |
-| reference over upset threshold, p-well | at most 1 | 0.524 (sf_cold) | met |
-| reference over upset threshold, n-well | at most 1 | 0.173 (fs_hot) | met |
+| detection over upset threshold, p-well | at most 0.5 | 0.324 (sf_cold); 0.145 at tt | met |
+| detection over upset threshold, n-well | at most 0.5 | 0.250 (ff_hot) | met |
+| flag delay, p-well | at most 20 ns | 19.56 ns (sf_cold); 18.47 ns at fs_hot, 10.72 ns at tt | met |
+| flag delay, n-well | at most 20 ns | 8.69 ns (sf_cold) | met |
+| reference over upset threshold, p-well | at most 1 | 0.522 (sf_cold) | met |
+| reference over upset threshold, n-well | at most 1 | 0.256 (fs_hot) | met |
 | bits read wrong, both halves, every corner | 0 | 0 | met |
-| false flags, both halves, and at 105 C (stretch) | 0 | 0 | met |
-| p-well bounce, any well node, both halves | at most 100 mV | 61.4 mV (ff_hot, inverse half) | met |
-| n-well bounce, any well node, both halves | at most 100 mV | 18.3 mV (tt, inverse half) | met |
-| supply current at tt | at most 300 uA | 103.3 uA (104.2 uA inverse half) | met |
-| read SNM, 30 samples a corner | at least 120 mV | 256.3 mV (sf_cold sample 29) | met |
+| false flags, both halves, and at 105 C | 0 | 0 | met |
+| p-well bounce, any well node, both halves | at most 100 mV | 60.1 mV (ff_hot, inverse half) | met |
+| n-well bounce, any well node, both halves | at most 100 mV | 17.4 mV (tt, inverse half) | met |
+| supply current at tt | at most 300 uA | 103.3 uA (104.3 uA inverse half) | met |
+| read SNM, 30 samples a corner | at least 120 mV | 258.3 mV (sf_cold sample 29) | met |
 | read access | at most 5 ns | 3.01 ns (ss_cold) | met |
 | alarm after power-up, 30 samples a corner | 0 | 0 | met |
 | alarm after reset | 0 | 0 | met |
-| trim search at tt | 1 | 1 (code 13) | met |
-| model agreement | at most 20 % | 13.2 % (ss_cold) | met |
+| trim search at tt | 1 | 1 (code 9) | met |
+| model agreement | at most 20 % | 15.6 % (sf_cold) | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | met |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0; 11.61 ns; 0.103 ns | met |
 | supply dip: latch set before, hit flagged after (project rows) | 1 | 1 at every corner | met |
-| p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 100.1 to 172.1 mV (fs_hot sample 9, all 30 fs_hot samples over) | missed, listed |
-| other sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | n-well drop 386.5 mV (450) and 683.7 mV cold (700); PWREF 196.6 to 381.8 mV; hold over rest at least 22.2 | met |
-| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 100.1 to 172.5 mV (fs_hot sample 9) | missed, listed |
-| stretch: detection over upset threshold, p-well | at most 0.3 | 0.430 (fs_hot) | printed, not binding |
+| p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 99.5 to 153.5 mV (fs_hot sample 22) | met |
+| other sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | n-well drop 386.3 mV (450) and 688.4 mV cold (700); PWREF 173.9 to 364.3 mV; p-side hold over rest at least 20.4, n-side 23.8 | met |
+| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 99.5 to 153.3 mV | met |
+| stretch: detection over upset threshold, p-well | at most 0.3 | 0.324 (sf_cold) | printed, not binding |
 
-The p-well trip margin now misses at fs_hot because the benches load the wells with the array's
-junctions (finding C11), which draw half of I_R out of PWREF at 85 C; with the flag delay at
-fs_hot it waits on the redesign of the p-well at 85 C. The sensor's figures for every corner are
-in `doc/sensor.rst`, the error model's in `doc/model.rst`, the test control's logic bench and
-flow in `doc/trimctl.rst`, and the CI cost of the run in `doc/ci_cost.rst` (261.3 core-minutes
-against a budget of 200, 47 minutes of wall time on 8 cores, listed).
+The p-well rows at 85 C were met by a redesign of the trigger (MN2 twice as wide with its
+replica in the same leaf, drawn common centroid), a shorter OUTA, and a re-centred trim window
+(held codes 7 to 12); the design notes ("The p-well at 85 C") give the waveforms and every
+attempt. The p-well flag delay keeps no quarter of margin under 20 ns at the cold corners, where
+the read upset threshold is 12.3 and 16.9 uA against the 18 uA of the cell hardening, which is
+not done. The sensor's figures for every corner are in `doc/sensor.rst`, the crossings in
+`doc/crossings.rst`, the error model's in `doc/model.rst`, the test control's logic bench and
+flow in `doc/trimctl.rst`, and the CI cost of the run in `doc/ci_cost.rst` (349.3 core-minutes
+against a budget of 200, 61 minutes of wall time on 8 cores, listed).
 
 ## Setting up and running
 
