@@ -107,9 +107,10 @@ make datasheet   # the datasheet's tables and plots from the signoff run in buil
 four drawn sensor blocks), runs every bench of `signoff/grey-well.toml` once at tt without
 mismatch samples (the checkerboard half also at 105 C, for a stretch row), and prints its table
 whether or not every row is met. It fails when the run wrote no table or left a row not
-measured, and names those rows. On a fresh clone at commit 2678d1b it printed every figure of
-the tt table and ended with exit 0 after 33 minutes, with `JOBS=3` on 8 cores beside other jobs;
-its longest runs are the two pattern halves.
+measured, and names those rows. On a fresh clone at commit b9973b2 (empty HOME) it printed the
+tt table with every row met and ended with exit 0 after 16 minutes, with `JOBS=7` from
+`tools/jobs.py` on 8 cores and nothing else running; its longest runs are the two pattern
+halves.
 
 `JOBS`, the number of simulations that signoff runs at once, is by default the smaller of the
 cores and the number of whole-macro runs (about 2.2 GB each, 3 GB allowed) that the free memory
