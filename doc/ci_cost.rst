@@ -746,9 +746,10 @@ build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pa
 The sum is 349.3 core-minutes against the budget of 200, so CI would take about 175 minutes on
 two cores, over its limit of 120 (listed as ``ci/budget``). Against the run at b439841 below, the
 pattern runs took time points within 0.5 % of the same counts (16411 to 18877), the same
-rejected shares and the same iterations a point to two figures, yet 10 to 20 % more minutes, and the sample benches whose decks did not change
-(snm, powerup) took about twice as long, so this run's machine was slower; those figures are
-taken as measured and not corrected. The changes of this commit add to the hit bench, whose search
+rejected shares and the same iterations a point to two figures, yet 10 to 20 % more minutes,
+so this run's machine was slower. The sample benches snm and powerup, whose decks did not change
+but whose extracted gw_bbics is larger, took about twice as long; that was not traced further.
+The figures are taken as measured and not corrected. The changes of this commit add to the hit bench, whose search
 steps now run 640 ns at the test control's counts (240 ns before), and to the sample benches,
 whose extracted gw_bbics holds 96 MNR and eight MN2 fingers (25 and four before). No run was
 made on two cores.
