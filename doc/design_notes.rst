@@ -683,12 +683,23 @@ of I_R, because its drain sits at 1.98 V and MNR's at PWREF; at fs_hot (1.62 V) 
 about 1.4. A larger hold alone would move the fs_hot trip margin over 160 mV. MPQ now gives 2 I_R
 into 96 MNR units, so that the array's junction current is a smaller share of the replica's at
 fs_hot, and the hold pmos is 4.4 um wide: 99.5 to 153.5 mV, and 20.6 and 20.4 at ff_hot (sensor
-bench, 150 samples, extracted blocks, this design). A cascode that holds MN2's drain off VDD would
+bench, 150 samples, extracted blocks; the clean-clone CI run at b9973b2 gave the same figures). A cascode that holds MN2's drain off VDD would
 remove the cause, but it slowed the flag (above).
 
 With all of it the hit bench gave p-well flag delays of 18.47 ns at fs_hot, 19.56 ns at sf_cold,
-18.95 ns at ss_cold and 7.91 ns at ff_hot (extracted blocks, this design), and the tap share at
+18.95 ns at ss_cold and 7.91 ns at ff_hot (extracted blocks; the same in the clean-clone CI run at b9973b2), and the tap share at
 the detection threshold at fs_hot rose from 0.26 to 0.37; the aim of 0.5 is not reached. The
 quarter of margin under 20 ns at fs_hot, ss_cold and sf_cold is not reached either: the cold
 corners wait on the tap's rise under a 12.3 and 16.9 uA read upset threshold, which only the cell
 hardening would raise.
+
+
+The drawing refused the half-unit p-well leg
+--------------------------------------------
+
+What failed: ``tools/draw_sensor.py`` stopped on its own check that two risers closer than
+0.42 um belong to one net, when leg 0 was first drawn as two one-unit chains from PL0 to PWREF.
+Cause: a one-unit chain puts its start and end pins at the two heads of the same bar, so PL0 and
+PWREF rose at the same x. Fix: ``resistors()`` takes a parallel group, bars side by side joined at
+both heads, with the first net at the first bar's foot and the second at the last bar's head.
+LVS of gw_bbics then matched (sensor configuration, clean-clone CI run at b9973b2).

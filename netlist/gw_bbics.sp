@@ -8,10 +8,10 @@ XIT3 TRIM3 VSS VSS VDD VDD TRIMB3 sky130_fd_sc_hd__inv_1
 
 * p-well legs to pwref: a series chain of 2.5k poly units, the base of 21 units, then legs 3 to 1
 * of 4, 2 and 1 units and leg 0 of two units in parallel, each leg shorted by its mn1 switch; half-unit
-* steps (about 2%) from 21 to 28.5 units, because the n-well sets the held code (7 to 11 over the
-* corners) and the p-well needs 23 to 27 units there, while code 15 must stay near the first 27 units:
-* at 32 units the well had not decayed below the trip 40 ns after the search's p-pulse at ff and the
-* latch set again after the reset
+* steps (about 2%) from 21 to 28.5 units, because the n-well sets the held code (7 to 12 over the
+* corners) and the p-well needs 23 to 27 units there, while code 15, which the pattern runs use, stays
+* near the first 27 units (at 32 units, under the hit bench's first, shorter search timing, the well had
+* not decayed below the trip 40 ns after the p-pulse at ff and the latch set again after the reset)
 * poly keeps the gate area off the p-well and tracks the injector's poly over process
 XRB0 PWTAP PB1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6
 XRB1 PB1 PB2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.6

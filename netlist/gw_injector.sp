@@ -18,7 +18,7 @@ XRP12 P11 PWTAP VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 
 * n-leg, n-well tap to vss: three chains of four units in parallel, 4/3 of a unit for about 60 ua,
 * 1.5 times the first two-unit leg; with two units the search held code 15, the last code, at
-* ss_cold and sf_cold, and with 4/3 it holds 6 to 11 over the five corners (schematic probe),
+* ss_cold and sf_cold, and with 4/3 it holds 7 to 12 over the five corners (clean-clone CI run at b9973b2, extracted),
 * since the n-well, not the p-well, sets the held code
 XRN00 NWTAP NL01 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5
 XRN01 NL01 NL02 VSS sky130_fd_pr__res_high_po w=0.69 l=37.5

@@ -45,7 +45,7 @@ SIZES = {
     "bbics.mnr": dict(w=4, l=1),  # mnr, mn2's replica, in the same unit
     "bbics.mnr_units": 96,
     "bbics.mp2": dict(w=4, l=1),
-    "bbics.mph": dict(w=4.4, l=2),  # one finger, as simulated: two 1.9 um fingers hold more and trip 6 mV later
+    "bbics.mph": dict(w=4.4, l=2),  # one finger, as simulated: two narrow fingers hold more (at 3.8 um, two 1.9 um ones tripped 6 mV later)
     "bbics.mnh": dict(w=0.5, l=2),
     "bbics.mna": dict(w=0.42, l=0.5),
     "bbics.mpb": dict(w=2, l=0.5),
@@ -426,7 +426,7 @@ def bbics(block):
 
     # mn2 and its replica mnr in one row, common centroid: a dummy, half of mnr, half of mn2, the
     # devices on OUTA, the other half of mn2, the other half of mnr, a dummy. OUTA spans only its
-    # own devices and mn2 (47 um and 17.5 fF of wire when mn2 sat past the n-side holds)
+    # own devices and mn2: 15.0 fF of wire, against 17.5 fF on a 47 um track past the n-side holds before
     mn2, mnr = size["bbics.mn2"], size["bbics.mnr"]
     half_mnr = size["bbics.mnr_units"] // 2
     block.mos("n", mnr["w"], mnr["l"], ["VSS", "VSS"], "VSS", lvt=True)
