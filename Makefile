@@ -9,7 +9,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 # every bench of the main configuration, for the typical run
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/grey-well.toml", "rb"))["bench"]))')
 
-.PHONY: all tables rtl gds picture benches flow waves datasheet pytest jobs typical test crossings clean
+.PHONY: all tables rtl gds loads sweep picture benches flow waves datasheet pytest jobs typical test crossings clean
 
 all: typical
 
@@ -26,9 +26,19 @@ build/rtl/gw_trimctl.vvp: rtl/gw_trimctl.sv
 
 gds:
 	$(PYTHON) tools/draw_sensor.py --out build/gds
+	$(PYTHON) tools/draw_cell.py --out build/gds
+
+# the array's well loads from the drawn cell; the netlists are committed, and pytest checks them
+loads: gds
+	$(PYTHON) tools/well_loads.py --dims build/gds/gw_bitcell.dims.json --out netlist
+
+# the bitcell sizing sweep behind the hardened cell, outside CI (about 20 core-minutes)
+sweep:
+	$(PYTHON) tools/cell_sweep.py --out build/sweep --jobs $(JOBS)
 
 picture: gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds doc/sensor_layout.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds doc/cell_layout.png gw_bitcell gw_replica_cell --gap 1 --size 700x600 --hide 81/53 --hide 235/4
 
 benches:
 	$(PYTHON) tools/write_memory_benches.py half 0 > benches/pattern.sp

@@ -23,12 +23,8 @@ X1 nwtap pwtap t0 t1 t2 t3 rst injp injn ain flag alarm vdd vss gw_sensor
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
-* well loads: the array's junctions, the p-well to deep n-well and deep n-well to substrate junctions
-* as their capacitance at 1.8 V reverse bias, because the kit's pw2nd, pw2dn and ps2dn diodes stop
-* ngspice once a well moves
+* well loads: the array's junctions and its well junctions, from the drawn cell
 XARRAY vdd vss nwtap pwtap gw_array_load
-CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
-CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 
 * hit into the p-well, 50 ns, far above threshold, after the power-up hold (about 11 us at tt)
 * has let the latch go

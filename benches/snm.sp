@@ -24,12 +24,8 @@ XS nwtap pwtap pwref holdp holdn holdr t0 t1 t2 t3 rst por ain flag alarm vdd vs
 XLF flag vss vss vdd vdd flag_load sky130_fd_sc_hd__inv_1
 XLA alarm vss vss vdd vdd alarm_load sky130_fd_sc_hd__inv_1
 
-* well loads: the array's junctions less the cell above, the p-well to deep n-well and deep n-well to
-* substrate junctions as their capacitance at 1.8 V reverse bias, because the kit's pw2nd, pw2dn and
-* ps2dn diodes stop ngspice once a well moves
+* well loads: the array's junctions less the cell above and its well junctions, from the drawn cell
 XARRAY vdd vss nwtap pwtap gw_array_load bitcells=255
-CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}
-CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}
 
 * seevinck fixture: u is the rotated axis, each half-cell is forced in turn
 * through a resistor switched between 1 mohm and 1 tohm

@@ -68,6 +68,13 @@ Cra alarm_rx 0 5f
 Xsensor nwtap pwtap trim0 trim1 trim2 trim3 sensor_rst inj_p inj_n alarm_in flag alarm vdd 0
 + gw_sensor
 
+* the latch starts out of alarm, as the power-up bench leaves it: OUTB is held low through the
+* operating point and let go at 1 ns, because the operating point of the latch alone is metastable
+* (with the drawn cell's loads it settled in alarm, and the search stopped on a standing FLAG)
+Vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+.model preset_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
+Slatch xsensor.xbbics.outb 0 preset 0 preset_switch
+
 * slice idle: bit lines precharged, word lines off
 Xslice bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15

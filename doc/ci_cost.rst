@@ -493,6 +493,35 @@ from 35.13 to 34.00 uA (``signoff sim signoff/grey-well.toml hit --corner fs_hot
 A maximum step of 1 ns in place of 0.5 ns was also tried there: it gave the same figures within
 0.05 ns and took 398 s against 396 s in the last CI run, so the step stays.
 
+Revision C benches
+------------------
+
+Each bench that revision C adds has a ceiling, checked against the clean-clone run below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ceiling, core-minutes
+     - measured before the run
+   * - write trip (``signoff/bitcell.toml``), one DC sweep a side a sample, 150 samples
+     - 5
+     - 2.3 (five corners, two runs at once, ``signoff sim signoff/bitcell.toml write_trip``)
+   * - short hits (two bisections of the hit bench a corner, five corners)
+     - 5
+     - about 4.5 (four trials of about 6.8 s a well and corner, est. from the trials at sf_cold)
+   * - DRC, LVS and extraction of ``signoff/bitcell.toml``
+     - 2
+     - under 0.1 (5 s of checks, ``signoff run signoff/bitcell.toml``)
+
+The ten-cycle pattern deck (``python3 tools/write_memory_benches.py cost``) was timed at tt with
+the hardened cell from its schematic and from its extraction before the cells got their layout
+keys, each run with five hit-bench runs at once on the 8 cores: 96.0 s and 98.3 s. The
+extraction adds capacitors and no nodes, so the pattern runs' cost stays that of the circuit.
+The hit bench's trials took about 12 s each once the cells were drawn and hardened (about 8.7 s
+before), so the slice's load cells of a strap span were merged into one instance (6.8 s a trial
+at sf_cold, the figures unchanged within their resolution).
+
 Last CI run
 -----------
 
@@ -744,7 +773,7 @@ build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pa
      - 4.85
 
 The sum is 349.3 core-minutes against the budget of 200, so CI would take about 175 minutes on
-two cores, over its limit of 120 (listed as ``ci/budget``). Against the run at b439841 below, the
+two cores, over its limit of 120 (listed as ``ci/budget``). Against the run at b439841 (its table is in the history of this file), the
 pattern runs took time points within 0.5 % of the same counts (16411 to 18877), the same
 rejected shares and the same iterations a point to two figures, yet 10 to 20 % more minutes,
 so this run's machine was slower. The sample benches snm and powerup, whose decks did not change
@@ -753,389 +782,3 @@ The figures are taken as measured and not corrected. The changes of this commit 
 steps now run 640 ns at the test control's counts (240 ns before), and to the sample benches,
 whose extracted gw_bbics holds 96 MNR and eight MN2 fingers (25 and four before). No run was
 made on two cores.
-
-Run at b439841
---------------
-
-The clean-clone run of ``.ci/run`` on 2026-12-24 at commit b439841 (empty HOME, ``CI=true``, 8
-cores, ``-j 7`` from ``tools/jobs.py``) took 47 minutes of wall time (02:21 to 03:08 by the
-clock; 2237 s for the spec runs of the main configuration and 454 s for its three faults) and
-ended with exit 0: SIGNOFF OPEN for both configurations, every failure on the pending list, every
-planted fault caught. Its runs (extracted sensor blocks, the rest from the schematics), from
-``python3 tools/ci_cost.py build/signoff/grey-well build/signoff/sensor --title "clean-clone CI
-run at b439841" --detail pattern,pattern_inverse``; the sensor row holds the sensor bench of both
-configurations, and a fault's reruns have rows of their own:
-
-.. list-table:: clean-clone CI run at b439841
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-     - sum
-     - peak MB
-   * - access
-     - 5
-     - 1.3
-     - 1.6
-     - 1.2
-     - 1.5
-     - 1.2
-     - 6.9
-     - 2158
-   * - dip
-     - 5
-     - 0.2
-     - 0.3
-     - 0.2
-     - 0.2
-     - 0.2
-     - 1.0
-     - 115
-   * - flow
-     - 1
-     - 1.8
-     - 
-     - 
-     - 
-     - 
-     - 1.8
-     - 582
-   * - hit
-     - 5
-     - 5.7
-     - 6.8
-     - 6.0
-     - 6.4
-     - 6.3
-     - 31.2
-     - 833
-   * - logic
-     - 1
-     - 0.0
-     - 
-     - 
-     - 
-     - 
-     - 0.0
-     - 14
-   * - logic, fault flag_sampled_before_synchroniser
-     - 1
-     - 0.0
-     - 
-     - 
-     - 
-     - 
-     - 0.0
-     - 14
-   * - model
-     - 5
-     - 1.8
-     - 2.0
-     - 2.0
-     - 2.1
-     - 2.0
-     - 9.9
-     - 908
-   * - model, fault replica_drawn_long
-     - 5
-     - 2.2
-     - 2.5
-     - 2.8
-     - 2.3
-     - 2.7
-     - 12.6
-     - 909
-   * - pattern
-     - 5
-     - 13.5
-     - 14.9
-     - 12.7
-     - 14.4
-     - 12.0
-     - 67.5
-     - 2168
-   * - pattern (temp 105)
-     - 1
-     - 
-     - 
-     - 11.9
-     - 
-     - 
-     - 11.9
-     - 2167
-   * - pattern_inverse
-     - 5
-     - 12.8
-     - 13.9
-     - 12.3
-     - 14.8
-     - 11.7
-     - 65.6
-     - 2168
-   * - powerup
-     - 5
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.5
-     - 119
-   * - powerup (samples)
-     - 150
-     - 3.3
-     - 3.7
-     - 3.7
-     - 2.6
-     - 2.6
-     - 16.0
-     - 119
-   * - powerup, fault trigger_on_wrong_tap
-     - 5
-     - 0.1
-     - 0.1
-     - 0.2
-     - 0.1
-     - 0.1
-     - 0.7
-     - 119
-   * - sensor (samples)
-     - 300
-     - 4.1
-     - 3.4
-     - 3.5
-     - 3.7
-     - 3.8
-     - 18.5
-     - 119
-   * - snm (samples)
-     - 150
-     - 2.3
-     - 2.0
-     - 1.8
-     - 2.3
-     - 1.9
-     - 10.3
-     - 114
-   * - trim
-     - 1
-     - 7.0
-     - 
-     - 
-     - 
-     - 
-     - 7.0
-     - 937
-   * - all
-     - 650
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 261.3
-     - 2168
-
-.. list-table:: clean-clone CI run at b439841, pattern, pattern_inverse
-   :header-rows: 1
-
-   * - run
-     - minutes
-     - time points
-     - rejected
-     - iterations a point
-   * - pattern ff hot
-     - 12.7
-     - 16972
-     - 21 %
-     - 4.72
-   * - pattern ff hot temp 105
-     - 11.9
-     - 16668
-     - 20 %
-     - 4.74
-   * - pattern fs hot
-     - 12.0
-     - 16422
-     - 20 %
-     - 4.60
-   * - pattern sf cold
-     - 14.4
-     - 18163
-     - 21 %
-     - 5.45
-   * - pattern ss cold
-     - 14.9
-     - 18860
-     - 23 %
-     - 5.22
-   * - pattern tt
-     - 13.5
-     - 17425
-     - 20 %
-     - 4.86
-   * - pattern_inverse ff hot
-     - 12.3
-     - 16973
-     - 20 %
-     - 4.72
-   * - pattern_inverse fs hot
-     - 11.7
-     - 16422
-     - 20 %
-     - 4.61
-   * - pattern_inverse sf cold
-     - 14.8
-     - 18230
-     - 22 %
-     - 5.48
-   * - pattern_inverse ss cold
-     - 13.9
-     - 18897
-     - 23 %
-     - 5.24
-   * - pattern_inverse tt
-     - 12.8
-     - 17360
-     - 20 %
-     - 4.86
-
-
-The sum is 261.3 core-minutes against the budget of 200, so CI would take about 131 minutes on
-two cores, over its limit of 120 (listed as ``ci/budget``). The eleven pattern runs take 145 of
-it, 12 to 15 minutes each with seven runs at once, and no whole-macro run peaked above 2168 MB.
-The cost cuts made against it are recorded above and in the earlier runs below:
-
-#. the earlier round (KLU, switches in place of ``.ic``, the power-up steps, the read SNM at
-   5 mV): 513 core-minutes before it, 321.2 in the run at 760a431;
-#. the pattern's bypass and the hit bench's code bisection and brackets (this section's first
-   tables): the pattern runs from 205 to 145 core-minutes and the hit bench from 57 to 31, while
-   the model, its fault, the dip, the flow and the logic benches added 25.3;
-#. the solver options that did not help the pattern (the iteration limit, ``abstol``,
-   ``vntol``, ``chgtol``), the read SNM at 10 mV (19.0 to 10.3 core-minutes) and the hit bench's
-   idle trials without the word-line source's pulses.
-
-What is left is in the circuit rather than the benches: a pattern run spends about 112 accepted
-time points a cycle in the 2 ns after each clock edge at 4.6 to 5.5 Newton iterations a point,
-and 984 of the macro's 2960 transistors are the periphery's sky130_fd_sc_hd cells. The sample
-benches (snm, powerup, sensor) cost 2 to 8 s a sample, much of it ngspice loading the kit for
-each sample.
-
-Run at 760a431
---------------
-
-The clean-clone run of ``.ci/run`` on 2026-12-23 at commit 760a431 (empty HOME, 8 cores) took 49
-minutes of wall time (19:45 to 20:34 by the clock; 2678 s for the spec runs of the main
-configuration) and ended in SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the
-sensor configuration, whose DRC, LVS, extraction, 150 trip-margin samples and fault took about
-half a minute of wall time beside it. After that run the sensor configuration took the whole
-sensor bench in place of a copy of its p-well half; ``signoff run signoff/sensor.toml`` on 8
-cores then took 65 s of wall time and 7.5 minutes of processor time, which the table below does
-not hold. Its runs, from ``python3 tools/ci_cost.py
-build/signoff/grey-well TITLE`` on that run's folder (extracted sensor blocks, the rest from the
-schematics):
-
-.. list-table:: Last CI run
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-     - sum
-   * - access
-     - 5
-     - 1.4
-     - 1.8
-     - 1.4
-     - 1.7
-     - 1.3
-     - 7.7
-   * - hit
-     - 5
-     - 10.4
-     - 11.9
-     - 11.1
-     - 12.1
-     - 11.2
-     - 56.8
-   * - pattern
-     - 5
-     - 19.1
-     - 22.1
-     - 17.9
-     - 20.7
-     - 16.2
-     - 96.0
-   * - pattern (temp 105)
-     - 1
-     - 
-     - 
-     - 17.0
-     - 
-     - 
-     - 17.0
-   * - pattern_inverse
-     - 5
-     - 17.7
-     - 20.6
-     - 16.6
-     - 20.7
-     - 16.0
-     - 91.5
-   * - powerup
-     - 5
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.5
-   * - powerup (samples)
-     - 150
-     - 3.1
-     - 3.5
-     - 4.1
-     - 3.0
-     - 3.2
-     - 16.9
-   * - sensor (samples)
-     - 150
-     - 1.4
-     - 1.4
-     - 1.7
-     - 1.7
-     - 1.7
-     - 7.8
-   * - snm (samples)
-     - 150
-     - 4.6
-     - 3.4
-     - 3.2
-     - 4.0
-     - 3.9
-     - 19.0
-   * - trim
-     - 1
-     - 8.0
-     - 
-     - 
-     - 
-     - 
-     - 8.0
-   * - all
-     - 477
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 321.2

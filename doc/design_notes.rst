@@ -703,3 +703,129 @@ Cause: a one-unit chain puts its start and end pins at the two heads of the same
 PWREF rose at the same x. Fix: ``resistors()`` takes a parallel group, bars side by side joined at
 both heads, with the first net at the first bar's foot and the second at the last bar's head.
 LVS of gw_bbics then matched (sensor configuration, clean-clone CI run at b9973b2).
+
+
+Revision C: the slice's load, the drawn cell and the hardening
+--------------------------------------------------------------
+
+The slice's load. gw_cell_load carried the junctions of the 225 load cells on 0.42 um devices,
+while the kit's nfet_01v8 (permod 1) charges only the gate edge, w, at the large cjswgs and the
+rest of pd and ps at cjsws. With one device of the cell's own width for each junction (the
+landed tree otherwise, probe ``signoff sim signoff/grey-well.toml hit``, every corner, extracted
+sensor blocks, schematic cells), C_pw at code 15 rose from 1.16 to 1.51 pF at tt and from 0.99 to
+1.31 pF at sf_cold, and the p-well flag at the read upset threshold took 24.15 ns at sf_cold,
+23.70 ns at ss_cold and 20.12 ns at fs_hot against the locked 20 ns. The waveforms of the
+sf_cold case (12.3 uA, code 11, an idle hit as the row's) show PWTAP rising from its 0.311 V rest
+at 8.2 mV/ns, which is 10.7 uA over 1.31 pF, OUTA leaving VDD at about 40 ns with PWTAP 85 mV up,
+and FLAG at 54 ns. The well takes 13 ns to reach the trip and OUTA 11 ns to fall, and the hit
+cell's '1' node sits at 1.433 V all the while. The well's slew at the upset threshold,
+(I_up - I_det) / C_pw, was 5.8 uA/pF at sf_cold and 6.2 at ss_cold. The repair could not land
+alone, so it went in with the hardened cell below.
+
+The drawn cell. ``tools/draw_cell.py`` draws gw_bitcell and gw_replica_cell to the kit's
+standard rules with the NMOS body on the cell's own VPW (in-cell p-tap shared with the mirrored
+row, the 81/53 substrate-cut marker). Its first cut put the pull-down and the pass gate side by
+side, so the shared storage node was 0.56 um2 of n+ at the first sizes and 1.44 um2 at the
+hardened ones, and the cell was 2.83 x 5.64 um with 8.32 um2 of p-well. The hit bench on that
+drawing gave C_pw of 2.58 pF (sf_cold) to 3.60 pF (fs_hot), and the search found no code at any
+corner, because the injector's p-well pulse no longer set the latch at code 15. The cell is now
+drawn with the pass gate and pull-down in line on one n row: 2.33 x 4.505 um, 4.93 um2 of p-well,
+0.378 um2 of n+ on each storage node and 0.371 um2 of p+ (``make gds``, DRC clean in KLayout and
+Magic, LVS matched, signoff/bitcell.toml). ``tools/well_loads.py`` writes gw_cell_load,
+gw_array_load (with the array's p-well to deep n-well and deep n-well to substrate junctions,
+which the sensor, snm, power-up, dip and model benches carried as lumped numbers of 800 and 1800
+um2) and gw_well_strip from the drawing's dimensions. The estimated bit-line and word-line loads
+of gw_array went, because every bench now simulates the cells' extraction.
+
+The sizing. ``python3 tools/cell_sweep.py`` prints, for each sizing of a grid and at every
+corner, the static read and idle upset currents of both wells, the cell's share of C_pw (AC at
+VPW), the write trip and the read SNM, from DC sweeps of the schematic cell. It matched the hit
+bench's read upset threshold at the first sizes within 4 % (32.8 against 35.1 uA at tt, 11.8
+against 12.3 at sf_cold, 16.0 against 16.5 at ss_cold). The pull-up sets the upset current and
+sits in the n-well, so it adds nothing to C_pw; the pass gate must follow it for the write, and
+the pull-down for the read. Estimating C_pw as the landed slice's plus 256 times the cell's share
+and 0.15 pF more for the drawn p-well, the sizings with a nominal write trip of at least 0.33 V at
+fs_hot ranked (1.4, 0.84, 1.26) um for pull-up, pass gate and pull-down first with 16 uA/pF or
+more at the cold corners. The write trip of that cell, drawn and extracted, is 0.321 V at worst
+over 150 samples (fs_hot), and its read SNM 264.7 mV at worst over 30 samples at sf_cold.
+
+The injector. With the larger C_pw the well's time constant through the legs (about 140 ns)
+exceeds the 50 ns pulse, so the trim moves the detection threshold little and the reference must
+carry the charge C_pw V_trip itself. The p-well leg went from 12 units to 8 (about 9.3 uA at tt)
+and the n-well leg from 4/3 of a unit to one unit (about 80 uA), since the n-well's detection
+threshold at code 8 rose from 70 to 80 uA. With 10 units the search found no code at ss_cold.
+
+.. list-table:: hardening attempts, hit bench at every corner (extracted sensor blocks, and the drawn cells extracted from attempt 1)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - C_pw code 15, pF
+     - read upset, uA
+     - p-well flag, ns
+     - slew, uA/pF
+   * - 0
+     - repaired load, first cell
+     - 1.31 (sf_cold) to 1.72 (fs_hot)
+     - 12.3 (sf_cold)
+     - 24.15 (sf_cold), 23.70 (ss_cold), 20.12 (fs_hot)
+     - 5.8 (sf_cold)
+   * - 1
+     - hardened cell, first drawing, 12-unit reference
+     - 2.58 (sf_cold) to 3.60 (fs_hot)
+     - 42.5 (sf_cold)
+     - no code found
+     - not measured
+   * - 2
+     - shared taps (7.12 um2 of p-well), 8-unit reference
+     - not measured
+     - not measured
+     - no code at ss_cold and fs_hot; stopped for attempt 3
+     - not measured
+   * - 3
+     - storage nodes in line (4.93 um2), 10-unit reference
+     - 1.88 (sf_cold) to 2.47 (fs_hot)
+     - 43.2 (sf_cold)
+     - 11.78 (fs_hot), 11.26 (sf_cold); no code at ss_cold
+     - 19.7 (sf_cold)
+   * - 4
+     - 8-unit reference
+     - 1.88 (sf_cold) to 2.48 (ss_cold, fs_hot)
+     - 43.2 (sf_cold), 50.1 (ss_cold)
+     - 12.66 (ss_cold), 11.81 (fs_hot), 11.25 (sf_cold); held codes 3 to 10
+     - 17.1 (ss_cold)
+
+In attempt 4 at ss_cold (50.1 uA, code 10) PWTAP rises from 0.360 V at about 17 mV/ns, OUTA
+leaves VDD near 37 ns and FLAG follows at 42.7 ns, so the well and OUTA take about 6 ns each.
+
+The p-well bounce. With the hardened cell the inverse pattern run at ff_hot (``signoff sim
+signoff/grey-well.toml pattern_inverse --corner ff_hot``) read every bit right but gave a p-well
+bounce of 103.9 mV against 100 mV. The four span centres and the replica span of the strip under
+rows 0 and 1 fell by 103.9 mV at 61.3 ns, the tap by 40 mV, and the next strip by 95.4 mV at 221
+ns, each as its row was accessed. The ten-cycle deck at ff_hot with those nodes written out showed
+a spike of 29 to 36 mV up on the word line's rise and of 102 mV down on its fall, under a
+nanosecond wide, on top of a 30 mV fall of the whole well while the written bit line was low. The
+wider pass gates couple twice the first cell's gate charge into the p-well on each word-line edge.
+The word-line drivers were first made inv_2, which took the spike to 73 mV in the same deck,
+but then the read at ss_cold failed (access bench: 54 mV of bit-line swing, the outputs of the
+third cycle never settled), because the replica word line, still driven at full speed, closed
+the slower word lines before the cells had pulled their bit lines. The drivers now pull up as an
+inv_4 and down as an inv_2 (gw_wl_driver in gw_rowdec), since only the fall needs no speed: the
+spike went to 90 mV in the ten-cycle deck, and the read access at ss_cold stayed at 3.07 ns.
+The next lever is the drawing's word-line rail, which sits next to the VPW rail (0.51 fF a cell
+of the extraction, more charge than the pass gates' depletion capacitance below threshold).
+
+The trim bench. The trim search on the hardened cell stopped at once with a standing FLAG at
+entry (code 15, fail): the latch's operating point settled in alarm, which the power-up bench
+never leaves it in. The bench now holds OUTB low through the operating point, as the hit bench
+does, and the search holds code 6 at tt.
+
+The hit bench's cost. The trials took about 12 s each with 225 load cells of six devices, against
+about 8.7 s before the cells were drawn, and the short hits add two bisections. The load cells of
+each strap span are now one instance with nf the count (the span shares one well node and the
+bench holds every bit line at VDD). At sf_cold (one run) the trials took 6.8 s, C_pw moved from
+1.880 to 1.884 pF, the flag from 11.25 to 11.29 ns and every other figure by less than its
+resolution. The short hits then took twelve of those trials a corner, about 6.8 core-minutes over
+the five corners against their ceiling of 5, so they are resolved to 15 % between the 50 ns
+threshold, which a shorter pulse of the same current cannot reach and is not tried, and 2.5 times
+it: four trials a well.

@@ -297,3 +297,77 @@ a pattern run.
      - logic bench: TEST dropped in clear, in every cycle of settle, pulse and wait at code 1,
        in finish and in hold; a latch set before TEST and a FLAG stuck high at entry. The trim
        run on transistors at tt still holds its code (row ``trim_search``).
+
+Revision C
+----------
+
+Findings D1 to D8 come from a reading of the revision C plan against the clean-clone run at
+b2b9226 and from probe runs of the hit bench with only the pulse width changed. The figures in
+the test-or-run column come from probe runs of ``signoff sim signoff/grey-well.toml hit`` at every
+corner on the tree that closes the finding (extracted sensor blocks and drawn cells), until the
+clean-clone CI run restates them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - gw_well_strip took 2.6 um2 of p-well a cell and junctions without shared diffusion, neither
+       from a drawing.
+     - high
+     - The cell is drawn (``tools/draw_cell.py``, 2.33 x 4.505 um, 4.93 um2 of p-well) and
+       ``tools/well_loads.py`` writes gw_well_strip, gw_cell_load and gw_array_load from its
+       dimensions. The array's estimated bit-line and word-line loads went.
+     - Every bench simulates the cells' extraction (layout keys in ``signoff/grey-well.toml``);
+       C_pw and the tap share are printed by the hit bench at every corner (design notes,
+       "Revision C: the slice's load, the drawn cell and the hardening"); pytest checks the
+       generated loads against the drawing.
+   * - D2
+     - gw_cell_load's 0.42 um devices left out most of the gate-edge junction: on a faithful
+       load the p-well flag took 24.15 ns at sf_cold against the locked 20 ns.
+     - high
+     - Each junction on a device of the cell's own width and the drawn share of its diffusion;
+       the row was recovered by the hardened cell before the repair landed.
+     - hit bench at every corner: flag 12.66 ns at worst (ss_cold).
+   * - D3
+     - A 20 ns hit at the upset threshold could upset the cell with no alarm (ratio 0.71 at
+       sf_cold).
+     - high
+     - The read upset current rose faster than C_pw (D4).
+     - rows ``short_hit_pwell`` and ``short_hit_nwell`` (hit bench, every corner): 0.361 and
+       0.304 at worst (ss_cold).
+   * - D4
+     - Widening the whole cell raises C_pw with I_up.
+     - high
+     - The pull-up (in the n-well) was widened most, chosen from ``tools/cell_sweep.py`` (I_up,
+       the cell's C_pw, write trip and read SNM together); the storage-node diffusions were drawn
+       in line to 0.378 um2.
+     - row ``pwell_slew`` (at least 10 uA/pF, every corner): 17.1 at worst (ss_cold).
+   * - D5
+     - A wider pull-up weakens the write, and no bench put mismatch on it.
+     - medium
+     - Pass gate 0.84 um against the 1.4 um pull-up.
+     - row ``write_trip`` of ``signoff/bitcell.toml``, 30 samples at every corner: 0.321 V at
+       worst (fs_hot).
+   * - D6
+     - No bench puts mismatch on the read path.
+     - medium
+     - Not built yet (the read-path issue).
+     - none yet; listed in ``signoff/pending``.
+   * - D7
+     - The field check fails hot, during the power-up hold, and masks or clears a real alarm.
+     - high
+     - Not built yet (the field self-test issue).
+     - none yet; listed in ``signoff/pending``.
+   * - D8
+     - Revision C adds benches to a CI already over its budget.
+     - high
+     - The slice's load cells of a strap span are one instance (about twice as fast a hit
+       trial), the short hits are resolved to 15 % inside a narrow bracket, and the write trip is
+       one DC sweep a side per sample.
+     - ``doc/ci_cost.rst``, from the clean-clone CI run.

@@ -31,8 +31,8 @@ Blocks
    * - gw_sense_amp
      - cross-coupled latch behind PMOS isolation, NMOS tail on SAE, two output inverters
    * - gw_rowdec
-     - sky130_fd_sc_hd cells: address inverters, 2+2 nor2 predecode, nand3 with WLEN, inv_4
-       word-line drivers
+     - sky130_fd_sc_hd cells: address inverters, 2+2 nor2 predecode, nand3 with WLEN, and
+       word-line drivers (gw_wl_driver, the pull-up of an inv_4 and the pull-down of an inv_2)
    * - gw_ctrl
      - sky130_fd_sc_hd cells: input registers, column select, clock phase delays, replica
        timing, precharge interlock and output latches
@@ -125,7 +125,7 @@ schematic) the select rose 0.9 ns after CLK, WEN 0.8 ns, and word line 0 was abo
 1.22 to 1.53 ns.
 
 WLEN is a nand2 of CKD4 (and CLK) and RBL followed by an inv_8. RWL is a buf_2 after WLEN, so the replica
-cells start before the word lines, which pass through the decoder's nand3 and inv_4. When RBL
+cells start before the word lines, which pass through the decoder's nand3 and its driver. When RBL
 falls through the nand2's threshold WLEN drops and the word line closes. SAE is a nor2 of RBL and
 the registered write enable followed by a buf_4, so it fires only on reads, and before the word
 line has closed, because the bit-line loads remove the split once the cells are off. The sense amplifier's outputs set or clear a nor latch in gw_ctrl whose
@@ -144,10 +144,11 @@ Every bit line carries a PMOS load to VDD in gw_colmux, and only the two loads o
 being written are turned off (gate on WCOL). While a word line is open, each cell of the row that reads
 a '0' onto a bit line pulls it down to a static level set by its read current against the load,
 0.1 to 0.25 V below VDD over the corners. The read swing therefore does not depend on how soon
-the replica closes the word line. A bit line carries about 14 fF and a cell reads with about
-145 uA at tt, so without the loads a bit line falls at 6 to 10 V/ns, and the stop path from RBL
-to the word line (nand2, inv_8, the decoder's nand3 and inv_4) of about 300 ps would let it fall
-by more than 1 V.
+the replica closes the word line. A bit line carries about 14 fF and the first cell read with
+about 145 uA at tt (the hardened cell with its wider pass gate and pull-down reads with more, not
+measured), so without the loads a bit line falls at 6 V/ns or more, and the stop path from RBL to
+the word line (nand2, inv_8, the decoder's nand3 and its driver) of about 300 ps would let it fall by
+more than 1 V.
 
 The read column passes its level to the data line through the PMOS read pass gate, and the
 sense amplifier fires on that split while the word line is still open. The written bit line
@@ -193,8 +194,8 @@ Sizing
      - 1.68 / 0.15
      - wider than the pair, so the pair sets the speed
    * - word-line driver
-     - inv_4
-     - 32 pass gates and 8 fF of wire with a 100 ps edge at tt
+     - pull-up of an inv_4, pull-down of an inv_2
+     - 32 pass gates of 0.84 um rise fast for the read, while a slower fall couples less into the p-well (90 mV against 102 mV at ff_hot)
    * - WLEN driver
      - inv_8
      - 16 nand3 inputs and 40 um of wire
@@ -205,7 +206,8 @@ Sizing
 Estimated wire loads
 --------------------
 
-gw_array carries the wire over the cells (7 fF on each bit line and word line). gw_macro adds
+The wire over the cells is in the drawn cells' extraction (about 5.6 fF of wiring a cell, coupling
+included). gw_macro adds
 the periphery side at 0.17 fF/um: 1.7 fF on each bit line and on RBL (10 um through precharge
 and mux), 1 fF on each word line and on RWL (6 um), 3.4 fF on each data line (20 um), 8.5 fF on
 PCHB and on each SELB, WSEL and WCOL line (50 um), and 6.8 fF on WLEN, SAE and WEN (40 um).

@@ -162,11 +162,14 @@ settle from zero. A dip of VDD below the trip point clears the capacitor at once
 Injector
 --------
 
-gw_injector switches twelve res_high_po units (0.69 um / 37.5 um, about 18.2 kohm) from VDD to
-PWTAP and three parallel chains of four units (4/3 of a unit) from NWTAP to VSS, for reference
-currents near 7.5 uA and 60 uA at tt. The n-well's reference decides the held code, and with
-the first two-unit n-leg the search held code 15, the last one, at ss_cold and sf_cold (finding
-C10); with 1.5 times the current it holds 7 to 12.
+gw_injector switches eight res_high_po units (0.69 um / 37.5 um, about 18.2 kohm) from VDD to
+PWTAP and three parallel chains of three units (one unit) from NWTAP to VSS, for reference
+currents near 10.5 uA and 80 uA at tt. With the drawn cell's C_pw (1.9 to 2.5 pF) the p-well's
+time constant through the legs is about three times the 50 ns pulse, so the trim moves the
+p-well threshold little and the p-well reference must carry the charge itself; with ten units
+the search found no code at ss_cold. The n-well's reference decides the held code, 3 to 10 over
+the corners (hit bench probes, design notes, "Revision C: the slice's load, the drawn cell and
+the hardening").
 
 Layout
 ------
@@ -188,7 +191,7 @@ The matched parts are drawn from one unit each, in rows with a dummy at both end
   The dummies are shorted units of the same size.
 * The p-well legs are one chain of 28 res_high_po units and a parallel pair, the four leg
   switches one row, and the fifteen n-well leg units one row of single pmos devices.
-* The 24 injector units are one row.
+* The 17 injector units are one row.
 
 The devices on OUTA (MNA, the flag inverter, MP3, MPH, MPB) sit between MN2's halves, and the
 devices only on OUTB (the n-side holds, MN3 and MP2) ahead of the trigger row, so that OUTA spans

@@ -83,8 +83,6 @@ def sensor_deck(header, netlist):
         "CFLAG flag vss 10f",
         "CALARM alarm vss 10f",
         "XARRAY vdd vss nwtap pwtap gw_array_load",
-        "CJPW pwtap nwtap {sw_pw_dnw_cj*1e-12*800/1.61+3.743e-16*sw_func_pw_dnw_cj*1200/1.41}",
-        "CDDN nwtap vss {sw_dnw_sub_cj*1e-12*1800/1.65+8.1664e-16*sw_func_dnw_sub_cj*180/1.34}",
         "IRP vss pwtap pwl(0 0 1u 0 10u 8u 10.01u 0)",
         ".param pull=0",
         f"IPULL x1.xbbics.outa vss PULSE(0 {{pull}} {LATCH_START:g} 100p 100p {LATCH_WIDTH - 100e-12:g} 1)",

@@ -77,65 +77,16 @@ RNT2 NWS2 NWTAP sky130_fd_pr__res_generic_m1 w=0.3 l=45
 RNT3 NWS3 NWTAP sky130_fd_pr__res_generic_m1 w=0.3 l=45
 RNT4 NWS4 NWTAP sky130_fd_pr__res_generic_m1 w=0.3 l=45
 
-* deep n-well to substrate, 43 x 46 um with its ring, shared among the strap columns; its capacitance at
-* 1.8 V reverse bias from the kit's sw_dnw_sub_cj, because the kit's ps2dn diode stops ngspice at -40 C
-CDW0 NWS0 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
-CDW1 NWS1 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
-CDW2 NWS2 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
-CDW3 NWS3 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
-CDW4 NWS4 VSS {sw_dnw_sub_cj*1e-12*400/1.65+8.1664e-16*sw_func_dnw_sub_cj*36/1.34}
+* deep n-well to substrate, the array's outline of 53.1 x 78.1 um (as in gw_array_load) shared among the
+* strap columns; its capacitance at 1.8 V reverse bias from the kit's sw_dnw_sub_cj, because the kit's
+* ps2dn diode stops ngspice at -40 C
+CDW0 NWS0 VSS {sw_dnw_sub_cj*1e-12*829/1.65+8.1664e-16*sw_func_dnw_sub_cj*52.5/1.34}
+CDW1 NWS1 VSS {sw_dnw_sub_cj*1e-12*829/1.65+8.1664e-16*sw_func_dnw_sub_cj*52.5/1.34}
+CDW2 NWS2 VSS {sw_dnw_sub_cj*1e-12*829/1.65+8.1664e-16*sw_func_dnw_sub_cj*52.5/1.34}
+CDW3 NWS3 VSS {sw_dnw_sub_cj*1e-12*829/1.65+8.1664e-16*sw_func_dnw_sub_cj*52.5/1.34}
+CDW4 NWS4 VSS {sw_dnw_sub_cj*1e-12*829/1.65+8.1664e-16*sw_func_dnw_sub_cj*52.5/1.34}
 
-* est. wire loads: 42 um bit lines and 40 um word lines at 0.17 ff/um, 250 um tap lines
-CBL0 BL0 VSS 7f
-CBLB0 BLB0 VSS 7f
-CBL1 BL1 VSS 7f
-CBLB1 BLB1 VSS 7f
-CBL2 BL2 VSS 7f
-CBLB2 BLB2 VSS 7f
-CBL3 BL3 VSS 7f
-CBLB3 BLB3 VSS 7f
-CBL4 BL4 VSS 7f
-CBLB4 BLB4 VSS 7f
-CBL5 BL5 VSS 7f
-CBLB5 BLB5 VSS 7f
-CBL6 BL6 VSS 7f
-CBLB6 BLB6 VSS 7f
-CBL7 BL7 VSS 7f
-CBLB7 BLB7 VSS 7f
-CBL8 BL8 VSS 7f
-CBLB8 BLB8 VSS 7f
-CBL9 BL9 VSS 7f
-CBLB9 BLB9 VSS 7f
-CBL10 BL10 VSS 7f
-CBLB10 BLB10 VSS 7f
-CBL11 BL11 VSS 7f
-CBLB11 BLB11 VSS 7f
-CBL12 BL12 VSS 7f
-CBLB12 BLB12 VSS 7f
-CBL13 BL13 VSS 7f
-CBLB13 BLB13 VSS 7f
-CBL14 BL14 VSS 7f
-CBLB14 BLB14 VSS 7f
-CBL15 BL15 VSS 7f
-CBLB15 BLB15 VSS 7f
-CRBL RBL VSS 7f
-CWL0 WL0 VSS 7f
-CWL1 WL1 VSS 7f
-CWL2 WL2 VSS 7f
-CWL3 WL3 VSS 7f
-CWL4 WL4 VSS 7f
-CWL5 WL5 VSS 7f
-CWL6 WL6 VSS 7f
-CWL7 WL7 VSS 7f
-CWL8 WL8 VSS 7f
-CWL9 WL9 VSS 7f
-CWL10 WL10 VSS 7f
-CWL11 WL11 VSS 7f
-CWL12 WL12 VSS 7f
-CWL13 WL13 VSS 7f
-CWL14 WL14 VSS 7f
-CWL15 WL15 VSS 7f
-CRWL RWL VSS 2f
+* est. wire loads of the 250 um tap lines; the bit and word lines over the cells are in the drawn cells' extraction
 CPWT PWTAP VSS 40f
 CNWT NWTAP VSS 40f
 .ends gw_array

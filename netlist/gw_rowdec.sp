@@ -17,37 +17,49 @@ XPH2 A2 A3B VSS VSS VDD VDD PH2 sky130_fd_sc_hd__nor2_2
 XPH3 A2B A3B VSS VSS VDD VDD PH3 sky130_fd_sc_hd__nor2_2
 
 * word-line drivers
-* inv_4 drives 32 pass gates and 8 fF of wire with about a 100 ps edge at tt
+* the drivers pull up as an inv_4 and down as an inv_2 (gw_wl_driver below): the fall needs no
+* speed, and with inv_4 it coupled a 102 mV spike into the p-well at the span centres of its row
+* at ff_hot, against the bounce row's 100 mV (ten-cycle deck at ff_hot, extracted cells)
 XN0 PL0 PH0 WLEN VSS VSS VDD VDD WLB0 sky130_fd_sc_hd__nand3_2
-XD0 WLB0 VSS VSS VDD VDD WL0 sky130_fd_sc_hd__inv_4
+XD0 WLB0 WL0 VDD VSS gw_wl_driver
 XN1 PL1 PH0 WLEN VSS VSS VDD VDD WLB1 sky130_fd_sc_hd__nand3_2
-XD1 WLB1 VSS VSS VDD VDD WL1 sky130_fd_sc_hd__inv_4
+XD1 WLB1 WL1 VDD VSS gw_wl_driver
 XN2 PL2 PH0 WLEN VSS VSS VDD VDD WLB2 sky130_fd_sc_hd__nand3_2
-XD2 WLB2 VSS VSS VDD VDD WL2 sky130_fd_sc_hd__inv_4
+XD2 WLB2 WL2 VDD VSS gw_wl_driver
 XN3 PL3 PH0 WLEN VSS VSS VDD VDD WLB3 sky130_fd_sc_hd__nand3_2
-XD3 WLB3 VSS VSS VDD VDD WL3 sky130_fd_sc_hd__inv_4
+XD3 WLB3 WL3 VDD VSS gw_wl_driver
 XN4 PL0 PH1 WLEN VSS VSS VDD VDD WLB4 sky130_fd_sc_hd__nand3_2
-XD4 WLB4 VSS VSS VDD VDD WL4 sky130_fd_sc_hd__inv_4
+XD4 WLB4 WL4 VDD VSS gw_wl_driver
 XN5 PL1 PH1 WLEN VSS VSS VDD VDD WLB5 sky130_fd_sc_hd__nand3_2
-XD5 WLB5 VSS VSS VDD VDD WL5 sky130_fd_sc_hd__inv_4
+XD5 WLB5 WL5 VDD VSS gw_wl_driver
 XN6 PL2 PH1 WLEN VSS VSS VDD VDD WLB6 sky130_fd_sc_hd__nand3_2
-XD6 WLB6 VSS VSS VDD VDD WL6 sky130_fd_sc_hd__inv_4
+XD6 WLB6 WL6 VDD VSS gw_wl_driver
 XN7 PL3 PH1 WLEN VSS VSS VDD VDD WLB7 sky130_fd_sc_hd__nand3_2
-XD7 WLB7 VSS VSS VDD VDD WL7 sky130_fd_sc_hd__inv_4
+XD7 WLB7 WL7 VDD VSS gw_wl_driver
 XN8 PL0 PH2 WLEN VSS VSS VDD VDD WLB8 sky130_fd_sc_hd__nand3_2
-XD8 WLB8 VSS VSS VDD VDD WL8 sky130_fd_sc_hd__inv_4
+XD8 WLB8 WL8 VDD VSS gw_wl_driver
 XN9 PL1 PH2 WLEN VSS VSS VDD VDD WLB9 sky130_fd_sc_hd__nand3_2
-XD9 WLB9 VSS VSS VDD VDD WL9 sky130_fd_sc_hd__inv_4
+XD9 WLB9 WL9 VDD VSS gw_wl_driver
 XN10 PL2 PH2 WLEN VSS VSS VDD VDD WLB10 sky130_fd_sc_hd__nand3_2
-XD10 WLB10 VSS VSS VDD VDD WL10 sky130_fd_sc_hd__inv_4
+XD10 WLB10 WL10 VDD VSS gw_wl_driver
 XN11 PL3 PH2 WLEN VSS VSS VDD VDD WLB11 sky130_fd_sc_hd__nand3_2
-XD11 WLB11 VSS VSS VDD VDD WL11 sky130_fd_sc_hd__inv_4
+XD11 WLB11 WL11 VDD VSS gw_wl_driver
 XN12 PL0 PH3 WLEN VSS VSS VDD VDD WLB12 sky130_fd_sc_hd__nand3_2
-XD12 WLB12 VSS VSS VDD VDD WL12 sky130_fd_sc_hd__inv_4
+XD12 WLB12 WL12 VDD VSS gw_wl_driver
 XN13 PL1 PH3 WLEN VSS VSS VDD VDD WLB13 sky130_fd_sc_hd__nand3_2
-XD13 WLB13 VSS VSS VDD VDD WL13 sky130_fd_sc_hd__inv_4
+XD13 WLB13 WL13 VDD VSS gw_wl_driver
 XN14 PL2 PH3 WLEN VSS VSS VDD VDD WLB14 sky130_fd_sc_hd__nand3_2
-XD14 WLB14 VSS VSS VDD VDD WL14 sky130_fd_sc_hd__inv_4
+XD14 WLB14 WL14 VDD VSS gw_wl_driver
 XN15 PL3 PH3 WLEN VSS VSS VDD VDD WLB15 sky130_fd_sc_hd__nand3_2
-XD15 WLB15 VSS VSS VDD VDD WL15 sky130_fd_sc_hd__inv_4
+XD15 WLB15 WL15 VDD VSS gw_wl_driver
 .ends gw_rowdec
+
+* word-line driver: the pull-up of an inv_4 (four 1 um hvt fingers), the pull-down of an inv_2
+.subckt gw_wl_driver A Y VDD VSS
+XP0 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP3 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends gw_wl_driver

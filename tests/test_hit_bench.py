@@ -30,3 +30,15 @@ def test_search_step_times():
     assert hit_bench.SEARCH_P_SAMPLE == pytest.approx(180e-9)
     assert hit_bench.SEARCH_N_START == pytest.approx(480e-9)
     assert hit_bench.SEARCH_N_SAMPLE == pytest.approx(630e-9)
+
+
+def test_hit_pulse_width_is_a_parameter():
+    text = hit_bench.deck("header.spice", "cells.spice")
+    assert "IHP xs.xr8.xc1.q xs.s4pwa0 PULSE(0 {ap} 30n 1n 1n {hw} 1)" in text
+    assert "IHN xs.s4nwa0 xs.xr8.xc1.qb PULSE(0 {an} 30n 1n 1n {hw} 1)" in text
+    assert hit_bench.SHORT_WIDTH == pytest.approx(20e-9)
+
+
+def test_short_hit_bracket_holds_the_same_charge():
+    # a 20 ns pulse carrying the charge of the 50 ns threshold needs 2.5 times its current
+    assert hit_bench.SHORT_REACH == pytest.approx(hit_bench.HIT_WIDTH / hit_bench.SHORT_WIDTH)

@@ -155,3 +155,27 @@ def test_bisect_within_refuses_a_guess_outside_the_fallback():
 
     bisect_within(trial, (0.1e-6, 10e-6), (0.5e-6, 640e-6), lambda low, high: steps_to_resolve(low, high, 1.03))
     assert 0.1e-6 not in trials
+
+
+def test_bisect_skips_a_known_quiet_lower_bound():
+    tried = []
+
+    def trial(amplitude):
+        tried.append(amplitude)
+        return amplitude >= 2.0
+
+    low, high = bisect(trial, 1.0, 4.0, 3, quiet_low=True)
+    assert 1.0 not in tried and 4.0 in tried and len(tried) == 4
+    assert low < 2.0 <= high
+
+
+def test_bisect_within_keeps_the_checks_of_the_wide_bracket():
+    tried = []
+
+    def trial(amplitude):
+        tried.append(amplitude)
+        return amplitude >= 8.0
+
+    # the guess's upper bound fails, so the wide bracket is checked at both ends
+    bisect_within(trial, (1.0, 4.0), (0.5, 16.0), lambda low, high: 4, quiet_low=True)
+    assert 0.5 in tried and 16.0 in tried

@@ -12,8 +12,8 @@ SIZES = {
     "inj.mp": dict(w=1, l=0.15),
     "inj.mn": dict(w=2, l=0.15),
     "inj.unit": dict(w=0.69, l=37.5),
-    "inj.p_units": 12,
-    "inj.n_units": 4,
+    "inj.p_units": 8,
+    "inj.n_units": 3,
     "inj.n_chains": 3,
     # gw_porhold
     "por.divider": dict(w=0.35, l=400, segments=16),

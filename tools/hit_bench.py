@@ -15,6 +15,11 @@ from probes import ProbeError, Resolver  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TEST_TEMP, TEST_VDD = 27.0, 1.8
 HIT_START, HIT_WIDTH = 30e-9, 50e-9
+# the short hit of the project's 20 ns row, at half height as the 50 ns one. Its threshold lies
+# between the 50 ns one, which the shorter pulse cannot reach with less charge, so that bound is
+# not tried, and 2.5 times it (the same charge); 15 % resolution, reported on the flagging side,
+# since the row sits well inside its limit
+SHORT_WIDTH, SHORT_REACH, SHORT_RESOLUTION = 20e-9, 2.5, 1.15
 # the cell has settled and the well has decayed below the trigger 50 ns after the pulse
 SETTLED = 130e-9
 STEPS = 6
@@ -49,7 +54,7 @@ def deck(header, netlist):
         f".include {netlist}",
         f".include {ROOT}/netlist/gw_slice.sp",
         f".include {ROOT}/netlist/gw_sensor.sp",
-        ".param ap=0 an=0 rd=0 ip=0 in=0 tn=140n tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0 ar=0 lp=0 rdper=20n",
+        ".param ap=0 an=0 hw=49n rd=0 ip=0 in=0 tn=140n tb0=0 tb1=0 tb2=0 tb3=1 trst=10n trst2=2 acp=0 acr=0 ar=0 lp=0 rdper=20n",
         "VDD vdd 0 {vdd}",
         "",
         "* array side: bit lines held at VDD through the precharge devices' resistance, word lines low",
@@ -85,9 +90,9 @@ def deck(header, netlist):
         f"IRAMP 0 pwtap PWL(0 0 {RAMP_START:g} 0 {RAMP_STOP:g} {{ar}})",
         "CALARM alarm 0 10f",
         "",
-        "* photocurrent: 50 ns at half height with 1 ns edges, from the '1' node into the p-well or from the n-well into the '0' node",
-        "IHP xs.xr8.xc1.q xs.s4pwa0 PULSE(0 {ap} 30n 1n 1n 49n 1)",
-        "IHN xs.s4nwa0 xs.xr8.xc1.qb PULSE(0 {an} 30n 1n 1n 49n 1)",
+        "* photocurrent: hw + 1 ns at half height with 1 ns edges, from the '1' node into the p-well or from the n-well into the '0' node",
+        "IHP xs.xr8.xc1.q xs.s4pwa0 PULSE(0 {ap} 30n 1n 1n {hw} 1)",
+        "IHN xs.s4nwa0 xs.xr8.xc1.qb PULSE(0 {an} 30n 1n 1n {hw} 1)",
         "",
         "* every real bitcell starts from a stored value, because the operating point of a cell is metastable;",
         "* switches hold its nodes through the operating point and open at 1 ns, since an .ic on them made",
@@ -118,7 +123,7 @@ class Bench:
         self.vdd, self.temp = vdd, temp
 
     def values(self, **params):
-        values = {"vdd": self.vdd, "ap": 0, "an": 0, "rd": 0, "ip": 0, "in": 0, "tn": 140e-9, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0,
+        values = {"vdd": self.vdd, "ap": 0, "an": 0, "hw": HIT_WIDTH - 1e-9, "rd": 0, "ip": 0, "in": 0, "tn": 140e-9, "trst": 10e-9, "trst2": 2.0, "acp": 0, "acr": 0,
                   "ar": 0, "lp": 0, "rdper": 20e-9}
         values |= dict(zip(("tb0", "tb1", "tb2", "tb3"), trim_bits(self.code)))
         return values | params
@@ -128,18 +133,20 @@ class Bench:
         saves = ["v(flag)", "v(xs.xr8.xc1.q)"] + [f"@r.xs.rpt{k}[i]" for k in range(5)] + [f"@r.xs.rnt{k}[i]" for k in range(5)]
         return self.spice.transient(0.5e-9, stop, values, self.temp, saves)
 
-    def hit(self, well, amplitude, read=False):
+    def hit(self, well, amplitude, read=False, width=HIT_WIDTH):
         """One pulse on the idle sensor, its latch started out of alarm: (flagged, upset, time, vectors)."""
-        key = (well, amplitude, read, self.code, self.vdd, self.temp)
+        key = (well, amplitude, read, width, self.code, self.vdd, self.temp)
         if key not in self.cache:
             time, wave = self.run(SETTLED + 10e-9, **{"ap" if well == "pwell" else "an": amplitude, "rd": int(read), "trst": 2.0, "lp": 1,
+                                                    "hw": width - 1e-9,
                                                     # an idle trial's word-line source would still break the run every 20 ns
                                                     "rdper": 20e-9 if read else 1.0})
             flagged = window_max(time, wave["v(flag)"], HIT_START, SETTLED) > self.vdd / 2
             upset = value_at(time, wave["v(xs.xr8.xc1.q)"], SETTLED) < self.vdd / 2
             quiet = window_max(time, wave["v(flag)"], 20e-9, HIT_START) < self.vdd / 2
             self.cache[key] = (flagged and quiet, upset, time, wave)
-            print(f"trial {well}{' read' if read else ''} code {self.code} {amplitude * 1e6:.4g} ua: flag {int(flagged)} upset {int(upset)}", flush=True)
+            print(f"trial {well}{' read' if read else ''}{'' if width == HIT_WIDTH else f' {width * 1e9:g} ns'} code {self.code} "
+                  f"{amplitude * 1e6:.4g} ua: flag {int(flagged)} upset {int(upset)}", flush=True)
         return self.cache[key]
 
     def search(self):
@@ -165,13 +172,15 @@ class Bench:
         flagged_n = window_max(time, flag, SEARCH_N_START, SEARCH_N_SAMPLE) > self.vdd / 2
         return flagged_p, flagged_n, quiet
 
-    def threshold(self, well, kind, low, high, read=False, steps=None, guess=None):
+    def threshold(self, well, kind, low, high, read=False, steps=None, guess=None, width=HIT_WIDTH, resolution=RESOLUTION,
+                  quiet_low=False):
         """Least amplitude that flags (kind "flag") or upsets the cell, by bisection in [low, high],
         or first inside the narrower guess when one is given."""
         index = 0 if kind == "flag" else 1
-        steps_for = (lambda lower, upper: steps) if steps else (lambda lower, upper: steps_to_resolve(lower, upper, RESOLUTION))
+        steps_for = (lambda lower, upper: steps) if steps else (lambda lower, upper: steps_to_resolve(lower, upper, resolution))
         try:
-            return bisect_within(lambda amplitude: self.hit(well, amplitude, read)[index], guess or (low, high), (low, high), steps_for)[1]
+            return bisect_within(lambda amplitude: self.hit(well, amplitude, read, width)[index], guess or (low, high), (low, high), steps_for,
+                                 quiet_low and guess is not None)[1]
         except BoundError as error:
             print(f"note: {kind} threshold, {well}{' read' if read else ''}: {error}")
             return math.nan
@@ -256,6 +265,7 @@ def main():
         bench.code = held
         leg, reference = bench.leg_and_reference()
         figures["r_leg_kohm"], figures["z_ref_kohm"] = leg * 1e-3, reference * 1e-3
+        figures["c_pw_held_pf"] = bench.well_capacitance() * 1e12
     for well in ("pwell", "nwell"):
         low, high = UPSET_RANGE[well]
         idle = bench.threshold(well, "upset", low, high)
@@ -273,6 +283,13 @@ def main():
         detect = bench.threshold(well, "flag", DETECT_LOW, 2 * upset, guess=(upset / 16, upset))
         figures[f"detect_{well}_ua"] = detect * 1e6
         figures[f"ratio_{well}"] = detect / upset
+        if well == "pwell":
+            figures["slew_pwell_ua_per_pf"] = (upset - detect) / (figures["c_pw_held_pf"] * 1e-12) * 1e-6
+
+        short = bench.threshold(well, "flag", DETECT_LOW, 2 * upset, guess=(detect, SHORT_REACH * detect) if math.isfinite(detect) else None,
+                                width=SHORT_WIDTH, resolution=SHORT_RESOLUTION, quiet_low=True)
+        figures[f"detect_{well}_20ns_ua"] = short * 1e6
+        figures[f"ratio_{well}_20ns"] = short / upset
         flagged, upset_seen, time, wave = bench.hit(well, upset)
         figures[f"flag_delay_{well}_ns"] = (crossing(time, wave["v(flag)"], vdd / 2, HIT_START) - HIT_START) * 1e9
         reference = bench.reference(well)

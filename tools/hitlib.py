@@ -51,13 +51,14 @@ class BoundError(RuntimeError):
     """The bracket of a bisection does not hold the threshold."""
 
 
-def bisect(trial, low, high, steps):
+def bisect(trial, low, high, steps, quiet_low=False):
     """Least amplitude for which trial(amplitude) is true, by geometric bisection between checked bounds.
 
+    quiet_low skips the trial of the lower bound, for a caller that knows it to be false.
     Returns (quiet, active): the largest amplitude found false and the smallest found true."""
     if not 0 < low < high or steps < 1:
         raise ValueError("bisect needs 0 < low < high and one step at least")
-    if trial(low):
+    if not quiet_low and trial(low):
         raise BoundError(f"the lower bound {low:g} already acts")
     if not trial(high):
         raise BoundError(f"the upper bound {high:g} does not act")
@@ -98,13 +99,14 @@ def least_code(trial, codes=16):
     return high
 
 
-def bisect_within(trial, guess, fallback, steps_for):
+def bisect_within(trial, guess, fallback, steps_for, quiet_low=False):
     """bisect() inside a narrow bracket guessed from an earlier threshold, and inside the wide
-    fallback bracket when a bound of the guess fails its check. steps_for(low, high) gives the steps."""
+    fallback bracket when a bound of the guess fails its check. steps_for(low, high) gives the steps;
+    quiet_low holds for the guess's lower bound only."""
     low, high = guess
     if fallback[0] <= low < high <= fallback[1]:
         try:
-            return bisect(trial, low, high, steps_for(low, high))
+            return bisect(trial, low, high, steps_for(low, high), quiet_low)
         except BoundError:
             pass
     return bisect(trial, *fallback, steps_for(*fallback))

@@ -86,7 +86,7 @@ against a budget of 200, 61 minutes of wall time on 8 cores, listed).
 ## Setting up and running
 
 The project needs, on the machine: GNU make, ngspice 45 with its shared library, Icarus
-Verilog, KLayout, Magic and netgen (for the drawn sensor's DRC, LVS and extraction), Yosys with
+Verilog, KLayout, Magic and netgen (for the drawn blocks' DRC, LVS and extraction), Yosys with
 read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the test control's
 flow), Python 3 with numpy, scipy, pytest, gdstk and matplotlib (`pip install -r
 requirements.txt`), the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and
@@ -95,16 +95,18 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 `signoff/pending`.
 
 ```
-make             # tables, test control and sensor layout, then every bench of the main configuration at tt, and its table
+make             # tables, test control, sensor and cell layouts, then every bench of the main configuration at tt, and its table
 make test        # what CI runs: unit tests, then signoff run on each configuration in signoff/, then signoff/pending
 make flow        # the stock OpenROAD flow of the test control alone
 make crossings   # the hit bench once at six crossings outside the locked corners, not in CI (doc/crossings.rst)
 make waves       # the datasheet's plot of a write and a read with both wells
 make datasheet   # the datasheet's tables and plots from the signoff run in build/signoff/grey-well
+make loads       # the array's well loads (gw_cell_load, gw_array_load, gw_well_strip) from the drawn cell
+make sweep       # the bitcell sizing sweep behind the hardened cell, not in CI (doc/bitcell.rst)
 ```
 
 `make` builds what its benches simulate (the sizing tables, the test control and the GDS of the
-four drawn sensor blocks), runs every bench of `signoff/grey-well.toml` once at tt without
+four drawn sensor blocks and the two drawn cells), runs every bench of `signoff/grey-well.toml` once at tt without
 mismatch samples (the checkerboard half also at 105 C, for a stretch row), and prints its table
 whether or not every row is met. It fails when the run wrote no table or left a row not
 measured, and names those rows. On a fresh clone at commit b9973b2 (empty HOME) it printed the
@@ -126,10 +128,10 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the sensor's layout script (`make gds`, `make picture`), the logic bench, the flow script (`make flow`), the crossings configuration, the datasheet generators and the CI cost table |
+| tools/ | the sizing-table generator, the bitcell sizing sweep, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the layout scripts of the sensor and the cells (`make gds`, `make picture`), the well-load generator (`make loads`), the logic bench, the flow script (`make flow`), the crossings configuration, the datasheet generators and the CI cost table |
 | model/ | the error model of the p-well threshold and its bench |
 | flow/ | the stock flow's configuration, constraints and slack report of gw_trimctl |
 | rtl/ | gw_trimctl, the production-test control |
-| signoff/ | the two configurations (grey-well, the macro; sensor, the drawn sensor blocks), the locked limits and the list of open items |
+| signoff/ | the three configurations (grey-well, the macro; sensor, the drawn sensor blocks; bitcell, the drawn cells), the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, tests/logic for the Icarus benches of gw_trimctl, tests/cases for own inputs, tests/faults for planted faults |
 | doc/ | block descriptions, the design review table and the design-failure notes |
