@@ -795,6 +795,45 @@ threshold at code 8 rose from 70 to 80 uA. With 10 units the search found no cod
      - 12.66 (ss_cold), 11.81 (fs_hot), 11.25 (sf_cold); held codes 3 to 10
      - 17.1 (ss_cold)
 
+.. list-table:: C_pw at code 15 and the p-well tap share at the detection threshold, before (attempt 0) and after (attempt 4), hit bench probes
+   :header-rows: 1
+
+   * - corner
+     - C_pw before, pF
+     - C_pw after, pF
+     - tap share before
+     - tap share after
+   * - tt
+     - 1.51
+     - 2.19
+     - 0.60
+     - 0.49
+   * - ss_cold
+     - 1.71
+     - 2.48
+     - 0.54
+     - 0.42
+   * - ff_hot
+     - 1.34
+     - 1.89
+     - 0.57
+     - 0.52
+   * - sf_cold
+     - 1.31
+     - 1.88
+     - 0.67
+     - 0.55
+   * - fs_hot
+     - 1.72
+     - 2.48
+     - 0.38
+     - 0.36
+
+C_pw rose by 41 to 45 % at every corner: the drawn p-well is 1.9 times the estimate and the hardened
+cell's n+ devices are wider, while the storage-node diffusions came down to 0.378 um2. The tap
+share fell with it, because the array's n+ junctions and the larger well take more of the hit
+charge before MN2 trips; the slew, not C_pw, bounds the flag.
+
 In attempt 4 at ss_cold (50.1 uA, code 10) PWTAP rises from 0.360 V at about 17 mV/ns, OUTA
 leaves VDD near 37 ns and FLAG follows at 42.7 ns, so the well and OUTA take about 6 ns each.
 
@@ -814,6 +853,19 @@ inv_4 and down as an inv_2 (gw_wl_driver in gw_rowdec), since only the fall need
 spike went to 90 mV in the ten-cycle deck, and the read access at ss_cold stayed at 3.07 ns.
 The next lever is the drawing's word-line rail, which sits next to the VPW rail (0.51 fF a cell
 of the extraction, more charge than the pass gates' depletion capacitance below threshold).
+
+The write at fs_hot. The checkerboard half at fs_hot then read 128 bits wrong, every '1' word.
+The waveforms of the write of address 1 (cell 0,1) showed BLB1 at 0.62 V when the word line
+crossed VDD/2 and at 0.31 V at its peak, 1.58 V, 0.25 ns later; the word line was back below VDD/2
+0.5 ns after it rose, Q reached 0.23 V and fell back, and BLB1 reached 0.16 V only after the word
+line had closed. The reads themselves were right (the cell's '0' pulled BL1 and DL0 down). The
+four replica cells on RWL, each as strong as the hardened cell, pulled RBL down twice as fast as
+with the first cell and closed the word line too early for the write driver, while the write
+trip of the cell alone was 0.38 V nominal at fs_hot. With two replica cells the access bench's
+second write at fs_hot still failed: the word line of row 15 was above VDD/2 for 0.45 ns, BLB15
+held at 0.30 V against the cell's pull-up through its pass gate, and Q rose to 0.48 V before the
+word line closed. The replica column now has one cell on RWL: the access bench wrote and read
+right at fs_hot (2.28 ns), and the read access at ss_cold went from 3.06 to 3.21 ns.
 
 The trim bench. The trim search on the hardened cell stopped at once with a standing FLAG at
 entry (code 15, fail): the latch's operating point settled in alarm, which the power-up bench

@@ -53,7 +53,7 @@ so and the item stands in ``signoff/pending``.
    * - R5
      - Full bit-line swing couples 90 to 150 mV into the p-well at ff_hot.
      - high
-     - A replica column (four replica cells on RWL) closes the word line and fires SAE at 0.2
+     - A replica column (four replica cells on RWL, one since the cell was hardened) closes the word line and fires SAE at 0.2
        to 0.3 V of swing. Bounce budget 50 mV.
      - pattern and pattern_inverse ``pwell_bounce_mv`` at every corner, code 15, over the tap
        and every strap-span centre. The case holds: the swing stayed at about 1.3 V, and in the

@@ -124,8 +124,9 @@ cell is connected. In an eight-cycle probe at tt (``signoff sim`` of a scratch d
 schematic) the select rose 0.9 ns after CLK, WEN 0.8 ns, and word line 0 was above VDD/2 from
 1.22 to 1.53 ns.
 
-WLEN is a nand2 of CKD4 (and CLK) and RBL followed by an inv_8. RWL is a buf_2 after WLEN, so the replica
-cells start before the word lines, which pass through the decoder's nand3 and its driver. When RBL
+WLEN is a nand2 of CKD4 (and CLK) and RBL followed by an inv_8. RWL is a buf_2 after WLEN and opens the
+replica cell of row 0, so RBL falls about as fast as a bit line, and the replica
+cell starts before the word lines, which pass through the decoder's nand3 and its driver. When RBL
 falls through the nand2's threshold WLEN drops and the word line closes. SAE is a nor2 of RBL and
 the registered write enable followed by a buf_4, so it fires only on reads, and before the word
 line has closed, because the bit-line loads remove the split once the cells are off. The sense amplifier's outputs set or clear a nor latch in gw_ctrl whose

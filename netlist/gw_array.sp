@@ -1,5 +1,7 @@
 * 16 x 16 array with the replica column, the strap columns and the well taps
-* the replica cells of rows 0 to 3 are on RWL, so RBL falls about four times as fast as a bit line
+* the replica cell of row 0 alone is on RWL, so RBL falls about as fast as a bit line: with four replica
+* cells, as for the first cell, and then with two, the word line of a write closed 0.45 ns after it
+* opened at fs_hot, before the write driver's bit line had flipped the hardened cell
 .include gw_row.sp
 .subckt gw_array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -11,13 +13,13 @@ XR0 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 RWL RBL VDD VSS S0PWA0 S0PWA1 S0PWA2 S0PWA3 S0PWR S0NWA0 S0NWA1 S0NWA2 S0NWA3 S0NWR gw_row
 XR1 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL1 RWL RBL VDD VSS S0PWA0 S0PWA1 S0PWA2 S0PWA3 S0PWR S0NWA0 S0NWA1 S0NWA2 S0NWA3 S0NWR gw_row
++ WL1 VSS RBL VDD VSS S0PWA0 S0PWA1 S0PWA2 S0PWA3 S0PWR S0NWA0 S0NWA1 S0NWA2 S0NWA3 S0NWR gw_row
 XR2 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL2 RWL RBL VDD VSS S1PWA0 S1PWA1 S1PWA2 S1PWA3 S1PWR S1NWA0 S1NWA1 S1NWA2 S1NWA3 S1NWR gw_row
++ WL2 VSS RBL VDD VSS S1PWA0 S1PWA1 S1PWA2 S1PWA3 S1PWR S1NWA0 S1NWA1 S1NWA2 S1NWA3 S1NWR gw_row
 XR3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL3 RWL RBL VDD VSS S1PWA0 S1PWA1 S1PWA2 S1PWA3 S1PWR S1NWA0 S1NWA1 S1NWA2 S1NWA3 S1NWR gw_row
++ WL3 VSS RBL VDD VSS S1PWA0 S1PWA1 S1PWA2 S1PWA3 S1PWR S1NWA0 S1NWA1 S1NWA2 S1NWA3 S1NWR gw_row
 XR4 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL4 VSS RBL VDD VSS S2PWA0 S2PWA1 S2PWA2 S2PWA3 S2PWR S2NWA0 S2NWA1 S2NWA2 S2NWA3 S2NWR gw_row
