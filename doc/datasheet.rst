@@ -13,8 +13,9 @@ injector fires a reference current into each well tap, and a production-test con
 
 Every figure below names the run that made it and whether it comes from the schematic, the
 extracted layout or the model. In the runs quoted here the four sensor blocks (``gw_wellbias``,
-``gw_bbics``, ``gw_porhold``, ``gw_injector``) are simulated from their Magic extraction, and the
-array, the periphery and the control logic from their schematics. The macro is not signed off
+``gw_bbics``, ``gw_porhold``, ``gw_injector``) and the two cells (``gw_bitcell``,
+``gw_replica_cell``) are simulated from their Magic extraction, and the array's well model, the
+periphery and the control logic from their schematics. The macro is not signed off
 while any row stands in ``signoff/pending``.
 
 Pins
@@ -184,12 +185,12 @@ against the transistor sensor and slice through ngspice's ``d_cosim``. The hit b
 search bisects the codes instead of walking them, since a code above a flagging one flags too,
 and reaches the same first code where flagging is monotonic in the code, as it is by
 construction. Where the two held codes differ, the datasheet's held code is the one of the trim
-search, because that is the procedure the tester runs. In the clean-clone CI run at b9973b2 both
-held code 9 at tt (extracted sensor blocks); the trim search took 9.46 us. The hit bench's search
+search, because that is the procedure the tester runs. In the clean-clone CI run at 5d1ceb5 both
+held code 6 at tt (extracted sensor blocks and cells); the trim search took 6.76 us. The hit bench's search
 steps follow the control's counts (four cycles after a pulse before the sample, four of reset and
-eight of settling). Over the five corners the hit bench held codes 7 (ff_hot, fs_hot) to 12
-(ss_cold), and at the six crossings of the crossings chapter 5 to 12, so the search stays two or
-more codes inside either end of the range. The first cut of the trim bench held 14 against the
+eight of settling). Over the five corners the hit bench held codes 3 (ff_hot, fs_hot) to 10
+(ss_cold) in the same run, so the search stays two or more codes inside either end of the range;
+the six crossings of the crossings chapter were not rerun on the hardened cell. The first cut of the trim bench held 14 against the
 hit bench's 13; that run's output is not kept, so the cause of the difference was not traced.
 
 Layout
@@ -200,6 +201,15 @@ Layout
    The drawn sensor blocks: ``gw_injector``, ``gw_porhold``, ``gw_wellbias`` and ``gw_bbics``
    (``make picture``, from the GDS that ``tools/draw_sensor.py`` writes).
 
+.. figure:: cell_layout.png
+
+   The drawn cells, ``gw_bitcell`` and ``gw_replica_cell``, 2.33 x 4.505 um each (``make
+   picture``, from the GDS that ``tools/draw_cell.py`` writes; the bitcell chapter gives their
+   sizes and junctions).
+
 DRC (KLayout and Magic) and LVS of the four blocks are judged by ``signoff run
 signoff/sensor.toml``, which also holds the p-well trip margin of the drawn sensor alone to 90
 to 160 mV over 30 samples at every corner.
+
+DRC (KLayout and Magic), LVS and the write trip of the two cells are judged by ``signoff run
+signoff/bitcell.toml``; the write trip is at least 0.2 V over 30 samples at every corner.

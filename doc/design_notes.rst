@@ -865,7 +865,10 @@ trip of the cell alone was 0.38 V nominal at fs_hot. With two replica cells the 
 second write at fs_hot still failed: the word line of row 15 was above VDD/2 for 0.45 ns, BLB15
 held at 0.30 V against the cell's pull-up through its pass gate, and Q rose to 0.48 V before the
 word line closed. The replica column now has one cell on RWL: the access bench wrote and read
-right at fs_hot (2.28 ns), and the read access at ss_cold went from 3.06 to 3.21 ns.
+right at fs_hot (2.28 ns), and the read access at ss_cold went from 3.06 to 3.21 ns. Probe runs of
+the checkerboard half at ff_hot and fs_hot and of the inverse half at ff_hot, fs_hot and ss_cold
+then read every bit right with no false flag, and the largest p-well bounce was 94.3 mV (inverse
+half, ff_hot).
 
 The trim bench. The trim search on the hardened cell stopped at once with a standing FLAG at
 entry (code 15, fail): the latch's operating point settled in alarm, which the power-up bench
@@ -881,3 +884,10 @@ resolution. The short hits then took twelve of those trials a corner, about 6.8 
 the five corners against their ceiling of 5, so they are resolved to 15 % between the 50 ns
 threshold, which a shorter pulse of the same current cannot reach and is not tried, and 2.5 times
 it: four trials a well.
+
+The hold ratio at 105 C. In the clean-clone CI run at 5d1ceb5 (extracted sensor blocks and
+cells) every row of use case 1 and every hardening and short-hit row was met, but the sensor
+bench's p-side hold over MN2's rest current at ff_hot and 105 C came to 19.68 at worst against 20
+(sample 23; 20.4 before the cell was drawn). The drawn array's n+ and p-well junctions leak more
+hot and MN2 rests higher. The row stands in ``signoff/pending`` after this one run; the sensor
+was not changed.

@@ -37,51 +37,52 @@ fuses, or at 8 when it has none.
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
 ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each row, in the signoff run
-of `.ci/run` on a clean clone on 2026-12-24 at commit b9973b2. The four sensor blocks
-(gw_wellbias, gw_bbics, gw_porhold, gw_injector) are drawn, and every bench simulates their
-Magic extraction; the array and the periphery are simulated from their schematics. Both
-configurations ended in SIGNOFF PASS (41 of 41 rows of the main configuration met, every planted
-fault caught). The project's own list, `signoff/pending`, still holds parts of the specification
-that are not built (the cell hardening, the low-resistor crossings as rows) and the CI budget, so
-the macro is not released. The datasheet (doc/datasheet.rst) gives every row and the thresholds
-of both wells at every corner, from the same run.
+of `.ci/run` on a clean clone on 2026-12-24 at commit 5d1ceb5. The four sensor blocks and the two
+cells (gw_bitcell, gw_replica_cell, drawn and hardened) are simulated from their Magic
+extraction, the array's well model and the periphery from their schematics. signoff/bitcell.toml
+ended in SIGNOFF PASS (DRC, LVS, write trip 0.321 V at worst against 0.2 V). In the main
+configuration every row of the specification was met; one project row, the p-side hold ratio at
+105 C (19.68 against 20 at ff_hot), was missed and stands in `signoff/pending`, which also holds
+the parts not built yet and the CI budget, so the macro is not released. The datasheet
+(doc/datasheet.rst) gives every row and the thresholds of both wells at every corner, from the
+same run.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| detection over upset threshold, p-well | at most 0.5 | 0.324 (sf_cold); 0.145 at tt | met |
-| detection over upset threshold, n-well | at most 0.5 | 0.250 (ff_hot) | met |
-| flag delay, p-well | at most 20 ns | 19.56 ns (sf_cold); 18.47 ns at fs_hot, 10.72 ns at tt | met |
-| flag delay, n-well | at most 20 ns | 8.69 ns (sf_cold) | met |
-| reference over upset threshold, p-well | at most 1 | 0.522 (sf_cold) | met |
-| reference over upset threshold, n-well | at most 1 | 0.256 (fs_hot) | met |
+| detection over upset threshold, p-well | at most 0.5 | 0.152 (ss_cold) | met |
+| detection over upset threshold, n-well | at most 0.5 | 0.210 (ff_hot) | met |
+| flag delay, p-well | at most 20 ns | 12.65 ns (ss_cold); 11.80 ns at fs_hot | met |
+| flag delay, n-well | at most 20 ns | 9.81 ns (ss_cold) | met |
+| reference over upset threshold, p-well | at most 1 | 0.209 (sf_cold) | met |
+| reference over upset threshold, n-well | at most 1 | 0.215 (ff_hot) | met |
 | bits read wrong, both halves, every corner | 0 | 0 | met |
 | false flags, both halves, and at 105 C | 0 | 0 | met |
-| p-well bounce, any well node, both halves | at most 100 mV | 60.1 mV (ff_hot, inverse half) | met |
-| n-well bounce, any well node, both halves | at most 100 mV | 17.4 mV (tt, inverse half) | met |
-| supply current at tt | at most 300 uA | 103.3 uA (104.3 uA inverse half) | met |
-| read SNM, 30 samples a corner | at least 120 mV | 258.3 mV (sf_cold sample 29) | met |
-| read access | at most 5 ns | 3.01 ns (ss_cold) | met |
-| alarm after power-up, 30 samples a corner | 0 | 0 | met |
-| alarm after reset | 0 | 0 | met |
-| trim search at tt | 1 | 1 (code 9) | met |
-| model agreement | at most 20 % | 15.6 % (sf_cold) | met |
+| p-well bounce, any well node, both halves | at most 100 mV | 94.3 mV (ff_hot, inverse half) | met |
+| n-well bounce, any well node, both halves | at most 100 mV | 21.4 mV (ff_hot, inverse half) | met |
+| supply current at tt | at most 300 uA | 151.5 uA (153.8 uA inverse half) | met |
+| read SNM, 30 samples a corner | at least 120 mV | 264.7 mV (sf_cold sample 18) | met |
+| read access | at most 5 ns | 3.21 ns (ss_cold) | met |
+| alarm after power-up, 30 samples a corner; after reset | 0 | 0 | met |
+| trim search at tt | 1 | 1 (code 6) | met |
+| model agreement | at most 20 % | 8.1 % (sf_cold) | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | met |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0; 11.61 ns; 0.103 ns | met |
 | supply dip: latch set before, hit flagged after (project rows) | 1 | 1 at every corner | met |
-| p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 99.5 to 153.5 mV (fs_hot sample 22) | met |
-| other sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | n-well drop 386.3 mV (450) and 688.4 mV cold (700); PWREF 173.9 to 364.3 mV; p-side hold over rest at least 20.4, n-side 23.8 | met |
-| p-well trip margin of the drawn sensor alone (sensor configuration) | 90 to 160 mV | 99.5 to 153.3 mV | met |
-| stretch: detection over upset threshold, p-well | at most 0.3 | 0.324 (sf_cold) | printed, not binding |
+| hardened cell (project rows): p-well slew, read upset, p-well and n-well flag | at least 10 uA/pF, 20 uA; at most 15, 10 ns | 17.0 uA/pF, 43.2 uA (sf_cold), 12.65 ns, 9.81 ns (ss_cold) | met |
+| 20 ns hit over upset threshold, p-well and n-well (project rows) | at most 0.5 | 0.380, 0.329 (ss_cold) | met |
+| read SNM and access of the hardened cell (project rows) | at least 180 mV; at most 3.5 ns at ss_cold | 264.7 mV; 3.21 ns | met |
+| p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 99.9 to 149.8 mV | met |
+| p-side hold over rest at 105 C (project row, 30 samples a corner) | at least 20 | 19.68 (ff_hot sample 23) | missed, listed |
+| other sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | n-well drop 386.1 mV (450) and 685.2 mV cold (700); PWREF 173.8 to 364.3 mV; p-side hold at 85 C 20.5, n-side 23.8 | met |
+| stretch: detection over upset threshold, p-well | at most 0.3 | 0.152 (ss_cold) | met |
 
-The p-well rows at 85 C were met by a redesign of the trigger (MN2 twice as wide with its
-replica in the same leaf, drawn common centroid), a shorter OUTA, and a re-centred trim window
-(held codes 7 to 12); the design notes ("The p-well at 85 C") give the waveforms and every
-attempt. The p-well flag delay keeps no quarter of margin under 20 ns at the cold corners, where
-the read upset threshold is 12.3 and 16.9 uA against the 18 uA of the cell hardening, which is
-not done. The sensor's figures for every corner are in `doc/sensor.rst`, the crossings in
-`doc/crossings.rst`, the error model's in `doc/model.rst`, the test control's logic bench and
-flow in `doc/trimctl.rst`, and the CI cost of the run in `doc/ci_cost.rst` (349.3 core-minutes
-against a budget of 200, 61 minutes of wall time on 8 cores, listed).
+The cell was drawn to the kit's standard rules and hardened for the p-well's slew at the upset
+threshold: pull-ups of 1.4 um, pass gates of 0.84 um and pull-downs of 1.26 um, 2.33 x 4.505 um
+(doc/bitcell.rst). The design notes ("Revision C: the slice's load, the drawn cell and the
+hardening") give every attempt and the waveforms behind each change. The sensor's figures for
+every corner are in `doc/sensor.rst`, the error model's in `doc/model.rst`, the test control's
+logic bench and flow in `doc/trimctl.rst`, and the CI cost of the run in `doc/ci_cost.rst`. The
+crossings chapter (`doc/crossings.rst`) was not rerun on the hardened cell.
 
 ## Setting up and running
 
