@@ -525,15 +525,16 @@ at sf_cold, the figures unchanged within their resolution).
 Last CI run
 -----------
 
-The clean-clone run of ``.ci/run`` on 2026-12-24 at commit b9973b2 (empty HOME, ``CI=true``, 8
-cores, ``-j 7`` from ``tools/jobs.py``, nothing else running) took 61 minutes of wall time (06:05
-to 07:06 by the clock; 2906 s for the spec runs of the main configuration and 604 s for its three
-faults) and ended with exit 0: SIGNOFF PASS for both configurations, 41 of 41 rows of the main
-configuration met and every planted fault caught. Its runs (extracted sensor blocks, the rest
-from the schematics), from ``python3 tools/ci_cost.py build/signoff/grey-well
-build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pattern_inverse``:
+The clean-clone run of ``.ci/run`` on 2026-12-24 at commit 5d1ceb5 (empty HOME, ``CI=true``, 8
+cores, ``-j 7`` from ``tools/jobs.py``, nothing else running) took 4497 s, 75 minutes of wall
+time, and ended with exit 2: SIGNOFF PASS for the sensor and bitcell configurations, and SIGNOFF
+FAIL for the main one, whose row ``sensor_rest_p_105c`` missed (19.68 against 20) and was listed in
+``signoff/pending`` only after the run. 48 of its 49 rows were met and every planted fault was
+caught. Its runs (extracted sensor blocks and cells, the rest from the schematics), from
+``python3 tools/ci_cost.py build/signoff/grey-well build/signoff/sensor build/signoff/bitcell
+--title "clean-clone CI run at 5d1ceb5" --detail pattern,pattern_inverse``:
 
-.. list-table:: clean-clone CI run at b9973b2
+.. list-table:: clean-clone CI run at 5d1ceb5
    :header-rows: 1
 
    * - bench
@@ -547,40 +548,40 @@ build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pa
      - peak MB
    * - access
      - 5
-     - 1.5
-     - 1.9
-     - 1.6
      - 1.8
-     - 1.4
-     - 8.2
-     - 2188
+     - 1.9
+     - 1.8
+     - 2.2
+     - 1.8
+     - 9.5
+     - 2166
    * - dip
      - 5
      - 0.3
      - 0.6
      - 0.3
      - 0.4
-     - 0.4
-     - 2.0
+     - 0.3
+     - 1.9
      - 148
    * - flow
      - 1
-     - 2.5
+     - 2.7
      - 
      - 
      - 
      - 
-     - 2.5
+     - 2.7
      - 582
    * - hit
      - 5
-     - 7.8
-     - 9.3
-     - 8.1
-     - 9.0
-     - 8.3
-     - 42.6
-     - 862
+     - 11.1
+     - 12.0
+     - 11.6
+     - 11.4
+     - 10.7
+     - 56.9
+     - 754
    * - logic
      - 1
      - 0.0
@@ -601,54 +602,54 @@ build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pa
      - 14
    * - model
      - 5
-     - 3.1
-     - 3.2
-     - 3.1
-     - 3.1
-     - 3.4
-     - 15.9
-     - 939
+     - 4.0
+     - 3.9
+     - 3.8
+     - 4.1
+     - 3.6
+     - 19.4
+     - 825
    * - model, fault replica_drawn_long
      - 5
-     - 2.7
-     - 2.9
+     - 3.5
+     - 3.5
      - 3.9
-     - 3.0
-     - 4.1
-     - 16.6
-     - 939
+     - 3.8
+     - 3.5
+     - 18.1
+     - 824
    * - pattern
      - 5
-     - 15.7
-     - 16.9
-     - 14.6
-     - 17.1
-     - 14.0
-     - 78.2
-     - 2198
+     - 21.2
+     - 23.2
+     - 21.3
+     - 24.3
+     - 20.4
+     - 110.3
+     - 2175
    * - pattern (temp 105)
      - 1
      - 
      - 
-     - 14.9
+     - 20.0
      - 
      - 
-     - 14.9
-     - 2197
+     - 20.0
+     - 2174
    * - pattern_inverse
      - 5
-     - 15.9
-     - 17.6
-     - 14.9
+     - 19.1
+     - 21.3
+     - 18.8
+     - 21.6
      - 17.5
-     - 14.4
-     - 80.3
-     - 2198
+     - 98.2
+     - 2175
    * - powerup
      - 5
      - 0.2
      - 0.2
-     - 0.3
+     - 0.2
      - 0.2
      - 0.2
      - 1.0
@@ -656,59 +657,68 @@ build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pa
    * - powerup (samples)
      - 150
      - 6.0
-     - 5.8
-     - 6.6
-     - 5.6
      - 6.3
-     - 30.3
+     - 7.2
+     - 5.2
+     - 5.9
+     - 30.8
      - 148
    * - powerup, fault trigger_on_wrong_tap
      - 5
-     - 0.1
-     - 0.1
+     - 0.2
+     - 0.2
      - 0.2
      - 0.1
-     - 0.1
-     - 0.8
+     - 0.2
+     - 0.9
      - 148
    * - sensor (samples)
      - 300
-     - 5.8
      - 5.7
-     - 5.1
+     - 6.0
      - 5.5
+     - 5.9
      - 5.7
-     - 27.7
-     - 149
+     - 28.8
+     - 148
    * - snm (samples)
      - 150
-     - 4.4
-     - 4.3
      - 4.6
+     - 4.8
      - 4.0
      - 3.5
-     - 20.7
+     - 4.0
+     - 20.9
      - 143
    * - trim
      - 1
-     - 7.6
+     - 4.5
      - 
      - 
      - 
      - 
-     - 7.6
-     - 966
+     - 4.5
+     - 848
+   * - write_trip (samples)
+     - 150
+     - 0.6
+     - 0.5
+     - 0.6
+     - 0.5
+     - 0.4
+     - 2.6
+     - 32
    * - all
-     - 650
+     - 800
      - 
      - 
      - 
      - 
      - 
-     - 349.3
-     - 2198
+     - 426.7
+     - 2175
 
-.. list-table:: clean-clone CI run at b9973b2, pattern, pattern_inverse
+.. list-table:: clean-clone CI run at 5d1ceb5, pattern, pattern_inverse
    :header-rows: 1
 
    * - run
@@ -717,68 +727,67 @@ build/signoff/sensor --title "clean-clone CI run at b9973b2" --detail pattern,pa
      - rejected
      - iterations a point
    * - pattern ff hot
-     - 14.6
-     - 16990
-     - 21 %
-     - 4.71
+     - 21.3
+     - 16194
+     - 19 %
+     - 4.97
    * - pattern ff hot temp 105
-     - 14.9
-     - 16681
-     - 20 %
-     - 4.74
+     - 20.0
+     - 15947
+     - 19 %
+     - 4.97
    * - pattern fs hot
-     - 14.0
-     - 16411
-     - 20 %
-     - 4.61
-   * - pattern sf cold
-     - 17.1
-     - 18165
-     - 21 %
-     - 5.46
-   * - pattern ss cold
-     - 16.9
-     - 18867
-     - 23 %
-     - 5.22
-   * - pattern tt
-     - 15.7
-     - 17440
-     - 20 %
-     - 4.84
-   * - pattern_inverse ff hot
-     - 14.9
-     - 17003
-     - 21 %
-     - 4.72
-   * - pattern_inverse fs hot
-     - 14.4
-     - 16415
-     - 20 %
-     - 4.61
-   * - pattern_inverse sf cold
-     - 17.5
-     - 18218
-     - 22 %
-     - 5.46
-   * - pattern_inverse ss cold
-     - 17.6
-     - 18877
-     - 23 %
-     - 5.24
-   * - pattern_inverse tt
-     - 15.9
-     - 17362
-     - 20 %
+     - 20.4
+     - 15681
+     - 18 %
      - 4.85
+   * - pattern sf cold
+     - 24.3
+     - 17262
+     - 20 %
+     - 5.64
+   * - pattern ss cold
+     - 23.2
+     - 17788
+     - 22 %
+     - 5.39
+   * - pattern tt
+     - 21.2
+     - 16402
+     - 19 %
+     - 5.07
+   * - pattern_inverse ff hot
+     - 18.8
+     - 16233
+     - 19 %
+     - 5.02
+   * - pattern_inverse fs hot
+     - 17.5
+     - 15677
+     - 18 %
+     - 4.92
+   * - pattern_inverse sf cold
+     - 21.6
+     - 17370
+     - 21 %
+     - 5.65
+   * - pattern_inverse ss cold
+     - 21.3
+     - 17794
+     - 22 %
+     - 5.40
+   * - pattern_inverse tt
+     - 19.1
+     - 16336
+     - 19 %
+     - 5.11
 
-The sum is 349.3 core-minutes against the budget of 200, so CI would take about 175 minutes on
-two cores, over its limit of 120 (listed as ``ci/budget``). Against the run at b439841 (its table is in the history of this file), the
-pattern runs took time points within 0.5 % of the same counts (16411 to 18877), the same
-rejected shares and the same iterations a point to two figures, yet 10 to 20 % more minutes,
-so this run's machine was slower. The sample benches snm and powerup, whose decks did not change
-but whose extracted gw_bbics is larger, took about twice as long; that was not traced further.
-The figures are taken as measured and not corrected. The changes of this commit add to the hit bench, whose search
-steps now run 640 ns at the test control's counts (240 ns before), and to the sample benches,
-whose extracted gw_bbics holds 96 MNR and eight MN2 fingers (25 and four before). No run was
-made on two cores.
+The sum is 426.7 core-minutes against the budget of 200, about 213 minutes on two cores against
+CI's 120 (listed as ``ci/budget``); the run at b9973b2 took 349.3. The pattern runs took 228.5 of
+it against 173 there, at nearly the same time points (15677 to 17794 against 16411 to 18877), so
+each point costs more with the extracted cells and the wider devices; the ten-cycle probe had
+shown only 2 % for the extraction alone. The hit bench took 56.9 against 42.6, with about 8 s a
+trial. Its eight short-hit trials a corner took about 5.3 core-minutes over the five corners
+(est. from the average trial), over their ceiling of 5. The write trip took 2.6 against its
+ceiling of 5, and the bitcell configuration's DRC, LVS and extraction under 0.1 against 2. No run
+was made on two cores.
