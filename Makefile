@@ -24,9 +24,12 @@ build/rtl/gw_trimctl.vvp: rtl/gw_trimctl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# the cells' array netlists: Magic's extraction of each cell with its substrate wiring on the wells
 gds:
 	$(PYTHON) tools/draw_sensor.py --out build/gds
 	$(PYTHON) tools/draw_cell.py --out build/gds
+	$(SIGNOFF) extract signoff/bitcell.toml gw_bitcell gw_replica_cell
+	$(PYTHON) tools/cell_substrate.py --dims build/gds --extracted build/extracted --out build/extracted/array
 
 # the array's well loads from the drawn cell; the netlists are committed, and pytest checks them
 loads: gds

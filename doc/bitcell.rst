@@ -39,6 +39,11 @@ the p row above. The bit lines run vertically on metal 1, and VPW, WL, VSS, VDD 
 horizontally on metal 2. The p-tap (VPW) and the n-tap (VNW) are centred on the bottom and top
 edges and shared with the mirrored neighbour, so the array has one tap row a row pair. The
 81/53 marker covers the cell, so that Magic extracts every NMOS body on VPW apart from VSS.
+Under the marker Magic also gives the cell a substrate node of its own, which signoff ties to
+ground, while in the array that substrate is the cell's p-well and n-well. The benches of the main
+configuration therefore simulate both cells from ``tools/cell_substrate.py``'s netlist (``make
+gds``): Magic's extraction with the 0.81 fF a cell of wiring on that node placed on VPW and VNW by
+where each net runs (0.46 fF on VPW).
 
 .. image:: cell_layout.png
 

@@ -891,3 +891,46 @@ bench's p-side hold over MN2's rest current at ff_hot and 105 C came to 19.68 at
 (sample 23; 20.4 before the cell was drawn). The drawn array's n+ and p-well junctions leak more
 hot and MN2 rests higher. The row stands in ``signoff/pending`` after this one run; the sensor
 was not changed.
+
+The p-well bounce with the cells' substrate wiring on the wells
+----------------------------------------------------------------
+
+Magic's extraction of gw_bitcell puts 0.81 fF of its nets' wiring on the cell's own substrate
+node, which sign-off ties to ground, while in the array that substrate is the cell's p-well and
+n-well. The cells are now simulated from ``tools/cell_substrate.py``'s netlist (``make gds``),
+that wiring on VPW and VNW by where each net runs (word line and VSS on the p-well, VDD on the
+n-well, bit lines by the p-well's share of the height, storage nodes by area). With the circuit
+unchanged, the inverse pattern run at ff_hot (``signoff sim signoff/grey-well.toml
+pattern_inverse --corner ff_hot``, extracted cells and sensor blocks) gave a p-well bounce of
+110.5 mV against 100 mV, every bit read right; a sixteen-cycle deck (the inverse written over the
+checkerboard at addresses 0 to 7 and read back) gave the same 110.5 mV. Its waveforms: the
+written bit line BLB0 fell from 1.98 V to 0.35 V within 0.25 ns of the word line opening, and the
+whole well, tap included, fell by 48 mV with it; word line 0 then fell from 1.9 V to 0.25 V in
+0.16 ns, and the four span centres of the strip under rows 0 and 1 fell a further 62 mV below the
+tap, 110.5 mV below their start, at 41.36 ns, recovering within about 0.15 ns.
+
+Attempt 1: the word-line driver's pull-down, two 0.65 um fingers, made one 0.65 um finger. In the
+same deck at ff_hot the span centres fell 88.1 mV; at fs_hot the write of a '0' to address 3
+failed (Q held '1'). Attempt 2: one 0.42 um pull-down, a fall of about 0.45 ns. The span centres
+fell 76.8 mV and the replica span, whose fast replica word line was unchanged, 85.7 mV; the full
+inverse run at ff_hot gave 87.6 mV and read every bit right, and the access bench at ss_cold
+3.21 ns. The inverse run at fs_hot read address 3 wrong in all four bits. In the deck at fs_hot
+the write driver held BL3 near 0.35 V against the written column's loads, which the slow nor3_2
+on WCOL had not yet turned off; Q fell to 0.95 V and QB rose to 0.41 V by the word line's peak,
+while BLB3, its load also partly off, was pulled to 0.5 V by the cell's '0' side. With the fast
+fall the word line cut BLB3 off before QB fell back and the cell finished flipping; with the slow
+fall the pass gate on QB stayed on for another 0.3 ns, and Q went back to 1.6 V. Each change
+alone (slow fall on Magic's extraction, or the substrate wiring with the fast fall) wrote
+address 3 right. Attempt 3: attempt 2 with WCOL from a nor3_4, which turns the loads off about
+0.1 ns sooner: BL3 reached 0.13 V at 102.1 ns, Q crossed QB at 102.0 ns with the word line at its
+peak, and the deck read every bit 0 right at all five corners.
+Full runs of attempt 3 (``signoff sim signoff/grey-well.toml BENCH --corner C``, extracted cells
+with their substrate wiring on the wells and extracted sensor blocks, the rest schematic) read
+every bit right with no false flag: the inverse half gave a p-well bounce of 87.3 mV at ff_hot
+(the replica span, on the replica word line's fall; the tap 48 mV), 67.5 mV at fs_hot, 76.4 mV at
+sf_cold and 70.7 mV at ss_cold, and the checkerboard half 68.3 mV at fs_hot and 72.9 mV at
+sf_cold; the n-well moved 35.4 mV at most (ff_hot). The access bench gave 3.21 ns at ss_cold,
+2.76 ns at sf_cold and 2.28 ns at fs_hot, and the hit bench at ss_cold a flag delay of 12.69 ns
+and a slew of 16.9 uA/pF. The write at fs_hot is the tightest case: in the sixteen-cycle deck the
+cell of address 3 flips only as its word line starts to fall. The sensor bench's cells are not
+touched by these changes, so the hold ratio at 105 C stands as it was.

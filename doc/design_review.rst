@@ -371,3 +371,22 @@ clean-clone CI run restates them.
        trial), the short hits are resolved to 15 % inside a narrow bracket, and the write trip is
        one DC sweep a side per sample.
      - ``doc/ci_cost.rst``, from the clean-clone CI run.
+
+Found in service runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Cells' substrate wiring, grounded in extraction, couples word lines into the p-well: 110.5 mV
+       at ff_hot.
+     - medium
+     - Wiring placed on the wells; slower word-line fall; faster WCOL.
+     - pattern and pattern_inverse bounce, every corner.

@@ -153,9 +153,9 @@ more than 1 V.
 
 The read column passes its level to the data line through the PMOS read pass gate, and the
 sense amplifier fires on that split while the word line is still open. The written bit line
-swings fully. WCOL rises slowly (about 1 ns from its nor3_2), so the loads of the written
-column are still partly on while the word line is open. The write driver overcomes them, and
-they hold up the undriven bit line of that column while the cell has not yet flipped. Each open cell draws its read current through its load for the whole
+swings fully. WCOL rises slowly (a nor3_4 on eight loads and 50 um of wire), so the loads of
+the written column are still partly on when the word line opens. The write driver overcomes
+them, and they hold up the undriven bit line of that column while the cell has not yet flipped. Each open cell draws its read current through its load for the whole
 word-line pulse, which raises the supply current.
 
 Sizing
@@ -195,8 +195,9 @@ Sizing
      - 1.68 / 0.15
      - wider than the pair, so the pair sets the speed
    * - word-line driver
-     - pull-up of an inv_4, pull-down of an inv_2
-     - 32 pass gates of 0.84 um rise fast for the read, while a slower fall couples less into the p-well (90 mV against 102 mV at ff_hot)
+     - pull-up of an inv_4, pull-down one 0.42 / 0.15 NMOS
+     - 32 pass gates of 0.84 um rise fast for the read; the fall, about 0.45 ns at ff_hot, is three
+       times the 0.15 ns in which a p-well span centre recovers, so it couples less into the well
    * - WLEN driver
      - inv_8
      - 16 nand3 inputs and 40 um of wire
@@ -252,101 +253,14 @@ corner (see "Simulation cost").
 Results
 -------
 
-All figures are from the schematic, with the trim code at 15 and the gated-select gw_ctrl. The
-access figures are from ``signoff sim signoff/grey-well.toml access --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`` of the committed deck (KLU, cells held by ``.ic``). The pattern figures are from the clean-clone signoff run of ``.ci/run``
-on 2026-12-23 at commit 1189831 (its ``build/signoff/grey-well/spec/`` logs).
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-   * - read_access_ns
-     - 1.84
-     - 3.14
-     - 1.39
-     - 2.72
-     - 2.28
-   * - bitline_swing_v
-     - 1.30
-     - 1.26
-     - 1.37
-     - 1.50
-     - 1.14
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-   * - errors, checkerboard / inverse
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - false_flags, checkerboard / inverse
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - pwell_bounce_mv (any node), checkerboard / inverse
-     - 93.2 / 96.1
-     - 86.7 / 88.9
-     - 96.5 / 100.6
-     - 78.6 / 81.3
-     - 80.4 / 83.0
-   * - pwell_tap_bounce_mv, checkerboard / inverse
-     - 66.9 / 70.5
-     - 66.4 / 68.8
-     - 67.7 / 71.4
-     - 59.7 / 62.8
-     - 57.3 / 60.4
-   * - nwell_bounce_mv (any node), checkerboard / inverse
-     - 27.3 / 28.5
-     - 28.1 / 29.0
-     - 24.1 / 25.2
-     - 19.1 / 19.9
-     - 28.5 / 29.3
-   * - nwell_tap_bounce_mv, checkerboard / inverse
-     - 22.6 / 23.7
-     - 24.0 / 24.8
-     - 20.4 / 21.6
-     - 16.5 / 17.2
-     - 22.1 / 23.2
-   * - supply_current_ua, checkerboard / inverse
-     - 84.3 / 85.0
-     - 69.8 / 70.3
-     - 99.6 / 100.5
-     - 69.3 / 69.9
-     - 76.1 / 76.8
-
-The largest p-well excursion is inside the array, at the strap-span centres, about 25 to 30 mV
-above the tap's. It meets the specification's 100 mV in the checkerboard half at every corner
-(96.5 mV at ff_hot) but reaches 100.6 mV in the inverse half at ff_hot, and it is far over the
-architecture's budget of 50 mV, because every bit line of the open row swings by about 1.3 V
-(see "Bit-line swing"). The largest excursion is the first access after the start, when the
-well moves from its resting value by the full step of one access; later accesses alternate
-about the resting value. These tables are of the circuit before the bit-line loads. The
-runs with the loads are listed in the design notes ("Every access swung the bit lines of the
-open row").
-
-At ff_hot and 105 C (the stretch row false_flags_105c) the checkerboard half raised one false
-flag; it read every bit right.
-
-Before the gated selects and the default tolerance, the signoff run of ``.ci/run`` read 8 bits
-wrong in each half at tt, 20 and 12 at ff_hot and 104 and 100 at fs_hot; the design notes
-("A loose tolerance misread the array") give the cause.
+The figures of these benches at every corner (extracted cells and sensor blocks, the rest
+schematic, the cells' substrate wiring on the wells) are the datasheet's rows, generated from
+the last clean-clone signoff run. The periphery's sc_hd cells are the kit's netlists, which carry
+no junction areas and no wiring, so the read path is faster and the supply current lower than
+with the cells' layout. The largest p-well excursion is inside the array: the whole well falls
+with the written bit lines, and the span centres of the accessed strip move further on each
+edge of its word line; the design notes ("The p-well bounce with the cells' substrate wiring on
+the wells") give the waveforms.
 
 Simulation cost
 ^^^^^^^^^^^^^^^

@@ -33,14 +33,16 @@ XW3 COL0B COL1B WSELENB VSS VSS VDD VDD WSEL3 sky130_fd_sc_hd__nor3_2
 
 * written column, bit-line loads off
 * WCOL is not gated by the clock. With the loads on the clock-gated write select, the select rose
-* too late at sf_cold and the written cell did not flip. The nor3_2 rises over about 1 ns, so the
-* loads are still partly on while the word line is open, which holds up the undriven bit line of
-* the written column without stopping the write driver.
+* too late at sf_cold and the written cell did not flip. The loads are still partly on while the
+* word line opens, which holds up the undriven bit line of the written column. A nor3_2 left them
+* on so long that, once the word line fell slowly, the write of a '0' at fs_hot held the driven
+* bit line near 0.35 V and the cell flipped back as the word line closed; the nor3_4 turns them
+* off about 0.1 ns sooner
 XWQB WEQ VSS VSS VDD VDD WEQB sky130_fd_sc_hd__inv_1
-XL0 COL0 COL1 WEQB VSS VSS VDD VDD WCOL0 sky130_fd_sc_hd__nor3_2 $ eight bit-line loads, about 35 ff of gate, and 50 um of wire
-XL1 COL0B COL1 WEQB VSS VSS VDD VDD WCOL1 sky130_fd_sc_hd__nor3_2
-XL2 COL0 COL1B WEQB VSS VSS VDD VDD WCOL2 sky130_fd_sc_hd__nor3_2
-XL3 COL0B COL1B WEQB VSS VSS VDD VDD WCOL3 sky130_fd_sc_hd__nor3_2
+XL0 COL0 COL1 WEQB VSS VSS VDD VDD WCOL0 sky130_fd_sc_hd__nor3_4 $ eight bit-line loads, about 35 ff of gate, and 50 um of wire
+XL1 COL0B COL1 WEQB VSS VSS VDD VDD WCOL1 sky130_fd_sc_hd__nor3_4
+XL2 COL0 COL1B WEQB VSS VSS VDD VDD WCOL2 sky130_fd_sc_hd__nor3_4
+XL3 COL0B COL1B WEQB VSS VSS VDD VDD WCOL3 sky130_fd_sc_hd__nor3_4
 
 * phase delays
 XDL1 CLK VSS VSS VDD VDD CKD1 sky130_fd_sc_hd__clkdlybuf4s25_1
@@ -63,7 +65,7 @@ XWLE WLENB VSS VSS VDD VDD WLEN sky130_fd_sc_hd__inv_8 $ sixteen nand3 inputs an
 * RWL is one buffer behind WLEN and so leads the word lines by part of the decoder delay. A copy
 * of the whole decoder path lets the bit lines swing further, and RWL straight from WLENB closes
 * the word line before it reaches VDD.
-XRWL WLEN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2 $ four replica pass gates
+XRWL WLEN VSS VSS VDD VDD RWL sky130_fd_sc_hd__buf_2 $ one replica pass gate
 
 * precharge
 * PCHB falls only after CKA, so that RBL, recovering under precharge, cannot reopen WLEN while the

@@ -17,9 +17,9 @@ XPH2 A2 A3B VSS VSS VDD VDD PH2 sky130_fd_sc_hd__nor2_2
 XPH3 A2B A3B VSS VSS VDD VDD PH3 sky130_fd_sc_hd__nor2_2
 
 * word-line drivers
-* the drivers pull up as an inv_4 and down as an inv_2 (gw_wl_driver below): the fall needs no
-* speed, and with inv_4 it coupled a 102 mV spike into the p-well at the span centres of its row
-* at ff_hot, against the bounce row's 100 mV (ten-cycle deck at ff_hot, extracted cells)
+* the drivers pull up as an inv_4 and down through one narrow nfet (gw_wl_driver below): only the
+* rise sets the access, while each fall couples the row's pass gates and word-line wiring into the
+* p-well at the span centres of its row
 XN0 PL0 PH0 WLEN VSS VSS VDD VDD WLB0 sky130_fd_sc_hd__nand3_2
 XD0 WLB0 WL0 VDD VSS gw_wl_driver
 XN1 PL1 PH0 WLEN VSS VSS VDD VDD WLB1 sky130_fd_sc_hd__nand3_2
@@ -54,12 +54,14 @@ XN15 PL3 PH3 WLEN VSS VSS VDD VDD WLB15 sky130_fd_sc_hd__nand3_2
 XD15 WLB15 WL15 VDD VSS gw_wl_driver
 .ends gw_rowdec
 
-* word-line driver: the pull-up of an inv_4 (four 1 um hvt fingers), the pull-down of an inv_2
+* word-line driver: the pull-up of an inv_4 (four 1 um hvt fingers) and one minimum pull-down
 .subckt gw_wl_driver A Y VDD VSS
 XP0 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XP2 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XP3 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XN0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* 0.42 um: about 0.23 mA at ff (devices table, 0.55 mA/um) on the row's 35 fF, a fall of 0.45 ns at
+* ff_hot, three times the 0.15 ns in which a span centre recovers; two 0.65 um fingers fell in
+* 0.16 ns and pulled the span centres 110 mV down with the cells' substrate wiring on the wells
+XN0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends gw_wl_driver

@@ -9,15 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def built_inputs():
-    """Files under build/ that a configuration or a deck names: layouts, and files that decks load."""
+    """Files under build/ that a configuration or a deck names: layouts, the project's own extractions,
+    and files that decks load."""
     paths = set()
     for config in ROOT.glob("signoff/*.toml"):
         text = config.read_text()
         data = tomllib.loads(text)
         for cell in data.get("cell", []) + [data.get("library", {})]:
-            layout = cell.get("layout", "")
-            if layout.startswith("build/"):
-                paths.add(layout)
+            for key in ("layout", "extracted"):
+                if cell.get(key, "").startswith("build/"):
+                    paths.add(cell[key])
     for deck in ROOT.glob("benches/*.sp"):
         paths |= set(re.findall(r"\$ROOT/(build/[\w./{}-]+)", deck.read_text()))
     return sorted(paths)
@@ -37,6 +38,7 @@ def builds(commands, path):
 def test_the_inputs_are_found():
     names = built_inputs()
     assert "build/gds/gw_bbics.gds" in names
+    assert "build/extracted/array/gw_bitcell.spice" in names
     assert "build/rtl/gw_trimctl.vvp" in names
 
 

@@ -106,8 +106,9 @@ make loads       # the array's well loads (gw_cell_load, gw_array_load, gw_well_
 make sweep       # the bitcell sizing sweep behind the hardened cell, not in CI (doc/bitcell.rst)
 ```
 
-`make` builds what its benches simulate (the sizing tables, the test control and the GDS of the
-four drawn sensor blocks and the two drawn cells), runs every bench of `signoff/grey-well.toml` once at tt without
+`make` builds what its benches simulate (the sizing tables, the test control, the GDS of the
+four drawn sensor blocks and the two drawn cells, and the cells' array netlists: `signoff extract`
+of each cell with its substrate wiring moved onto the wells by `tools/cell_substrate.py`), runs every bench of `signoff/grey-well.toml` once at tt without
 mismatch samples (the checkerboard half also at 105 C, for a stretch row), and prints its table
 whether or not every row is met. It fails when the run wrote no table or left a row not
 measured, and names those rows. On a fresh clone at commit d990794 (empty HOME) it printed the
@@ -129,7 +130,7 @@ them) and calls `make test`.
 |---|---|
 | netlist/ | one hand-written subcircuit a block; leaf blocks are listed in `signoff/grey-well.toml` |
 | benches/ | ngspice decks of the benches |
-| tools/ | the sizing-table generator, the bitcell sizing sweep, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the layout scripts of the sensor and the cells (`make gds`, `make picture`), the well-load generator (`make loads`), the logic bench, the flow script (`make flow`), the crossings configuration, the datasheet generators and the CI cost table |
+| tools/ | the sizing-table generator, the bitcell sizing sweep, the hit bench (which runs ngspice as a shared library), the memory-bench generator, the layout scripts of the sensor and the cells (`make gds`, `make picture`), the cells' array netlists from their extraction (`make gds`), the well-load generator (`make loads`), the logic bench, the flow script (`make flow`), the crossings configuration, the datasheet generators and the CI cost table |
 | model/ | the error model of the p-well threshold and its bench |
 | flow/ | the stock flow's configuration, constraints and slack report of gw_trimctl |
 | rtl/ | gw_trimctl, the production-test control |
