@@ -41,7 +41,7 @@ Pins
      - write data
    * - Q[3:0]
      - out
-     - read data, held until the next access; a write also sets Q to the written word
+     - read data, held until the next read; after a write Q is not defined
    * - RST
      - in
      - clears the sensor's latch (FLAG and the sensor's part of ALARM), active high
@@ -88,6 +88,8 @@ Operating conditions
      - 27 C and 1.8 V, once on the tester
    * - supply ramp at power-up
      - 1 us to 1 ms
+   * - load on each output (Q[3:0], FLAG, ALARM)
+     - 10 fF, as the memory testbenches load them; read access is given at this load
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and
 capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), sf_cold (1.62 V, -40 C) and

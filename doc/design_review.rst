@@ -390,3 +390,8 @@ Found in service runs
      - medium
      - Wiring placed on the wells; slower word-line fall; faster WCOL.
      - pattern and pattern_inverse bounce, every corner.
+   * - E2
+     - Documents claimed write-through, four settle time constants, and laid-out periphery figures.
+     - low
+     - Documents corrected.
+     - none; documents only.

@@ -5,10 +5,8 @@ The periphery turns the 16 x 16 array into a 64-word by 4-bit synchronous memory
 write enable and data are registered on the rising clock edge. While the clock is high the
 precharge is off, one word line opens, and the replica bit line closes it again and fires the
 sense amplifiers. While the clock is low every bit line, data line and the replica bit line is
-precharged to VDD. Each output holds its word until the next access. A write also
-sets the outputs to the written word (write-through): the sense amplifier's isolation is open
-while SAE is low, so the data line that the write driver pulls low sets the output latch, as
-the same probe shows (Q3 followed each written bit about 1.6 ns after CLK, schematic).
+precharged to VDD. Each output holds the word read until the next read; after a write the
+outputs are not defined.
 
 Address bits A[5:2] select the row and A[1:0] the column within each group of four. Physical
 column c belongs to data bit c/4 and is selected when A[1:0] equals c mod 4.

@@ -121,8 +121,9 @@ The sample is taken from the second synchroniser flip-flop, so it reflects FLAG 
 cycles before the reset edge (100 ns after the pulse starts). A flag that rises later than that
 is not counted. One code takes 36 cycles (0.9 us), and DONE rises 14.6 us after TEST for a part
 whose first flagging code is 15. The cycle counts are module parameters (RESET_CYCLES,
-SETTLE_CYCLES, PULSE_CYCLES, WAIT_CYCLES). Settle lasts 200 ns, at least four well time
-constants (R_leg C_pw of 19 to 45 ns).
+SETTLE_CYCLES, PULSE_CYCLES, WAIT_CYCLES). Settle lasts 200 ns, about one p-well time constant
+(R_leg C_pw, about three times the 50 ns pulse with the drawn cell), so a pulse starts with part
+of the previous one's charge still on the p-well.
 
 The trim lines change only on an edge that asserts sensor_rst, so they never move while the
 sensor is armed. After the decision, sensor_rst is held for one more clear step to remove the

@@ -105,3 +105,15 @@ def test_netlist_label_names_the_extracted_cells(tmp_path):
     assert datasheet.netlist_label("schematic", drawn) == "extracted gw_bbics; the rest schematic"
     assert datasheet.netlist_label("schematic", []) == "schematic"
     assert datasheet.netlist_label("layout", drawn) == "extracted"
+
+
+def test_periphery_rows_say_that_the_sc_hd_cells_have_no_layout(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nread_access,ss_cold,3.2,ns,schematic\nratio,tt,0.2,,schematic\n")
+    configuration = tmp_path / "limits.toml"
+    configuration.write_text('[[spec]]\nname = "read_access"\nfigure = "access.read_access_ns"\nmax = 5\nunit = "ns"\n\n'
+                             '[[spec]]\nname = "ratio"\nfigure = "hit.ratio_pwell"\nmax = 0.5\n')
+    text = datasheet.row_table(tmp_path, configuration, "t")
+    access, ratio = text.split("   * - ratio")
+    assert datasheet.PERIPHERY_NOTE in access and datasheet.PERIPHERY_NOTE not in ratio

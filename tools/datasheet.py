@@ -15,6 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 NETLIST = {"schematic": "schematic", "layout": "extracted", "model": "model", "": "logic"}
 FIGURE = re.compile(r"^([A-Za-z]\w*) = (\S+)\s*$")
+# figures whose benches run the periphery's sc_hd cells from the kit's netlists, which carry no
+# junction areas and no wiring
+PERIPHERY_FIGURES = ("access.read_access_ns", "pattern.supply_current_ua", "pattern_inverse.supply_current_ua")
+PERIPHERY_NOTE = ("sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster"
+                  " and the current lower than with the cells' layout")
 
 
 class DatasheetError(Exception):
@@ -135,8 +140,9 @@ def row_table(run, configuration, title):
         _, where, value, unit_seen, netlist = worst(entries, minimum, maximum)
         held = (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
         status = ("met" if held else "missed") + (", stretch" if stretch else "")
+        label = netlist_label(netlist, drawn) + (f"; {PERIPHERY_NOTE}" if figure in PERIPHERY_FIGURES else "")
         rows.append([name, about, f"{limit} {unit}".strip(), f"{number(value, 4)} {unit_seen}".strip(), where,
-                     f"{netlist_label(netlist, drawn)}, {status}"])
+                     f"{label}, {status}"])
     return list_table(title, ["row", "what", "limit", "worst", "where", "netlist, status"], rows)
 
 

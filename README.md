@@ -59,9 +59,9 @@ same run.
 | false flags, both halves, and at 105 C | 0 | 0 | met |
 | p-well bounce, any well node, both halves | at most 100 mV | 94.3 mV (ff_hot, inverse half) | met |
 | n-well bounce, any well node, both halves | at most 100 mV | 21.4 mV (ff_hot, inverse half) | met |
-| supply current at tt | at most 300 uA | 151.5 uA (153.8 uA inverse half) | met |
+| supply current at tt | at most 300 uA | 151.5 uA (153.8 uA inverse half); sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
 | read SNM, 30 samples a corner | at least 120 mV | 264.7 mV (sf_cold sample 18) | met |
-| read access | at most 5 ns | 3.21 ns (ss_cold) | met |
+| read access, 10 fF on each output | at most 5 ns | 3.21 ns (ss_cold); sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
 | alarm after power-up, 30 samples a corner; after reset | 0 | 0 | met |
 | trim search at tt | 1 | 1 (code 6) | met |
 | model agreement | at most 20 % | 8.1 % (sf_cold) | met |
@@ -70,7 +70,7 @@ same run.
 | supply dip: latch set before, hit flagged after (project rows) | 1 | 1 at every corner | met |
 | hardened cell (project rows): p-well slew, read upset, p-well and n-well flag | at least 10 uA/pF, 20 uA; at most 15, 10 ns | 17.0 uA/pF, 43.2 uA (sf_cold), 12.65 ns, 9.81 ns (ss_cold) | met |
 | 20 ns hit over upset threshold, p-well and n-well (project rows) | at most 0.5 | 0.380, 0.329 (ss_cold) | met |
-| read SNM and access of the hardened cell (project rows) | at least 180 mV; at most 3.5 ns at ss_cold | 264.7 mV; 3.21 ns | met |
+| read SNM and access of the hardened cell (project rows) | at least 180 mV; at most 3.5 ns at ss_cold | 264.7 mV; 3.21 ns; sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
 | p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 99.9 to 149.8 mV | met |
 | p-side hold over rest at 105 C (project row, 30 samples a corner) | at least 20 | 19.68 (ff_hot sample 23) | missed, listed |
 | other sensor budgets (project rows, 30 samples a corner) | see `doc/sensor.rst` | n-well drop 386.1 mV (450) and 685.2 mV cold (700); PWREF 173.8 to 364.3 mV; p-side hold at 85 C 20.5, n-side 23.8 | met |
