@@ -525,16 +525,17 @@ at sf_cold, the figures unchanged within their resolution).
 Last CI run
 -----------
 
-The clean-clone run of ``.ci/run`` on 2026-12-24 at commit 5d1ceb5 (empty HOME, ``CI=true``, 8
-cores, ``-j 7`` from ``tools/jobs.py``, nothing else running) took 4497 s, 75 minutes of wall
-time, and ended with exit 2: SIGNOFF PASS for the sensor and bitcell configurations, and SIGNOFF
-FAIL for the main one, whose row ``sensor_rest_p_105c`` missed (19.68 against 20) and was listed in
-``signoff/pending`` only after the run. 48 of its 49 rows were met and every planted fault was
-caught. Its runs (extracted sensor blocks and cells, the rest from the schematics), from
-``python3 tools/ci_cost.py build/signoff/grey-well build/signoff/sensor build/signoff/bitcell
---title "clean-clone CI run at 5d1ceb5" --detail pattern,pattern_inverse``:
+The clean-clone run of ``.ci/run`` on 2026-12-25 at commit 736cf6c (empty HOME, 8 cores, ``-j 7``
+from ``tools/jobs.py``, nothing else running) took 4019 s, 67 minutes of wall time, and ended
+with exit 0: SIGNOFF PASS for the sensor and bitcell configurations, and SIGNOFF OPEN for the
+main one, whose only failed row, ``sensor_rest_p_105c`` (19.68 against 20), stands in
+``signoff/pending``. 48 of its 49 rows were met and every planted fault was caught. Its runs
+(extracted sensor blocks, the cells from their extraction with the substrate wiring on the
+wells, the rest from the schematics), from ``python3 tools/ci_cost.py build/signoff/grey-well
+build/signoff/sensor build/signoff/bitcell --title "clean-clone CI run at 736cf6c" --detail
+pattern,pattern_inverse``:
 
-.. list-table:: clean-clone CI run at 5d1ceb5
+.. list-table:: clean-clone CI run at 736cf6c
    :header-rows: 1
 
    * - bench
@@ -548,39 +549,39 @@ caught. Its runs (extracted sensor blocks and cells, the rest from the schematic
      - peak MB
    * - access
      - 5
-     - 1.8
+     - 1.7
      - 1.9
+     - 1.6
      - 1.8
-     - 2.2
-     - 1.8
-     - 9.5
-     - 2166
+     - 1.6
+     - 8.7
+     - 2185
    * - dip
      - 5
      - 0.3
-     - 0.6
+     - 0.5
      - 0.3
-     - 0.4
      - 0.3
-     - 1.9
+     - 0.3
+     - 1.6
      - 148
    * - flow
      - 1
-     - 2.7
+     - 2.0
      - 
      - 
      - 
      - 
-     - 2.7
+     - 2.0
      - 582
    * - hit
      - 5
-     - 11.1
-     - 12.0
-     - 11.6
+     - 11.9
      - 11.4
-     - 10.7
-     - 56.9
+     - 12.4
+     - 12.0
+     - 11.9
+     - 59.6
      - 754
    * - logic
      - 1
@@ -602,111 +603,111 @@ caught. Its runs (extracted sensor blocks and cells, the rest from the schematic
      - 14
    * - model
      - 5
-     - 4.0
-     - 3.9
-     - 3.8
-     - 4.1
-     - 3.6
-     - 19.4
-     - 825
+     - 3.0
+     - 3.0
+     - 2.8
+     - 3.0
+     - 2.9
+     - 14.7
+     - 824
    * - model, fault replica_drawn_long
      - 5
-     - 3.5
-     - 3.5
-     - 3.9
-     - 3.8
-     - 3.5
-     - 18.1
+     - 2.9
+     - 2.9
+     - 3.3
+     - 3.4
+     - 3.0
+     - 15.5
      - 824
    * - pattern
      - 5
-     - 21.2
-     - 23.2
-     - 21.3
-     - 24.3
-     - 20.4
-     - 110.3
-     - 2175
+     - 21.6
+     - 23.5
+     - 19.6
+     - 21.6
+     - 18.3
+     - 104.7
+     - 2194
    * - pattern (temp 105)
      - 1
      - 
      - 
-     - 20.0
+     - 17.3
      - 
      - 
-     - 20.0
-     - 2174
+     - 17.3
+     - 2193
    * - pattern_inverse
      - 5
-     - 19.1
-     - 21.3
-     - 18.8
-     - 21.6
      - 17.5
-     - 98.2
-     - 2175
+     - 19.3
+     - 16.8
+     - 19.1
+     - 15.9
+     - 88.6
+     - 2194
    * - powerup
      - 5
+     - 0.1
+     - 0.1
      - 0.2
-     - 0.2
-     - 0.2
-     - 0.2
-     - 0.2
-     - 1.0
+     - 0.1
+     - 0.1
+     - 0.8
      - 148
    * - powerup (samples)
      - 150
-     - 6.0
-     - 6.3
-     - 7.2
-     - 5.2
-     - 5.9
-     - 30.8
+     - 5.1
+     - 4.8
+     - 5.5
+     - 4.4
+     - 4.1
+     - 23.9
      - 148
    * - powerup, fault trigger_on_wrong_tap
      - 5
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.1
      - 0.1
      - 0.2
-     - 0.9
+     - 0.1
+     - 0.1
+     - 0.8
      - 148
    * - sensor (samples)
      - 300
-     - 5.7
-     - 6.0
-     - 5.5
-     - 5.9
-     - 5.7
-     - 28.8
+     - 5.1
+     - 4.8
+     - 4.7
+     - 4.7
+     - 4.5
+     - 23.9
      - 148
    * - snm (samples)
      - 150
-     - 4.6
-     - 4.8
-     - 4.0
+     - 4.5
+     - 4.4
+     - 3.7
+     - 2.9
      - 3.5
-     - 4.0
-     - 20.9
+     - 19.1
      - 143
    * - trim
      - 1
-     - 4.5
+     - 3.2
      - 
      - 
      - 
      - 
-     - 4.5
-     - 848
+     - 3.2
+     - 847
    * - write_trip (samples)
      - 150
-     - 0.6
-     - 0.5
-     - 0.6
+     - 0.4
+     - 0.4
+     - 0.4
      - 0.5
      - 0.4
-     - 2.6
+     - 2.0
      - 32
    * - all
      - 800
@@ -715,10 +716,10 @@ caught. Its runs (extracted sensor blocks and cells, the rest from the schematic
      - 
      - 
      - 
-     - 426.7
-     - 2175
+     - 386.4
+     - 2194
 
-.. list-table:: clean-clone CI run at 5d1ceb5, pattern, pattern_inverse
+.. list-table:: clean-clone CI run at 736cf6c, pattern, pattern_inverse
    :header-rows: 1
 
    * - run
@@ -727,67 +728,64 @@ caught. Its runs (extracted sensor blocks and cells, the rest from the schematic
      - rejected
      - iterations a point
    * - pattern ff hot
-     - 21.3
-     - 16194
+     - 19.6
+     - 16304
      - 19 %
      - 4.97
    * - pattern ff hot temp 105
-     - 20.0
-     - 15947
+     - 17.3
+     - 16180
      - 19 %
      - 4.97
    * - pattern fs hot
-     - 20.4
-     - 15681
-     - 18 %
-     - 4.85
+     - 18.3
+     - 15871
+     - 19 %
+     - 4.80
    * - pattern sf cold
-     - 24.3
-     - 17262
-     - 20 %
-     - 5.64
-   * - pattern ss cold
-     - 23.2
-     - 17788
-     - 22 %
-     - 5.39
-   * - pattern tt
-     - 21.2
-     - 16402
-     - 19 %
-     - 5.07
-   * - pattern_inverse ff hot
-     - 18.8
-     - 16233
-     - 19 %
-     - 5.02
-   * - pattern_inverse fs hot
-     - 17.5
-     - 15677
-     - 18 %
-     - 4.92
-   * - pattern_inverse sf cold
      - 21.6
-     - 17370
+     - 17347
+     - 20 %
+     - 5.66
+   * - pattern ss cold
+     - 23.5
+     - 17682
      - 21 %
-     - 5.65
-   * - pattern_inverse ss cold
-     - 21.3
-     - 17794
-     - 22 %
-     - 5.40
-   * - pattern_inverse tt
-     - 19.1
-     - 16336
+     - 5.49
+   * - pattern tt
+     - 21.6
+     - 16646
      - 19 %
-     - 5.11
+     - 5.04
+   * - pattern_inverse ff hot
+     - 16.8
+     - 16320
+     - 19 %
+     - 4.98
+   * - pattern_inverse fs hot
+     - 15.9
+     - 15861
+     - 19 %
+     - 4.81
+   * - pattern_inverse sf cold
+     - 19.1
+     - 17421
+     - 20 %
+     - 5.71
+   * - pattern_inverse ss cold
+     - 19.3
+     - 17661
+     - 21 %
+     - 5.52
+   * - pattern_inverse tt
+     - 17.5
+     - 16594
+     - 19 %
+     - 5.06
 
-The sum is 426.7 core-minutes against the budget of 200, about 213 minutes on two cores against
-CI's 120 (listed as ``ci/budget``); the run at b9973b2 took 349.3. The pattern runs took 228.5 of
-it against 173 there, at nearly the same time points (15677 to 17794 against 16411 to 18877), so
-each point costs more with the extracted cells and the wider devices; the ten-cycle probe had
-shown only 2 % for the extraction alone. The hit bench took 56.9 against 42.6, with about 8 s a
-trial. Its eight short-hit trials a corner took about 5.3 core-minutes over the five corners
-(est. from the average trial), over their ceiling of 5. The write trip took 2.6 against its
-ceiling of 5, and the bitcell configuration's DRC, LVS and extraction under 0.1 against 2. No run
-was made on two cores.
+The sum is 386.4 core-minutes against the budget of 200, about 193 minutes on two cores against
+CI's 120 (listed as ``ci/budget``); the run at 5d1ceb5 took 426.7. The pattern runs took 210.6 of
+it against 228.5 there, at nearly the same time points (15861 to 17682), and the hit bench 59.6
+against 56.9. The short hits were not timed apart in this run; at 5d1ceb5 they took about 5.3
+core-minutes (est. from the average trial) against their ceiling of 5. The write trip took 2.0
+against its ceiling of 5. No run was made on two cores.

@@ -187,7 +187,7 @@ against the transistor sensor and slice through ngspice's ``d_cosim``. The hit b
 search bisects the codes instead of walking them, since a code above a flagging one flags too,
 and reaches the same first code where flagging is monotonic in the code, as it is by
 construction. Where the two held codes differ, the datasheet's held code is the one of the trim
-search, because that is the procedure the tester runs. In the clean-clone CI run at 5d1ceb5 both
+search, because that is the procedure the tester runs. In the clean-clone CI run at 736cf6c both
 held code 6 at tt (extracted sensor blocks and cells); the trim search took 6.76 us. The hit bench's search
 steps follow the control's counts (four cycles after a pulse before the sample, four of reset and
 eight of settling). Over the five corners the hit bench held codes 3 (ff_hot, fs_hot) to 10

@@ -934,3 +934,8 @@ sf_cold; the n-well moved 35.4 mV at most (ff_hot). The access bench gave 3.21 n
 and a slew of 16.9 uA/pF. The write at fs_hot is the tightest case: in the sixteen-cycle deck the
 cell of address 3 flips only as its word line starts to fall. The sensor bench's cells are not
 touched by these changes, so the hold ratio at 105 C stands as it was.
+In the clean-clone CI run at 736cf6c the bounces were 87.3 mV (p-well, inverse half, ff_hot) and
+35.4 mV (n-well, the same run), and the mean supply current at tt rose from 151.5 to 175.5 uA
+(178.1 uA in the inverse half), within the 300 uA of the specification. The rise was not split by
+cause; the slower word-line fall keeps each open cell drawing its read current through its
+bit-line load for longer.

@@ -30,7 +30,7 @@ Blocks
      - cross-coupled latch behind PMOS isolation, NMOS tail on SAE, two output inverters
    * - gw_rowdec
      - sky130_fd_sc_hd cells: address inverters, 2+2 nor2 predecode, nand3 with WLEN, and
-       word-line drivers (gw_wl_driver, the pull-up of an inv_4 and the pull-down of an inv_2)
+       word-line drivers (gw_wl_driver, the pull-up of an inv_4 and one 0.42 um pull-down)
    * - gw_ctrl
      - sky130_fd_sc_hd cells: input registers, column select, clock phase delays, replica
        timing, precharge interlock and output latches

@@ -37,12 +37,13 @@ fuses, or at 8 when it has none.
 
 The table gives the worst figure over the five corners (tt; ss_cold at 1.62 V and -40 C;
 ff_hot at 1.98 V and 85 C; sf_cold; fs_hot at 1.62 V and 85 C) of each row, in the signoff run
-of `.ci/run` on a clean clone on 2026-12-24 at commit 5d1ceb5. The four sensor blocks and the two
-cells (gw_bitcell, gw_replica_cell, drawn and hardened) are simulated from their Magic
-extraction, the array's well model and the periphery from their schematics. signoff/bitcell.toml
+of `.ci/run` on a clean clone on 2026-12-25 at commit 736cf6c. The four sensor blocks are
+simulated from their Magic extraction, the two cells (gw_bitcell, gw_replica_cell, drawn and
+hardened) from their extraction with its substrate wiring placed on the wells, the array's well
+model and the periphery from their schematics. signoff/bitcell.toml
 ended in SIGNOFF PASS (DRC, LVS, write trip 0.321 V at worst against 0.2 V). In the main
 configuration every row of the specification was met; one project row, the p-side hold ratio at
-105 C (19.68 against 20 at ff_hot), was missed and stands in `signoff/pending`, which also holds
+105 C (19.68 against 20 at ff_hot), was missed and stands in `signoff/pending` (SIGNOFF OPEN), which also holds
 the parts not built yet and the CI budget, so the macro is not released. The datasheet
 (doc/datasheet.rst) gives every row and the thresholds of both wells at every corner, from the
 same run.
@@ -51,15 +52,15 @@ same run.
 |---|---|---|---|
 | detection over upset threshold, p-well | at most 0.5 | 0.152 (ss_cold) | met |
 | detection over upset threshold, n-well | at most 0.5 | 0.210 (ff_hot) | met |
-| flag delay, p-well | at most 20 ns | 12.65 ns (ss_cold); 11.80 ns at fs_hot | met |
-| flag delay, n-well | at most 20 ns | 9.81 ns (ss_cold) | met |
+| flag delay, p-well | at most 20 ns | 12.69 ns (ss_cold); 11.83 ns at fs_hot | met |
+| flag delay, n-well | at most 20 ns | 9.77 ns (ss_cold) | met |
 | reference over upset threshold, p-well | at most 1 | 0.209 (sf_cold) | met |
 | reference over upset threshold, n-well | at most 1 | 0.215 (ff_hot) | met |
 | bits read wrong, both halves, every corner | 0 | 0 | met |
 | false flags, both halves, and at 105 C | 0 | 0 | met |
-| p-well bounce, any well node, both halves | at most 100 mV | 94.3 mV (ff_hot, inverse half) | met |
-| n-well bounce, any well node, both halves | at most 100 mV | 21.4 mV (ff_hot, inverse half) | met |
-| supply current at tt | at most 300 uA | 151.5 uA (153.8 uA inverse half); sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
+| p-well bounce, any well node, both halves | at most 100 mV | 87.3 mV (ff_hot, inverse half) | met |
+| n-well bounce, any well node, both halves | at most 100 mV | 35.4 mV (ff_hot, inverse half) | met |
+| supply current at tt | at most 300 uA | 175.5 uA (178.1 uA inverse half); sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
 | read SNM, 30 samples a corner | at least 120 mV | 264.7 mV (sf_cold sample 18) | met |
 | read access, 10 fF on each output | at most 5 ns | 3.21 ns (ss_cold); sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
 | alarm after power-up, 30 samples a corner; after reset | 0 | 0 | met |
@@ -68,7 +69,7 @@ same run.
 | logic bench failures, reset unknowns | 0 | 0, 0 | met |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0; 11.61 ns; 0.103 ns | met |
 | supply dip: latch set before, hit flagged after (project rows) | 1 | 1 at every corner | met |
-| hardened cell (project rows): p-well slew, read upset, p-well and n-well flag | at least 10 uA/pF, 20 uA; at most 15, 10 ns | 17.0 uA/pF, 43.2 uA (sf_cold), 12.65 ns, 9.81 ns (ss_cold) | met |
+| hardened cell (project rows): p-well slew, read upset, p-well and n-well flag | at least 10 uA/pF, 20 uA; at most 15, 10 ns | 16.9 uA/pF, 43.2 uA (sf_cold), 12.69 ns, 9.77 ns (ss_cold) | met |
 | 20 ns hit over upset threshold, p-well and n-well (project rows) | at most 0.5 | 0.380, 0.329 (ss_cold) | met |
 | read SNM and access of the hardened cell (project rows) | at least 180 mV; at most 3.5 ns at ss_cold | 264.7 mV; 3.21 ns; sc_hd cells from the kit's netlists, without junction areas or wiring, so the read path is faster and the current lower than with the cells' layout | met |
 | p-well trip margin (project row, 30 samples a corner) | 90 to 160 mV | 99.9 to 149.8 mV | met |
@@ -79,7 +80,7 @@ same run.
 The cell was drawn to the kit's standard rules and hardened for the p-well's slew at the upset
 threshold: pull-ups of 1.4 um, pass gates of 0.84 um and pull-downs of 1.26 um, 2.33 x 4.505 um
 (doc/bitcell.rst). The design notes ("Revision C: the slice's load, the drawn cell and the
-hardening") give every attempt and the waveforms behind each change. The sensor's figures for
+hardening", and "The p-well bounce with the cells' substrate wiring on the wells") give every attempt and the waveforms behind each change. The sensor's figures for
 every corner are in `doc/sensor.rst`, the error model's in `doc/model.rst`, the test control's
 logic bench and flow in `doc/trimctl.rst`, and the CI cost of the run in `doc/ci_cost.rst`. The
 crossings chapter (`doc/crossings.rst`) was not rerun on the hardened cell.
