@@ -939,3 +939,6 @@ In the clean-clone CI run at 736cf6c the bounces were 87.3 mV (p-well, inverse h
 (178.1 uA in the inverse half), within the 300 uA of the specification. The rise was not split by
 cause; the slower word-line fall keeps each open cell drawing its read current through its
 bit-line load for longer.
+The well-strip model carries each span's current through the p-well sheet to its strap, while
+the drawn cell also ties its p-tap to a VPW rail on second metal; that rail is not in the model,
+so the span-centre excursions are the model's and were not checked against a drawn array.

@@ -112,8 +112,8 @@ four drawn sensor blocks and the two drawn cells, and the cells' array netlists:
 of each cell with its substrate wiring moved onto the wells by `tools/cell_substrate.py`), runs every bench of `signoff/grey-well.toml` once at tt without
 mismatch samples (the checkerboard half also at 105 C, for a stretch row), and prints its table
 whether or not every row is met. It fails when the run wrote no table or left a row not
-measured, and names those rows. On a fresh clone at commit d990794 (empty HOME) it printed the
-tt table with every row met and ended with exit 0 after 26 minutes, with `JOBS=7` from
+measured, and names those rows. On a fresh clone at commit 736cf6c (empty HOME) it printed the
+tt table with every row met and ended with exit 0 after 21 minutes, with `JOBS=7` from
 `tools/jobs.py` on 8 cores and nothing else running; its longest runs are the two pattern
 halves.
 
