@@ -42,8 +42,8 @@ edges and shared with the mirrored neighbour, so the array has one tap row a row
 Under the marker Magic also gives the cell a substrate node of its own, which signoff ties to
 ground, while in the array that substrate is the cell's p-well and n-well. The benches of the main
 configuration therefore simulate both cells from ``tools/cell_substrate.py``'s netlist (``make
-gds``): Magic's extraction with the 0.81 fF a cell of wiring on that node placed on VPW and VNW by
-where each net runs (0.46 fF on VPW).
+gds``): Magic's extraction with the 0.81 fF a cell of wiring on that node (Magic's extraction of the
+drawn cell, ``make gds``) placed on VPW and VNW by where each net runs (0.46 fF on VPW).
 
 .. image:: cell_layout.png
 

@@ -788,4 +788,5 @@ CI's 120 (listed as ``ci/budget``); the run at 5d1ceb5 took 426.7. The pattern r
 it against 228.5 there, at nearly the same time points (15861 to 17682), and the hit bench 59.6
 against 56.9. The short hits were not timed apart in this run; at 5d1ceb5 they took about 5.3
 core-minutes (est. from the average trial) against their ceiling of 5. The write trip took 2.0
-against its ceiling of 5. No run was made on two cores.
+against its ceiling of 5, and the bitcell configuration's DRC, LVS and extraction 5 s against 2
+minutes. No run was made on two cores.

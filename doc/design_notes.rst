@@ -903,7 +903,8 @@ n-well, bit lines by the p-well's share of the height, storage nodes by area). W
 unchanged, the inverse pattern run at ff_hot (``signoff sim signoff/grey-well.toml
 pattern_inverse --corner ff_hot``, extracted cells and sensor blocks) gave a p-well bounce of
 110.5 mV against 100 mV, every bit read right; a sixteen-cycle deck (the inverse written over the
-checkerboard at addresses 0 to 7 and read back) gave the same 110.5 mV. Its waveforms: the
+checkerboard at addresses 0 to 7 and read back; ``signoff sim`` of a scratch deck with the same
+netlists) gave the same 110.5 mV. Its waveforms: the
 written bit line BLB0 fell from 1.98 V to 0.35 V within 0.25 ns of the word line opening, and the
 whole well, tap included, fell by 48 mV with it; word line 0 then fell from 1.9 V to 0.25 V in
 0.16 ns, and the four span centres of the strip under rows 0 and 1 fell a further 62 mV below the

@@ -375,6 +375,9 @@ clean-clone CI run restates them.
 Found in service runs
 ---------------------
 
+The figures come from ``signoff sim signoff/grey-well.toml pattern_inverse --corner ff_hot`` with
+extracted cells and sensor blocks, the rest schematic (design notes).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 32 8 30 25

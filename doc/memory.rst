@@ -194,7 +194,8 @@ Sizing
      - wider than the pair, so the pair sets the speed
    * - word-line driver
      - pull-up of an inv_4, pull-down one 0.42 / 0.15 NMOS
-     - 32 pass gates of 0.84 um rise fast for the read; the fall, about 0.45 ns at ff_hot, is three
+     - 32 pass gates of 0.84 um rise fast for the read; the fall, about 0.45 ns at ff_hot (sixteen-cycle
+       deck, extracted cells, design notes), is three
        times the 0.15 ns in which a p-well span centre recovers, so it couples less into the well
    * - WLEN driver
      - inv_8

@@ -37,7 +37,7 @@ XW3 COL0B COL1B WSELENB VSS VSS VDD VDD WSEL3 sky130_fd_sc_hd__nor3_2
 * word line opens, which holds up the undriven bit line of the written column. A nor3_2 left them
 * on so long that, once the word line fell slowly, the write of a '0' at fs_hot held the driven
 * bit line near 0.35 V and the cell flipped back as the word line closed; the nor3_4 turns them
-* off about 0.1 ns sooner
+* off about 0.1 ns sooner (sixteen-cycle deck at fs_hot, design notes)
 XWQB WEQ VSS VSS VDD VDD WEQB sky130_fd_sc_hd__inv_1
 XL0 COL0 COL1 WEQB VSS VSS VDD VDD WCOL0 sky130_fd_sc_hd__nor3_4 $ eight bit-line loads, about 35 ff of gate, and 50 um of wire
 XL1 COL0B COL1 WEQB VSS VSS VDD VDD WCOL1 sky130_fd_sc_hd__nor3_4

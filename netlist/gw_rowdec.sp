@@ -61,7 +61,7 @@ XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XP2 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XP3 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 * 0.42 um: about 0.23 mA at ff (devices table, 0.55 mA/um) on the row's 35 fF, a fall of 0.45 ns at
-* ff_hot, three times the 0.15 ns in which a span centre recovers; two 0.65 um fingers fell in
+* ff_hot (sixteen-cycle deck, extracted cells, design notes), three times the 0.15 ns in which a span centre recovers; two 0.65 um fingers fell in
 * 0.16 ns and pulled the span centres 110 mV down with the cells' substrate wiring on the wells
 XN0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends gw_wl_driver
